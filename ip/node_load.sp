@@ -1,0 +1,37 @@
+* PMOS loads and common-mode loop of one summed node
+.subckt node_load p n vcm vtune vcc gnd pdn cells=2
+
+* LOADS, scaled by the cells feeding the node
+xmlp p g vcc vcc sg13_hv_pmos w={24u*cells} l=0.6u ng={4*cells} as={cells*2.6p} ad={cells*2.6p} ps={cells*32u} pd={cells*32u}   ; 100 uA a cell at code 126 within 0.65 V at slow_cold, 0.6 um keeps the gate pole above the loop's crossover
+xmln n g vcc vcc sg13_hv_pmos w={24u*cells} l=0.6u ng={4*cells} as={cells*2.6p} ad={cells*2.6p} ps={cells*32u} pd={cells*32u}
+xmd g g vcc vcc sg13_hv_pmos w=6u l=0.6u as=2.0p ad=2.0p ps=12.7u pd=12.7u    ; 1:4 a cell, each cell draws four tail units a side
+
+* COMMON-MODE PAIRS, vcm side drives the loads, tails from vtune
+xma1 vcc p sa gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; long pair keeps +-0.2 V of swing linear
+xma2 g vcm sa gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb1 vcc n sb gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb2 g vcm sb gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xqta sa vtune ea gnd npn13G2 Nx=1 selft=0      ; one tail unit a pair, so the pairs balance at every code
+xqtb sb vtune eb gnd npn13G2 Nx=1 selft=0      ; and the loop bandwidth tracks the cells' own
+xrea ea gnd gnd rsil w=1u l=200u
+xreb eb gnd gnd rsil w=1u l=200u
+
+* LOOP COMPENSATION, part of the node's integrating capacitance
+xccp p g cap_cmim w=13u l=13u                  ; 0.25 pF, makes the loads diode-like for common mode at high frequency
+xccn n g cap_cmim w=13u l=13u
+
+* POWER-DOWN HOLD AT MID-SUPPLY
+xmpi pdb pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmni pdb pdn gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgoff g pdn vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; loads off within ns, ahead of the tails
+xrh1 vcc mid gnd rhigh w=0.5u l=55u            ; 150 kohm halves, 12 uA only in power-down
+xrh2 mid hb gnd rhigh w=0.5u l=55u
+xmhb hb pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhp p pdb mid gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhn n pdb mid gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRE LOADS, estimated
+cwp p gnd {4f+3f*cells}                        ; node bus to each cell
+cwn n gnd {4f+3f*cells}
+cwg g gnd 5f
+.ends node_load
