@@ -1,0 +1,92 @@
+// Control logic of the channel-select filter, clocked by the 2 MHz reference.
+module csf_ctrl (
+    input  logic       clk_ref,
+    input  logic       pd,          // high = power-down, asynchronous
+    input  logic [6:0] code,
+    input  logic [3:0] trim,
+    output logic       run,         // high = operate, becomes pdn
+    output logic       int_rst,     // high = loop integrator held at mid-range
+    output logic [6:0] m,           // code[6:4] as thermometer lines, m[0] first
+    output logic [3:0] l,           // code[3:0]
+    output logic [3:0] t,
+    output logic       ready
+);
+
+    localparam logic [3:0] TRIM_POWER_ON = 4'd8;
+    localparam int BIAS_CYCLES = 8;
+    localparam int SETTLE_CYCLES = 64;
+
+    // RESET RELEASE
+    logic [1:0] release_sync;
+    logic       active;
+
+    always_ff @(posedge clk_ref or posedge pd)
+        if (pd) release_sync <= 2'b00;
+        else    release_sync <= {release_sync[0], 1'b1};
+
+    assign active = release_sync[1];
+
+    // PIN SYNCHRONIZERS
+    // The pins are asynchronous to clk_ref. A synchronised value is taken only after it has held
+    // for two cycles, so bits that resolved in different cycles never reach the DAC together.
+    logic [6:0] code_meta, code_sync, code_held, code_old;
+    logic [3:0] trim_meta, trim_sync, trim_held, trim_old;
+
+    always_ff @(posedge clk_ref or negedge active)
+        if (!active) begin
+            code_meta <= '0;
+            code_sync <= '0;
+            code_held <= '0;
+            code_old  <= '0;
+            trim_meta <= TRIM_POWER_ON;
+            trim_sync <= TRIM_POWER_ON;
+            trim_held <= TRIM_POWER_ON;
+            trim_old  <= TRIM_POWER_ON;
+        end else begin
+            code_meta <= code;
+            code_sync <= code_meta;
+            code_held <= code_sync;
+            code_old  <= code_held;
+            trim_meta <= trim;
+            trim_sync <= trim_meta;
+            trim_held <= trim_sync;
+            trim_old  <= trim_held;
+        end
+
+    // CYCLE COUNT AFTER RELEASE
+    logic [6:0] cycles;
+
+    always_ff @(posedge clk_ref or negedge active)
+        if (!active)                      cycles <= '0;
+        else if (cycles != SETTLE_CYCLES) cycles <= cycles + 7'd1;
+
+    // OUTPUT REGISTERS
+    function automatic logic [6:0] thermometer(input logic [2:0] value);
+        for (int k = 0; k < 7; k++) thermometer[k] = (value > k);
+    endfunction
+
+    logic code_stable, trim_stable;
+
+    assign code_stable = (code_sync == code_held) && (code_held == code_old);
+    assign trim_stable = (trim_sync == trim_held) && (trim_held == trim_old);
+
+    always_ff @(posedge clk_ref or negedge active)
+        if (!active) begin
+            run     <= 1'b0;
+            int_rst <= 1'b1;
+            ready   <= 1'b0;
+            m       <= '0;
+            l       <= '0;
+            t       <= TRIM_POWER_ON;
+        end else begin
+            run     <= 1'b1;
+            int_rst <= (cycles < BIAS_CYCLES - 1);
+            ready   <= (cycles >= SETTLE_CYCLES - 1);
+            if (code_stable) begin
+                m <= thermometer(code_sync[6:4]);
+                l <= code_sync[3:0];
+            end
+            if (trim_stable) t <= trim_sync;
+        end
+
+endmodule

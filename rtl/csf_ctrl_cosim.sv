@@ -1,0 +1,22 @@
+// ngspice d_cosim top of csf_ctrl, with one input and one output vector.
+`timescale 1ns / 1ps
+
+module csf_ctrl_cosim (
+    input  logic [12:0] pins,    // clk_ref, pd, code[6:0], trim[3:0]
+    output logic [17:0] lines    // run, int_rst, m[6:0], l[3:0], t[3:0], ready
+);
+
+    csf_ctrl core (
+        .clk_ref (pins[12]),
+        .pd      (pins[11]),
+        .code    (pins[10:4]),
+        .trim    (pins[3:0]),
+        .run     (lines[17]),
+        .int_rst (lines[16]),
+        .m       (lines[15:9]),
+        .l       (lines[8:5]),
+        .t       (lines[4:1]),
+        .ready   (lines[0])
+    );
+
+endmodule
