@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan,
+and again in a second reading of the plan. Each finding below is kept with its failing case, its
+severity, the fix that is built into the circuit or the benches, and the bench or run that covers
+it. Findings 15 to 19 come from the second reading; finding 20 was found while sizing the node
+load on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - dac7 made of sinking npn units and gm_bias also sinking: two sinks on one node, vtune at
+       zero, no Gm at any corner.
+     - blocker
+     - Every control current is sourced from vcc into the collector side of its gm_bias input
+       (dac7 sources from PMOS units, vi_conv sources ictl_m).
+     - dac bench (dac7 loaded by the slave's gm_bias, ictl_s at codes 0, 56 and 127)
+   * - 2
+     - Undegenerated npn DAC units at 10% Is sigma give a 0.56 LSB step sigma at an MSB
+       transition, so monotonicity fails in nearly every sample.
+     - blocker
+     - rppd degeneration of at least 2.5 VT at 85 C on every unit, every weight from repeated
+       unit instances, the standing ref_hi current in the supply budget.
+     - dac_monotonic, 10 samples at each corner, smallest step at each MSB transition printed
+   * - 3
+     - IIP3 near the limit and dependent on the tone level.
+     - major
+     - Tone level fixed at -30 dBVrms a tone, diodes ratioed with their transistors, input
+       attenuated by 2 with the input Gm doubled (two input cells).
+     - iip3 at every corner, gating at -30 dBVrms and printing -35 and -25 dBVrms and both IM3
+       products
+   * - 4
+     - Emitter resistance compresses Gm by 4 to 5% at code 126 at slow_cold, so the error after
+       trim does not close at the 40 MHz code.
+     - major
+     - Pairs of Nx 2 and 8 (half the current an emitter), the master at the slave's density at
+       code 56, vint averaged over eight reference periods.
+     - trim at slow_cold: err40_pct and linearity_pct
+   * - 5
+     - CI time counted corners but not samples.
+     - major
+     - The lock stops once settled, the dac bench sweeps all codes in one run, the fault sits on
+       the short dac bench, and a ledger of runs and minutes is kept.
+     - doc/cpu.rst against the wall time of the CI run
+   * - 6
+     - npn self-heating stalls ngspice at zero current and at -20 C.
+     - major
+     - selft=0 on every npn13G2 instance, with the reason in each file.
+     - startup, lock and whole complete at slow_cold
+   * - 7
+     - The Gilbert stack has no headroom at slow_cold with the signal port at vcm.
+     - major
+     - Emitter followers shift the signal port down one Vbe, the LO is referred to vcm, the quad
+       is cascoded.
+     - lock bench at slow_cold and fast_hot, npn_vce in whole
+   * - 8
+     - The lock run and the slave run drew two different mismatch samples.
+     - minor
+     - Every session of one sample reads the netlist of the lock bench (csf_top), the held
+       session adds a source on vint and holds the logic lines static, and the logic instance is
+       the last in csf_top so that it never moves an analog draw.
+     - the runner's 0.1% check on ictl_m, in every lock-first bench
+   * - 9
+     - Without the slave, a code step had no path into the loop, so code_change could not fail
+       for its reason.
+     - minor
+     - The lock bench runs csf_top with lpf5 and dac7.
+     - lock.code_step_pct
+   * - 10
+     - A single-instance Q1 leaves a code-dependent mismatch after trim.
+     - minor
+     - Q1 from eight units and the tails from four units a pair.
+     - cutoff_error_4_mismatch and cutoff_error_40_mismatch
+   * - 11
+     - A summed node pulled to ground in power-down forward biases the input pairs' collectors
+       while the VGA drives.
+     - minor
+     - node_load holds every summed node at vcc/2 in power-down.
+     - whole starts in power-down with the VGA driving and prints input_pd_ua; npn_vce covers it
+   * - 12
+     - 100 mV on the master's nodes makes its compression drift with temperature.
+     - minor
+     - A 20 mV square keeps both master nodes near 25 mV.
+     - lock bench prints master_lp_peak_mv
+   * - 13
+     - A stopped reference drives the loop to one end of its range, and ready cannot see it.
+     - minor
+     - None in the rows. The datasheet states the behaviour.
+     - none, listed in signoff/pending
+   * - 14
+     - Off tails and off npn under biased cascodes float high.
+     - minor
+     - Every off state is held (vtune, iin and the cascode bias pulled down in gm_bias, the summed
+       nodes at vcc/2), and the headroom ledger has an off-state column.
+     - whole.vce_max_v at fast_hot
+   * - 15
+     - The lock run ended soon after apparent settling, so a slow loop passed settle on an
+       unsettled final value and gave a wrong held vint.
+     - major
+     - The lock is stretched in steps of eight reference periods until two successive
+       eight-period averages of ictl_m agree within 0.1%, and fails at 150 us. That average is
+       the final value for the settle row and the held vint.
+     - lock.settle_us, and every lock-first bench through the same control section
+   * - 16
+     - vcm undefined in power-down; a VGA following it to ground puts 1.8 V on the input pairs.
+     - major
+     - bias_gen holds vcm near vcc/2 in power-down, and the whole bench derives the VGA's common
+       mode from the vcm pin.
+     - whole (npn_vce, input_pd_ua), startup prints vcm_pd_v
+   * - 17
+     - No bench entered power-down from operation, where skewed turn-off lifts the summed nodes.
+     - major
+     - The node loads switch off within nanoseconds and before the tails (their gate is pulled to
+       vcc by a wide switch, the tails follow through vtune), and the whole bench ends by raising
+       pd at code 126 with a full-scale input still applied.
+     - whole.vce_max_v
+   * - 18
+     - The production tester's trim codes are never rechecked on transistors.
+     - major
+     - The tester and the model are not built yet. When they are, the trim bench takes the
+       tester's code from the model for the unsampled cutoff_error rows and keeps the transistor
+       search for the mismatch samples.
+     - not built yet, listed in signoff/pending
+   * - 19
+     - With vcc up before vddd, both outputs of a plain level shifter float high and power-down
+       and its complement disagree.
+     - major
+     - level_shift pulls out low whenever vddd is absent, so pdn (active low) forces power-down,
+       and the whole bench ramps vcc before vddd inside the Vce record.
+     - whole.vce_max_v, level_shift with vddd at 0 V
+   * - 20
+     - A common-mode loop that carries the whole 10:1 load current from a fixed-bias pair moves
+       the node common mode by 270 mV at code 0 and rings with 100% overshoot there.
+     - major
+     - node_load takes vtune: its pair tails are gm_bias units, so the pair stays balanced and
+       the loop bandwidth follows the cells' at every code. The plan's port list changes by that
+       one pin.
+     - stability.pm_cmfb_deg at both ends of the control range

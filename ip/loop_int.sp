@@ -1,0 +1,91 @@
+* loop integrator, current conveyor into a folded-cascode Miller integrator
+.subckt loop_int iinp iinn vint vcc gnd ibias rst
+
+* BIAS MIRROR, 2.5 uA units
+xmb1 ibias ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; W/L 2 keeps the folding nodes near 0.2 V
+xmb2 ibias ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb3 ibias ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb4 ibias ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpn1 pb ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpn2 pb ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpb1 pb pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; large PMOS unit, its mismatch is the loop's offset
+xmpb2 pb pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* PMOS CASCODE GATE, 0.45 V plus one Vsg below vcc
+xrcg vcc acg gnd rppd w=0.5u l=176u             ; about 90 kohm at 5 uA
+xmcg vcg vcg acg acg sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u   ; same density as the cascodes it biases
+xmcg1 vcg ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcg2 vcg ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* NMOS CASCODE GATE, 0.2 V plus one Vgs
+xmcn1 vcn pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcnd vcn vcn scn gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; half the cascode width at half its current
+xrcn scn gnd gnd rppd w=0.5u l=157u             ; about 80 kohm
+
+* RESET LEVEL, six resistor units at 10 uA
+* vi_conv uses the same unit for its V-I resistor, so the reset level always maps to the bleed current.
+xmrf1 vref pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmrf2 vref pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmrf3 vref pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmrf4 vref pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrr1 vref rr1 gnd rppd w=1u l=64u               ; 16.5 kohm unit
+xrr2 rr1 rr2 gnd rppd w=1u l=64u
+xrr3 rr2 rr3 gnd rppd w=1u l=64u
+xrr4 rr3 rr4 gnd rppd w=1u l=64u
+xrr5 rr4 rr5 gnd rppd w=1u l=64u
+xrr6 rr5 gnd gnd rppd w=1u l=64u
+xcref vref gnd cap_cmim w=26u l=26u             ; 1 pF, quiet reference for the integrator
+
+* CURRENT CONVEYOR, 10 uA into each detector output
+xmsp1 iinp pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsp2 iinp pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsp3 iinp pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsp4 iinp pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsn1 iinn pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsn2 iinn pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsn3 iinn pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsn4 iinn pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmccp dp vcg iinp iinp sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; inputs sit 0.45 V under vcc, above the detector cascodes
+xmccn sum vcg iinn iinn sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmmd dp dp gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; turns the difference into one current
+xmmo sum dp gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* FOLDED-CASCODE OTA, PMOS INPUT
+xmt1 tl pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 5 uA tail
+xmt2 tl pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmi1 f1 vref tl tl sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmi2 f2 sum tl tl sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmk1a f1 ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; three units, 7.5 uA
+xmk1b f1 ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmk1c f1 ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmk2a f2 ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmk2b f2 ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmk2c f2 ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmn3 d1 vcn f1 gnd sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmn4 vo vcn f2 gnd sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp5 e1 d1 vcc vcc sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; low-voltage cascode mirror, output reaches vcc - 0.6 V
+xmp6 e2 d1 vcc vcc sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp7 d1 vcg e1 e1 sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmp8 vo vcg e2 e2 sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* OUTPUT COMPENSATION
+xccl vo gnd cap_cmim w=36.5u l=36.5u            ; 2 pF, OTA crossover near 4 MHz, below the folding poles
+
+* INTEGRATING CAPACITOR, 12 pF anti-parallel
+xcm1 vo sum cap_cmim w=63.2u l=63.2u            ; 6 pF each, sets about 40 kHz loop bandwidth with the detector gain
+xcm2 sum vo cap_cmim w=63.2u l=63.2u
+
+* RESET
+xmrs vo rst sum gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; makes the OTA a follower of vref
+
+* RIPPLE POLE, 400 kHz
+xrrp vo vint gnd rhigh w=0.5u l=310u            ; about 1 Mohm, light enough to leave the OTA its gain
+xcrp vint gnd cap_cmim w=16.3u l=16.3u          ; 0.4 pF
+
+* WIRE LOADS, estimated
+cwip iinp gnd 20f
+cwin iinn gnd 20f
+cwsum sum gnd 10f
+cwvo vo gnd 10f
+cwvi vint gnd 30f                               ; route to vi_conv and the test pin
+.ends loop_int

@@ -1,0 +1,253 @@
+"""Lock the master loop on csf_top, then hold vint and run a slave measurement.
+
+Every session of one sample reads the netlist of benches/lock.sp, so the mismatch draws agree.
+The held session adds a source on vint and holds the logic lines static, because ngspice cannot
+clock the d_cosim logic in a DC operating point.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+LOCK_DECK = os.path.join(ROOT, "benches", "lock.sp")
+CODE_STEP_MARK = "* FULL-SCALE CODE STEP"
+HOLD_LIMIT = 1e-3        # ictl_m at the held vint against the locked value
+
+RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# DECK PIECES
+
+def header(temp=None, vdd=None, vddd=None):
+    """The corner's header, with temperature and supplies replaced where asked."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path or not os.path.isfile(path):
+        raise MeasureError("SIGNOFF_HEADER is not set or missing")
+    lines = []
+    for line in open(path).read().splitlines():
+        low = line.strip().lower()
+        if temp is not None and low.startswith(".temp"):
+            line = f".temp {temp}"
+        elif vdd is not None and re.match(r"\.param\s+vdd\s*=", low):
+            line = f".param vdd={vdd}"
+        elif vddd is not None and re.match(r"\.param\s+vddd\s*=", low):
+            line = f".param vddd={vddd}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def cells():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not os.path.isfile(path):
+        raise MeasureError("SIGNOFF_NETLIST is not set or missing")
+    return f".include {path}\n"
+
+
+def lock_netlist(code, trim):
+    """The netlist part of the lock deck, with the code and trim pins set."""
+    text = open(LOCK_DECK).read()
+    body, control = text.split(".control", 1)
+    title, rest = body.split("\n", 1)
+    rest = inline(rest)
+
+    def pin(match):
+        name, bus, bit = match.group(1), match.group(2), int(match.group(3))
+        value = code if bus == "code" else trim
+        level = "{vddd}" if (value >> bit) & 1 else "0"
+        return f"{name} {bus}{bit} 0 {level}"
+
+    rest = re.sub(r"^(v[ct]\d)\s+(code|trim)(\d)\s+0\s+.*$", pin, rest, flags=re.M)
+    return rest, control
+
+
+def inline(text):
+    """Inline the project's own includes with $ROOT set, as signoff does for decks."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line, flags=re.I)
+        if match:
+            path = os.path.join(ROOT, match.group(1))
+            if not os.path.isfile(path):
+                raise MeasureError(f"missing include {match.group(1)}")
+            lines.append(inline(open(path).read()))
+        else:
+            lines.append(line.replace("$ROOT", ROOT).replace("$PDK_ROOT", pdk))
+    return "\n".join(lines) + "\n"
+
+
+def lock_control(control):
+    """The lock deck's control section up to the code step, closed."""
+    if CODE_STEP_MARK not in control:
+        raise MeasureError("lock deck has no code step marker")
+    control, count = re.subn(r"^tran 2n 57u ", "tran 2n 45.2u ", control.split(CODE_STEP_MARK)[0], flags=re.M)
+    if count != 1:
+        raise MeasureError("lock deck has no lock transient to shorten")
+    return ".control" + control + ".endc\n.end\n"
+
+
+# RUNS
+
+def run(deck_text, name, workdir):
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck_text)
+    proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(workdir, name + ".log"), "w") as handle:
+        handle.write(log)
+    if proc.returncode != 0:
+        raise MeasureError(f"ngspice failed in {name} (exit {proc.returncode})")
+    lowered = log.lower()
+    for marker in ("fatal error", "no convergence", "timestep too small", "simulation interrupted"):
+        if marker in lowered:
+            raise MeasureError(f"ngspice reported '{marker}' in {name}")
+    return parse(log)
+
+
+def parse(log):
+    values = {}
+    for line in log.splitlines():
+        match = RESULT.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"garbled result line: {line.strip()}") from None
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError("missing results: " + ", ".join(missing))
+    return [values[name] for name in names]
+
+
+def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
+    """Lock from power-down release; returns the settled vint and ictl_m."""
+    netlist, control = lock_netlist(code, trim)
+    deck = "lock session\n" + header(temp, vdd, vddd) + cells() + netlist + lock_control(control)
+    values = run(deck, tag, workdir)
+    vint, ictl = need(values, "vint_v", "ictl_m_ua")
+    return {"vint": vint, "ictl_m_ua": ictl, "settle_us": values.get("settle_us")}
+
+
+def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=None,
+         tag="held", signal_ac=False, supply_ac=False, signal=None):
+    """The same netlist with vint held at the locked value and the logic lines static.
+
+    analysis is the bench's own control text; it runs after an operating point whose
+    ictl_m is compared with the locked value.
+    """
+    netlist, _ = lock_netlist(code, trim)
+    netlist = re.sub(r"(\+ trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top)",
+                     r"\1 logic_static=1 code={held_code} trim={held_trim}", netlist)
+    if "logic_static=1" not in netlist:
+        raise MeasureError("could not set the held logic on xdut")
+    if signal is None and signal_ac:
+        signal = "vsig sig 0 dc 0 ac 1"
+    if signal is not None:
+        netlist, count = re.subn(r"^vsig sig 0 0\s*$", signal, netlist, flags=re.M)
+        if count != 1:
+            raise MeasureError("could not place the signal source")
+    supply = "vcc vcc 0 dc {vdd} ac 0" if supply_ac else "vcc vcc 0 dc {vdd}"
+    netlist, count = re.subn(r"^vcc vcc 0 .*$", supply, netlist, flags=re.M)
+    netlist, count_d = re.subn(r"^vdd_d vddd 0 .*$", "vdd_d vddd 0 dc {vddd}", netlist, flags=re.M)
+    if count != 1 or count_d != 1:
+        raise MeasureError("could not place the supply sources")
+    netlist += f".param held_code={code} held_trim={trim}\n"
+    netlist += f"vhold vint 0 dc {locked['vint']:.9g}\n"
+    control = (".control\n"
+               "op\n"
+               "let ictl_hold = i(v.xdut.vprobe_m)*1e6\n"
+               'echo "ictl_hold_ua = $&ictl_hold"\n'
+               + analysis + "\n.endc\n.end\n")
+    deck = "held session\n" + header(temp, vdd, vddd) + cells() + netlist + control
+    values = run(deck, tag, workdir)
+    (ictl_hold,) = need(values, "ictl_hold_ua")
+    check_hold(locked["ictl_m_ua"], ictl_hold)
+    return values
+
+
+def check_hold(locked_ua, held_ua):
+    error = abs(held_ua - locked_ua) / abs(locked_ua)
+    if error > HOLD_LIMIT:
+        raise MeasureError(f"ictl_m at the held vint is {held_ua:.4f} uA against "
+                           f"{locked_ua:.4f} uA locked ({100 * error:.3f}%, limit 0.1%)")
+    return error
+
+
+# MEASUREMENT TOOL, the SystemVerilog package behind a wrdata reader
+
+def measure_tool(**plusargs):
+    image = os.path.join(ROOT, "build", "measure", "wrdata_measure.vvp")
+    if not os.path.isfile(image):
+        raise MeasureError("build/measure/wrdata_measure.vvp is missing (make measure)")
+    command = ["vvp", "-n", image] + [f"+{key}={value}" for key, value in plusargs.items()]
+    proc = subprocess.run(command, capture_output=True, text=True)
+    if proc.returncode != 0 or "FATAL" in proc.stdout or "FATAL" in proc.stderr:
+        raise MeasureError("measurement failed: " + (proc.stdout + proc.stderr).strip()[-400:])
+    return parse(proc.stdout)
+
+
+def response(path, at=()):
+    """-3 dB point of an AC record (frequency, gain in dB), and the gain at given frequencies."""
+    (f3db,) = need(measure_tool(mode="f3db", file=path, form="db"), "f3db_hz")
+    rows = [line.split() for line in open(path).read().splitlines() if line.strip()]
+    freq = [float(row[0]) for row in rows]
+    gain = [float(row[1]) for row in rows]
+    gains = []
+    for target in at:
+        if not freq[0] <= target <= freq[-1]:
+            raise MeasureError(f"{target:g} Hz lies outside the record {path}")
+        upper = next(i for i, f in enumerate(freq) if f >= target)
+        lower = max(upper - 1, 0)
+        if upper == lower:
+            gains.append(gain[upper])
+        else:
+            share = math.log(target / freq[lower]) / math.log(freq[upper] / freq[lower])
+            gains.append(gain[lower] + share * (gain[upper] - gain[lower]))
+    return {"f3db": f3db, "reference_db": gain[0], "at": gains}
+
+
+def two_tone(path, f1, f2, level, start, window):
+    values = measure_tool(mode="twotone", file=path, f1=f"{f1:.9g}", f2=f"{f2:.9g}",
+                          level=f"{level:.6g}", start=f"{start:.9g}", window=f"{window:.9g}")
+    iip3, low, high = need(values, "iip3_dbvrms", "im3_low_dbc", "im3_high_dbc")
+    return {"iip3_dbvrms": iip3, "im3_low_dbc": low, "im3_high_dbc": high}
+
+
+def tone_gains(path, tones, amplitude, start, window):
+    values = measure_tool(mode="tones", file=path, tones=",".join(f"{t:.9g}" for t in tones),
+                          inamp=f"{amplitude:.9g}", start=f"{start:.9g}", window=f"{window:.9g}")
+    f3db, reference = need(values, "f3db_hz", "gain_ref_db")
+    return {"f3db": f3db, "reference_db": reference}
+
+
+def db(value):
+    return 20 * math.log10(value)
+
+
+def workdir():
+    path = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "lockrun")
+    os.makedirs(path, exist_ok=True)
+    return path
+
+
+def main(bench):
+    """Run a bench's measure(workdir) and print its figures; any failure exits non-zero."""
+    try:
+        figures = bench(workdir())
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,116 @@
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+import lockrun  # noqa: E402
+
+FAKE = os.path.join(ROOT, "tests", "cases", "lockrun", "fake_macro.sp")
+
+
+def fake_lock_deck(tau):
+    """The lock bench's own netlist and control section around a macro whose lock is known."""
+    text = open(os.path.join(ROOT, "benches", "lock.sp")).read()
+    body, control = text.split(".control", 1)
+    board = open(os.path.join(ROOT, "benches", "board.inc")).read()
+    board = re.sub(r"^\.include .*$", "", board, flags=re.M)
+    body = re.sub(r"^\.include \$ROOT/benches/board\.inc$", lambda _: board, body, flags=re.M)
+    body = re.sub(r"^\.include .*$", "", body, flags=re.M)
+    title, rest = body.split("\n", 1)
+    deck = (title + "\n" + f".param tau={tau} vdd=3.3 vddd=1.2\n" + open(FAKE).read() + rest
+            + ".control" + control)
+    return deck
+
+
+def run_deck(deck):
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "lock.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        proc = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
+                              text=True, timeout=600)
+    return proc.returncode, lockrun.parse(proc.stdout), proc.stdout + proc.stderr
+
+
+# LOCK CONTROL SECTION
+class LockControl(unittest.TestCase):
+    def test_fast_loop_settles_at_known_time(self):
+        code, values, log = run_deck(fake_lock_deck("2u"))
+        self.assertEqual(code, 0, log[-2000:])
+        # 1% of a first-order step: tau ln(100) after release
+        self.assertAlmostEqual(values["settle_us"], 2 * 4.60517, delta=0.3)
+        self.assertAlmostEqual(values["ictl_m_ua"], 100.0, delta=0.1)
+        self.assertLess(values["code_step_pct"], 0.1)
+
+    def test_slower_loop_reads_its_own_settling(self):
+        code, values, log = run_deck(fake_lock_deck("5u"))
+        self.assertEqual(code, 0, log[-2000:])
+        self.assertAlmostEqual(values["settle_us"], 5 * 4.60517, delta=0.5)
+        self.assertAlmostEqual(values["ictl_m_ua"], 100.0, delta=0.1)
+
+    def test_slow_loop_is_not_passed_on_an_early_value(self):
+        # A 12 us loop reaches 1% only 55 us after release; its eight-period averages still
+        # differ by 0.7% at the end of the record, so the lock fails instead of passing settle.
+        code, values, log = run_deck(fake_lock_deck("12u"))
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("settle_us", values)
+
+    def test_loop_that_never_settles_fails(self):
+        code, values, log = run_deck(fake_lock_deck("60u"))
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("settle_us", values)
+
+
+# HELD SESSION CHECK
+class HoldCheck(unittest.TestCase):
+    def test_equal_values_pass(self):
+        self.assertEqual(lockrun.check_hold(100.0, 100.0), 0.0)
+
+    def test_off_by_two_tenths_fails_either_way(self):
+        for locked, held in ((100.0, 100.2), (100.2, 100.0), (100.0, 99.8), (99.8, 100.0)):
+            with self.assertRaises(lockrun.MeasureError):
+                lockrun.check_hold(locked, held)
+
+    def test_within_limit_passes_either_way(self):
+        for locked, held in ((100.0, 100.05), (100.05, 100.0)):
+            self.assertLess(lockrun.check_hold(locked, held), 1e-3)
+
+
+# PARSING AND PINS
+class Parsing(unittest.TestCase):
+    def test_results_and_other_lines(self):
+        values = lockrun.parse("settle_us = 12.5\nvint_v = 1.6e0\nnot a result\nx = \n")
+        self.assertEqual(values, {"settle_us": 12.5, "vint_v": 1.6})
+
+    def test_garbled_number_fails(self):
+        with self.assertRaises(lockrun.MeasureError):
+            lockrun.parse("settle_us = 1.2.3\n")
+
+    def test_missing_result_fails(self):
+        with self.assertRaises(lockrun.MeasureError):
+            lockrun.need({"vint_v": 1.6}, "vint_v", "ictl_m_ua")
+
+    def test_code_and_trim_pins(self):
+        netlist, _ = lockrun.lock_netlist(56, 8)
+        high = set(re.findall(r"^v[ct]\d (code\d|trim\d) 0 \{vddd\}$", netlist, flags=re.M))
+        self.assertEqual(high, {"code5", "code4", "code3", "trim3"})
+        netlist, _ = lockrun.lock_netlist(1, 7)
+        high = set(re.findall(r"^v[ct]\d (code\d|trim\d) 0 \{vddd\}$", netlist, flags=re.M))
+        self.assertEqual(high, {"code0", "trim0", "trim1", "trim2"})
+
+    def test_missing_header_fails(self):
+        saved = os.environ.pop("SIGNOFF_HEADER", None)
+        try:
+            with self.assertRaises(lockrun.MeasureError):
+                lockrun.header()
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_HEADER"] = saved
+
+
+if __name__ == "__main__":
+    unittest.main()
