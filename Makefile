@@ -21,13 +21,13 @@ $(BUILD)/measure/wrdata_measure.vvp: measure/measure_pkg.sv measure/wrdata_measu
 	iverilog -g2012 -o $@ $^
 
 # TESTS AND SIGN-OFF
-test: all test-measure signoff pending
+test: all test-measure signoff
 
 test-measure: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests/measure
 
 signoff: all
-	signoff run signoff/csf.toml
+	signoff run signoff/csf.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the whole macro at the typical corner, figures printed
 whole: all

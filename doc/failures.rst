@@ -35,3 +35,77 @@ node_load: common-mode loop phase margin
   Fix: 0.6 um loads (a quarter of the gate capacitance) and 0.25 pF compensation from each side
   to the load gates. The overshoot is 1% at 20 and 200 uA. The noise at 1 MHz rose from 30.6 to
   31.7 nV/rtHz in the same hand run.
+
+Tuning loop
+-----------
+
+phase_det: quad saturated
+  Cause: cascode gates referred to vcm (vcm plus one PMOS Vsg) left the quad collectors 0.35 V
+  below vcm, because body effect raises the cascode Vgs to about 1.07 V. The quad collector
+  junction was 0.5 V forward at tt.
+  Fix: the cascode gates sit at vcc through a buffered copy of pdn.
+
+vi_conv: floor dead at low vint
+  Cause: the 8 uA floor sink sat on the follower node, which is in triode near 0 V, so ictl_m was
+  4 uA instead of 40 uA at vint = 0.
+  Fix: the floor is drawn from the core diode node.
+
+loop_int: loop too slow
+  Cause: with 20 pF the loop bandwidth was about 24 kHz.
+  Fix: 12 pF, about 44 kHz.
+
+loop_int: integrator phase margin 27 to 34 degrees
+  Cause: with a 1 Mohm ripple resistor the crossover moved to 23 MHz, near the folding-node poles.
+  Fix: 2 pF on the OTA output, 90 degrees at every corner in the stability bench.
+
+stability bench: combined deck fails its operating point
+  Cause: with the amplifier loops and both filters in one deck, gmin stepping, source stepping
+  and the transient operating point all fail at one corner or another. reltol 1e-4 made it worse.
+  Not fixed: the common-mode loops are left out of the deck, so pm_cmfb stays pending.
+
+Bias and reference
+------------------
+
+bias_gen: start-up device stuck on at slow_cold, 3.6 V
+  Cause: the long pull-down of the start-up branch drew 3.4 uA cold against 3.8 uA from the
+  half-width sense mirror, so ibleed settled at 9.77 uA instead of 7.6 uA.
+  Fix: a full-width sense mirror and a 100 um pull-down.
+
+ref_driver: LO common mode 24 to 37 mV low
+  Cause: mirror-ratio error and channel-length modulation against a weak error pair.
+  Fix: longer loads, a stronger error pair and a re-centred tail.
+
+ref_driver: LO common-mode loop at 21 degrees
+  Cause: the wider loads moved the mirror-gate pole down to about 16 MHz.
+  Fix: a 1:2.5 mirror with a 24 uA error tail and 20 kohm degeneration, about 60 degrees.
+
+bias_gen: vcm follower did not fit at slow_cold
+  Cause: an hv NMOS follower needs 1.1 to 1.2 V of Vgs with body effect, more than 3.0 V allows.
+  Fix: an NMOS-input five-transistor OTA buffer.
+
+DAC
+---
+
+dac bench: ringing steps with trapezoidal integration
+  Cause: trap rang at codes 104 and 120 with a 100 ns step limit and read 0.82 LSB.
+  Fix: gear with a 50 ns step limit, 0.9998 LSB nominal.
+
+Whole macro
+-----------
+
+csf_top operating point with the logic running
+  Cause: the DC operating point of csf_top with the d_cosim logic had not converged after 11
+  minutes of CPU.
+  Fix: the lock and whole records start from zero with uic and ramp both supplies, and the held
+  sessions hold the logic lines static, which converges in 27 s.
+
+csf_top transient stops at 15 to 17 us
+  Cause: not found yet. The lock transient stops with "timestep too small" at 15.75 us (reltol
+  1e-3) and at 17.25 us (reltol 1e-4), reported at bias_gen Q1, while every observed node is
+  quiet there. Attempts so far: reltol 1e-3 and 1e-4, gear, a 20 ns step limit. Not fixed, so
+  every lock-first row stands in signoff/pending.
+
+Power-down operating point of csf_top
+  Cause: it does not converge at slow_cold or fast_hot. loop_int has no power-down input, so its
+  nodes are undriven once its bias stops, which is the likely cause.
+  Not fixed: listed in signoff/pending.
