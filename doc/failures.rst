@@ -102,7 +102,8 @@ csf_top operating point with the logic running
 csf_top transient stops at 15 to 17 us
   Cause: not found yet. The lock transient stops with "timestep too small" at 15.75 us (reltol
   1e-3) and at 17.25 us (reltol 1e-4), reported at bias_gen Q1, while every observed node is
-  quiet there. Attempts so far: reltol 1e-3 and 1e-4, gear, a 20 ns step limit. Not fixed, so
+  quiet there. Attempts so far: reltol 1e-3 and 1e-4, gear, a 20 ns step limit, and rshunt of
+  1e12 ohm on every node (still 15.75 us), so it is not a floating node. Not fixed, so
   every lock-first row stands in signoff/pending.
 
 Power-down operating point of csf_top
