@@ -10,13 +10,13 @@ vcc vcc 0 pwl(0 0 1u {vdd})
 vdd_d vddd 0 pwl(0 0 1u {vddd})
 vsig sig 0 0
 vpd pd 0 pwl(0 0 1u {vddd} 3u {vddd} 3.002u 0)
-vc6 code6 0 pwl(0 0 45u 0 45.01u {vddd})
-vc5 code5 0 pwl(0 0 45u 0 45.01u {vddd})
-vc4 code4 0 pwl(0 0 45u 0 45.01u {vddd})
-vc3 code3 0 pwl(0 0 45u 0 45.01u {vddd})
-vc2 code2 0 pwl(0 0 45u 0 45.01u {vddd})
-vc1 code1 0 pwl(0 0 45u 0 45.01u {vddd})
-vc0 code0 0 pwl(0 0 45u 0 45.01u {vddd})
+vc6 code6 0 0
+vc5 code5 0 0
+vc4 code4 0 0
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
 vt3 trim3 0 {vddd}
 vt2 trim2 0 0
 vt1 trim1 0 0
@@ -25,68 +25,100 @@ vt0 trim0 0 0
 xdut inp inn outp outn vcm clk_ref code6 code5 code4 code3 code2 code1 code0
 + trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 xtrtol=7
 .control
-save i(v.xdut.vprobe_m) v(vint) v(xdut.lpp) v(xdut.lpn) v(ready)
+save i(v.xdut.vprobe_m) v(vint) v(xdut.lpp) v(xdut.lpn) v(vddd)
 let release = 3u
 let period8 = 4u
 
 * LOCK RECORD
-* The final value is taken only when two successive eight-period averages agree within 0.1%.
-* A loop that has not converged by t_hold fails here, since it misses the settle row anyway.
-let t_hold = 45u
-tran 2n 57u 0 20n uic
-if length(time) < 100
+* The record runs in chunks of eight reference periods and ends once the last two eight-period
+* averages of ictl_m agree within 0.1%. A loop still moving at t_limit fails here, since it misses
+* the settle row anyway.
+let t_limit = release + 44u
+let t_check = release + 3*period8
+stop when time > $&t_check
+tran 2n 200u 0 20n uic
+let locked = 0
+let avg_a = 0
+let avg_b = 0
+let ta = 0
+let tb = 0
+while t_check lt t_limit
+  let t_end = time[length(time)-1]
+  if t_end lt t_check
+    echo "lock record stopped early"
+    quit 1
+  end
+  let ta = t_check - 2*period8
+  let tb = t_check - period8
+  meas tran avg_a avg i(v.xdut.vprobe_m) from=$&ta to=$&tb
+  meas tran avg_b avg i(v.xdut.vprobe_m) from=$&tb to=$&t_check
+  if avg_b gt 1e-6
+    if abs(avg_b - avg_a) lt 1e-3*avg_b
+      let locked = 1
+      break
+    end
+  end
+  delete all
+  let t_check = t_check + period8
+  stop when time > $&t_check
+  resume
+end
+if length(time) lt 100
   echo "lock transient did not run"
   quit 1
 end
-let ta = t_hold - 2*period8
-let tb = t_hold - period8
-let avg_a = 0
-let avg_b = 0
-meas tran avg_a avg i(v.xdut.vprobe_m) from=$&ta to=$&tb
-meas tran avg_b avg i(v.xdut.vprobe_m) from=$&tb to=$&t_hold
-if avg_b < 1e-6
-  echo "no control current at the end of the lock record"
+if locked eq 0
+  echo "lock did not converge by t_limit"
   quit 1
 end
-let change = abs(avg_b - avg_a)/avg_b
-if change > 1e-3
-  echo "lock did not converge by t_hold"
-  quit 1
-end
-let tcheck = t_hold
+let t_hold = t_check
 let final = avg_b
 let vint_final = -1
-meas tran vint_final avg v(vint) from=$&tb to=$&tcheck
+meas tran vint_final avg v(vint) from=$&tb to=$&t_hold
 
-* SETTLING, last exit from the 1% band
-let hi = 1.01*final
-let lo = 0.99*final
-let t_hi = 0
-let t_lo = 0
-meas tran t_hi when i(v.xdut.vprobe_m)=$&hi cross=last from=$&release to=$&t_hold
-meas tran t_lo when i(v.xdut.vprobe_m)=$&lo cross=last from=$&release to=$&t_hold
-let t_last = t_hi
-if t_lo > t_hi
-  let t_last = t_lo
-end
+* SETTLING, last sample outside the 1% band
+let outside = abs(i(v.xdut.vprobe_m) - final) gt 0.01*final
+let t_out = time*outside*(time ge release)*(time le t_hold)
+let t_last = vecmax(t_out)
 let settle_us = (t_last - release)*1e6
+if t_last lt release
+  let settle_us = 0
+end
 let ictl_m_ua = final*1e6
+let t_lock_us = t_hold*1e6
 echo "settle_us = $&settle_us"
 echo "ictl_m_ua = $&ictl_m_ua"
 echo "vint_v = $&vint_final"
+echo "t_lock_us = $&t_lock_us"
 
 * MASTER AMPLITUDE AT LOCK
 let lp_diff = v(xdut.lpp)-v(xdut.lpn)
 let lp_peak = -1
-meas tran lp_peak max lp_diff from=$&tb to=$&tcheck
+meas tran lp_peak max lp_diff from=$&tb to=$&t_hold
 let lp_peak_mv = lp_peak*1e3
 echo "master_lp_peak_mv = $&lp_peak_mv"
 
-* FULL-SCALE CODE STEP, 0 to 127 at t_hold
+* FULL-SCALE CODE STEP, 0 to 127 once locked
+let vlogic = v(vddd)[length(time)-1]
+alter vc6 = $&vlogic
+alter vc5 = $&vlogic
+alter vc4 = $&vlogic
+alter vc3 = $&vlogic
+alter vc2 = $&vlogic
+alter vc1 = $&vlogic
+alter vc0 = $&vlogic
 let tstep = t_hold
-let tend = 57u
+let tend = t_hold + 3*period8
+delete all
+stop when time > $&tend
+resume
+let t_end = time[length(time)-1]
+if t_end lt tend
+  echo "code step record stopped early"
+  quit 1
+end
 let dev_max = -1
 let dev_min = -1
 meas tran dev_max max i(v.xdut.vprobe_m) from=$&tstep to=$&tend
@@ -94,7 +126,7 @@ meas tran dev_min min i(v.xdut.vprobe_m) from=$&tstep to=$&tend
 let step_up = abs(dev_max - final)
 let step_dn = abs(final - dev_min)
 let code_step_pct = 100*step_up/abs(final)
-if step_dn > step_up
+if step_dn gt step_up
   let code_step_pct = 100*step_dn/abs(final)
 end
 echo "code_step_pct = $&code_step_pct"

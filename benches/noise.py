@@ -6,12 +6,13 @@ import sys
 sys.path.insert(0, os.path.join(os.getcwd(), "measure"))
 import lockrun
 
+# Several points a sweep: a one-point sweep is a scalar in ngspice, which cannot be indexed.
 ANALYSIS = """
-ac lin 1 1meg 1meg
+ac dec 10 1meg 2meg
 let gain = mag(v(outp)-v(outn))
 let gain_1m = gain[0]
 echo "gain_1m = $&gain_1m"
-noise v(outp,outn) vsig lin 1 1meg 1meg
+noise v(outp,outn) vsig lin 2 1meg 2meg
 setplot noise1
 let out_1m = onoise_spectrum[0]
 echo "onoise_1m = $&out_1m"

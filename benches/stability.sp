@@ -19,7 +19,7 @@ vsp sp vcm 0
 vsn sn vcm 0
 vrst rst 0 0
 xpd lop lon sp sn ipdp ipdn vcm vcc 0 ib2 pdn phase_det
-xint ipdp ipdn vint vcc 0 ib3 rst loop_int
+xint ipdp ipdn vint vcc 0 ib3 rst pdn loop_int
 ldc xint.vo xint.sum 1e6
 iinj 0 xint.vref dc 0 ac 1u
 

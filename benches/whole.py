@@ -1,9 +1,10 @@
 """The whole macro with its logic, from a supply ramp to a power-down from operation.
 
 vcc comes up while vddd is still at 0 V, then vddd, both with the VGA driving from the vcm pin.
-After pd release and lock, a multitone at code 56 gives the cutoff, then a code step to 126, a
-full-scale input and a power-down with the VGA still driving. Every npn13G2 instance carries a
-Vce measure over the whole record.
+After pd release the record runs until the lock has settled, then a multitone at code 56 gives
+the cutoff, then a code step to 126, a full-scale input and a power-down with the VGA still
+driving. The later events are switched by alter at pauses of the record, so their times follow
+the lock. Every npn13G2 instance carries a Vce measure over the whole record.
 """
 
 import os
@@ -15,44 +16,48 @@ sys.path.insert(0, os.path.join(os.getcwd(), "measure"))
 import lockrun
 
 T_VCC, T_VDDD, T_RELEASE = 4e-6, 6e-6, 8e-6     # ends of the ramps, pd release
-T_LOCKED = T_RELEASE + 36e-6                      # settle row is 30 us
+PERIOD8 = 4e-6                                    # eight reference periods
+T_LIMIT = T_RELEASE + 44e-6                       # longest lock record
 TONES = [2e6, 14e6, 16e6, 18e6, 20e6, 22e6, 24e6, 26e6]
 TONE_PEAK = 0.01                                  # 10 mV a tone, differential
-T_TONES, T_TONE_SETTLE, T_TONE_WINDOW = T_LOCKED, 1e-6, 1e-6
-T_STEP = T_TONES + T_TONE_SETTLE + T_TONE_WINDOW  # code 56 to 126
-T_FULL = T_STEP + 2e-6                            # full-scale input, 0.5 V peak-to-peak
-FULL_PEAK, FULL_FREQ = 0.25, 5e6
-T_PD = T_FULL + 2e-6                              # pd raised with the VGA driving
-T_END = T_PD + 2e-6
+TONE_SETTLE, TONE_WINDOW = 1e-6, 1e-6
+FULL_PEAK, FULL_FREQ = 0.25, 5e6                  # full-scale input, 0.5 V peak-to-peak
+PHASE = 2e-6                                      # length of each later phase
+EDGE = "10k"                                      # with 1 pF, 10 ns edges on switched pins
+CODE_BEFORE, CODE_AFTER = 56, 126
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
 
 
+def switched(name, node, points):
+    """A pin driven by its power-up PWL plus a DC source that alter can step, through an RC edge."""
+    return (f"{name} {node}_s {node}_x " + pwl(points) + "\n"
+            f"{name}x {node}_x 0 0\n"
+            f"r{name} {node}_s {node} {EDGE}\n"
+            f"c{name} {node} 0 1p")
+
+
 def stimulus(netlist):
-    """Replace the lock deck's static supplies and pins by the whole bench's sequence."""
+    """Replace the lock deck's supplies, pins and signal by the whole bench's sequence."""
     ramp = 0.2e-6
     replacements = {
         r"^vcc vcc 0 .*$": "vcc vcc 0 " + pwl([(0, 0), (T_VCC, "{vdd}")]),
         r"^vdd_d vddd 0 .*$": "vdd_d vddd 0 " + pwl([(0, 0), (T_VCC, 0), (T_VDDD, "{vddd}")]),
-        r"^vpd pd 0 .*$": "vpd pd 0 " + pwl([(0, 0), (T_VCC, 0), (T_VDDD, "{vddd}"),
-                                             (T_RELEASE, "{vddd}"), (T_RELEASE + ramp, 0),
-                                             (T_PD, 0), (T_PD + ramp, "{vddd}")]),
+        r"^vpd pd 0 .*$": switched("vpd", "pd", [(0, 0), (T_VCC, 0), (T_VDDD, "{vddd}"),
+                                                 (T_RELEASE, "{vddd}"), (T_RELEASE + ramp, 0)]),
     }
     for pattern, line in replacements.items():
-        netlist, count = re.subn(pattern, line, netlist, flags=re.M)
+        netlist, count = re.subn(pattern, lambda _: line, netlist, flags=re.M)
         if count != 1:
             raise lockrun.MeasureError(f"whole: no line for {pattern}")
 
-    # code 56 until the step, then 126; trim 8 throughout
+    # code 56 from the vddd ramp on, trim 8
     for bit in range(7):
-        before, after = (56 >> bit) & 1, (126 >> bit) & 1
-        level = lambda on: "{vddd}" if on else 0
-        line = (f"vc{bit} code{bit} 0 " +
-                pwl([(0, 0), (T_VCC, 0), (T_VDDD, level(before)), (T_STEP, level(before)),
-                     (T_STEP + ramp, level(after))]))
-        netlist, count = re.subn(rf"^vc{bit} code{bit} 0 .*$", line, netlist, flags=re.M)
+        level = "{vddd}" if (CODE_BEFORE >> bit) & 1 else 0
+        line = switched(f"vc{bit}", f"code{bit}", [(0, 0), (T_VCC, 0), (T_VDDD, level)])
+        netlist, count = re.subn(rf"^vc{bit} code{bit} 0 .*$", lambda _: line, netlist, flags=re.M)
         if count != 1:
             raise lockrun.MeasureError(f"whole: no code pin {bit}")
     line = "vt3 trim3 0 " + pwl([(0, 0), (T_VCC, 0), (T_VDDD, "{vddd}")])
@@ -60,15 +65,115 @@ def stimulus(netlist):
     if count != 1:
         raise lockrun.MeasureError("whole: no trim pin 3")
 
-    # multitone until the code step, the full-scale tone after it
+    # multitone and full-scale tone, each gated by a switched level
     tones = " + ".join(f"sin(6.283185307*{freq:.6g}*time)" for freq in TONES)
-    gate = f"(time >= {T_TONES:.6g})*(time < {T_STEP:.6g})"
-    full = f"(time >= {T_FULL:.6g})*{FULL_PEAK}*sin(6.283185307*{FULL_FREQ:.6g}*(time-{T_FULL:.6g}))"
-    line = f"bsig sig 0 v={gate}*{TONE_PEAK}*({tones}) + {full}"
-    netlist, count = re.subn(r"^vsig sig 0 0\s*$", line, netlist, flags=re.M)
+    line = "\n".join([
+        f"bsig sig 0 v=v(gate_tones)*{TONE_PEAK}*({tones})"
+        f" + v(gate_full)*{FULL_PEAK}*sin(6.283185307*{FULL_FREQ:.6g}*time)",
+        switched("vgt", "gate_tones", [(0, 0)]),
+        switched("vgf", "gate_full", [(0, 0)]),
+    ])
+    netlist, count = re.subn(r"^vsig sig 0 0\s*$", lambda _: line, netlist, flags=re.M)
     if count != 1:
         raise lockrun.MeasureError("whole: no signal source")
     return netlist
+
+
+def sequence():
+    """The record: lock until settled, then tones, code step, full-scale input, power-down."""
+    code_alters = []
+    for bit in range(7):
+        before, after = (CODE_BEFORE >> bit) & 1, (CODE_AFTER >> bit) & 1
+        if before != after:
+            sign = "" if after else "-"
+            code_alters.append(f"alter vc{bit}x = {sign}$&vlogic")
+    return "\n".join([
+        f"let release = {T_RELEASE:.6g}",
+        f"let period8 = {PERIOD8:.6g}",
+        f"let t_limit = {T_LIMIT:.6g}",
+        "let t_check = release + 3*period8",
+        "stop when time > $&t_check",
+        "tran 2n 300u 0 2n uic",
+        "let locked = 0",
+        "while t_check lt t_limit",
+        "  let t_end = time[length(time)-1]",
+        "  if t_end lt t_check",
+        '    echo "whole: record stopped early"',
+        "    quit 1",
+        "  end",
+        "  let ta = t_check - 2*period8",
+        "  let tb = t_check - period8",
+        "  meas tran avg_a avg i(v.xdut.vprobe_m) from=$&ta to=$&tb",
+        "  meas tran avg_b avg i(v.xdut.vprobe_m) from=$&tb to=$&t_check",
+        "  if avg_b gt 1e-6",
+        "    if abs(avg_b - avg_a) lt 1e-3*avg_b",
+        "      let locked = 1",
+        "      break",
+        "    end",
+        "  end",
+        "  delete all",
+        "  let t_check = t_check + period8",
+        "  stop when time > $&t_check",
+        "  resume",
+        "end",
+        "if locked eq 0",
+        '  echo "whole: lock did not converge by t_limit"',
+        "  quit 1",
+        "end",
+        "let t_lock = t_check",
+        "let t_lock_us = t_lock*1e6",
+        'echo "t_lock_us = $&t_lock_us"',
+        "let vlogic = v(vddd)[length(time)-1]",
+        "",
+        "* MULTITONE AT CODE 56",
+        "alter vgtx = 1",
+        f"let t_next = t_lock + {TONE_SETTLE + TONE_WINDOW:.6g}",
+        "delete all",
+        "stop when time > $&t_next",
+        "resume",
+        "let t_end = time[length(time)-1]",
+        "if t_end lt t_next",
+        '  echo "whole: record stopped early"',
+        "  quit 1",
+        "end",
+        "alter vgtx = 0",
+        "",
+        f"* CODE STEP TO {CODE_AFTER}",
+        *code_alters,
+        f"let t_next = t_next + {PHASE:.6g}",
+        "delete all",
+        "stop when time > $&t_next",
+        "resume",
+        "let t_end = time[length(time)-1]",
+        "if t_end lt t_next",
+        '  echo "whole: record stopped early"',
+        "  quit 1",
+        "end",
+        "",
+        "* FULL-SCALE INPUT",
+        "alter vgfx = 1",
+        f"let t_next = t_next + {PHASE:.6g}",
+        "delete all",
+        "stop when time > $&t_next",
+        "resume",
+        "let t_end = time[length(time)-1]",
+        "if t_end lt t_next",
+        '  echo "whole: record stopped early"',
+        "  quit 1",
+        "end",
+        "",
+        "* POWER-DOWN WITH THE VGA DRIVING",
+        "alter vpdx = $&vlogic",
+        f"let t_next = t_next + {PHASE:.6g}",
+        "delete all",
+        "stop when time > $&t_next",
+        "resume",
+        "let t_end = time[length(time)-1]",
+        "if t_end lt t_next",
+        '  echo "whole: record stopped early"',
+        "  quit 1",
+        "end",
+    ])
 
 
 def probes(workdir, files):
@@ -83,7 +188,7 @@ def probes(workdir, files):
 
 
 def measure(workdir):
-    netlist, _ = lockrun.lock_netlist(56, 8)
+    netlist, _ = lockrun.lock_netlist(CODE_BEFORE, 8)
     netlist = stimulus(netlist)
     base = "whole macro\n" + lockrun.header() + lockrun.cells() + netlist
     base_path = os.path.join(workdir, "whole_base.sp")
@@ -92,30 +197,35 @@ def measure(workdir):
     save, vce = probes(workdir, [base_path, os.environ["SIGNOFF_NETLIST"]])
 
     record = os.path.join(workdir, "tones.dat")
-    t0 = T_TONES + T_TONE_SETTLE
     control = "\n".join([
         save,
-        ".save v(outp) v(outn) i(vcc) v(vgap) v(inp)",
+        ".save v(outp) v(outn) i(vcc) v(vgap) v(inp) i(v.xdut.vprobe_m) v(vddd)",
+        ".option method=gear reltol=1e-3 xtrtol=7",
         ".control",
-        f"tran 1n {T_END:.6g} uic",
+        sequence(),
+        "",
+        "* FIGURES",
         vce,
-        f"meas tran supply_avg avg i(vcc) from={T_TONES - 4e-6:.6g} to={T_TONES:.6g}",
+        "let t_supply = t_lock - period8",
+        "meas tran supply_avg avg i(vcc) from=$&t_supply to=$&t_lock",
         "let supply_ma = -supply_avg*1e3",
         'echo "supply_ma = $&supply_ma"',
         f"meas tran input_pd max par('abs(v(vgap)-v(inp))/200') from=1e-6 to={T_RELEASE:.6g}",
         "let input_pd_ua = input_pd*1e6",
         'echo "input_pd_ua = $&input_pd_ua"',
-        "linearize",
+        "linearize v(outp) v(outn)",
         "let vout = v(outp)-v(outn)",
         f"wrdata {record} vout",
         ".endc",
         ".end",
     ])
     values = lockrun.run(base + control + "\n", "whole", workdir)
-    supply, input_pd, vce_max = lockrun.need(values, "supply_ma", "input_pd_ua", "vce_max_v")
-    tones = lockrun.tone_gains(record, TONES, TONE_PEAK, t0, T_TONE_WINDOW)
+    supply, input_pd, vce_max, t_lock_us = lockrun.need(values, "supply_ma", "input_pd_ua",
+                                                        "vce_max_v", "t_lock_us")
+    start = t_lock_us * 1e-6 + TONE_SETTLE
+    tones = lockrun.tone_gains(record, TONES, TONE_PEAK, start, TONE_WINDOW)
     return {"fc20_mhz": tones["f3db"] / 1e6, "supply_ma": supply, "vce_max_v": vce_max,
-            "input_pd_ua": input_pd}
+            "input_pd_ua": input_pd, "t_lock_us": t_lock_us}
 
 
 if __name__ == "__main__":

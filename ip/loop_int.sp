@@ -1,5 +1,9 @@
 * loop integrator, current conveyor into a folded-cascode Miller integrator
-.subckt loop_int iinp iinn vint vcc gnd ibias rst
+.subckt loop_int iinp iinn vint vcc gnd ibias rst pdn
+
+* POWER-DOWN COMPLEMENT
+xmip pdb pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; logic only
+xmin pdb pdn gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; logic only
 
 * BIAS MIRROR, 2.5 uA units
 xmb1 ibias ibias gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; W/L 2 keeps the folding nodes near 0.2 V
@@ -81,6 +85,18 @@ xmrs vo rst sum gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * RIPPLE POLE, 400 kHz
 xrrp vo vint gnd rhigh w=0.5u l=310u            ; about 1 Mohm, light enough to leave the OTA its gain
 xcrp vint gnd cap_cmim w=16.3u l=16.3u          ; 0.4 pF
+
+* POWER-DOWN HOLDS
+* Every mirror is turned off from both rails, the output and vint go to gnd, and the conveyor
+* inputs go to vcc, where the detector's cascodes leave them anyway.
+xhib ibias pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; switch
+xhpb pb pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; switch
+xhvo vo pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; switch, 12 pF to discharge within the 1 us reset
+xhsum sum pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; switch
+xhip iinp pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; switch
+xhin iinn pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; switch
+xhf1 f1 pdb gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; switch, folding nodes
+xhf2 f2 pdb gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; switch
 
 * WIRE LOADS, estimated
 cwip iinp gnd 20f

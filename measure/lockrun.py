@@ -1,8 +1,10 @@
 """Lock the master loop on csf_top, then hold vint and run a slave measurement.
 
 Every session of one sample reads the netlist of benches/lock.sp, so the mismatch draws agree.
-The held session adds a source on vint and holds the logic lines static, because ngspice cannot
-clock the d_cosim logic in a DC operating point.
+The lock session leaves the slave and the DAC out (csf_top's slave=0), which halves its CPU
+without moving a draw of the loop blocks. The held session has them back, adds a source on vint
+and holds the logic lines static, because ngspice cannot clock the d_cosim logic in a DC
+operating point. The 0.1% check on ictl_m at the held vint guards both differences.
 """
 
 import math
@@ -87,10 +89,19 @@ def lock_control(control):
     """The lock deck's control section up to the code step, closed."""
     if CODE_STEP_MARK not in control:
         raise MeasureError("lock deck has no code step marker")
-    control, count = re.subn(r"^tran 2n 57u ", "tran 2n 45.2u ", control.split(CODE_STEP_MARK)[0], flags=re.M)
-    if count != 1:
-        raise MeasureError("lock deck has no lock transient to shorten")
+    control = control.split(CODE_STEP_MARK)[0]
+    if not re.search(r"^tran ", control, flags=re.M):
+        raise MeasureError("lock deck has no lock transient")
     return ".control" + control + ".endc\n.end\n"
+
+
+def without_slave(netlist):
+    """The lock netlist with the slave and the DAC left out, and the open outputs tied off."""
+    netlist, count = re.subn(r"(\+ trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top)",
+                             r"\1 slave=0", netlist)
+    if count != 1:
+        raise MeasureError("could not leave the slave out of xdut")
+    return netlist + "rtie_p outp 0 1g\nrtie_n outn 0 1g\n"
 
 
 # RUNS
@@ -106,7 +117,8 @@ def run(deck_text, name, workdir):
     if proc.returncode != 0:
         raise MeasureError(f"ngspice failed in {name} (exit {proc.returncode})")
     lowered = log.lower()
-    for marker in ("fatal error", "no convergence", "timestep too small", "simulation interrupted"):
+    # "simulation interrupted" is not a failure here: the lock record pauses at every check.
+    for marker in ("fatal error", "no convergence", "timestep too small", "aborted"):
         if marker in lowered:
             raise MeasureError(f"ngspice reported '{marker}' in {name}")
     return parse(log)
@@ -134,10 +146,11 @@ def need(values, *names):
 def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
     """Lock from power-down release; returns the settled vint and ictl_m."""
     netlist, control = lock_netlist(code, trim)
+    netlist = without_slave(netlist)
     deck = "lock session\n" + header(temp, vdd, vddd) + cells() + netlist + lock_control(control)
     values = run(deck, tag, workdir)
-    vint, ictl = need(values, "vint_v", "ictl_m_ua")
-    return {"vint": vint, "ictl_m_ua": ictl, "settle_us": values.get("settle_us")}
+    vint, ictl, settle = need(values, "vint_v", "ictl_m_ua", "settle_us")
+    return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle}
 
 
 def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=None,

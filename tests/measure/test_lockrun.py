@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -12,7 +13,7 @@ import lockrun  # noqa: E402
 FAKE = os.path.join(ROOT, "tests", "cases", "lockrun", "fake_macro.sp")
 
 
-def fake_lock_deck(tau):
+def fake_lock_deck(tau, start=0):
     """The lock bench's own netlist and control section around a macro whose lock is known."""
     text = open(os.path.join(ROOT, "benches", "lock.sp")).read()
     body, control = text.split(".control", 1)
@@ -21,7 +22,7 @@ def fake_lock_deck(tau):
     body = re.sub(r"^\.include \$ROOT/benches/board\.inc$", lambda _: board, body, flags=re.M)
     body = re.sub(r"^\.include .*$", "", body, flags=re.M)
     title, rest = body.split("\n", 1)
-    deck = (title + "\n" + f".param tau={tau} vdd=3.3 vddd=1.2\n" + open(FAKE).read() + rest
+    deck = (title + "\n" + f".param tau={tau} start={start} vdd=3.3 vddd=1.2\n" + open(FAKE).read() + rest
             + ".control" + control)
     return deck
 
@@ -52,9 +53,18 @@ class LockControl(unittest.TestCase):
         self.assertAlmostEqual(values["settle_us"], 5 * 4.60517, delta=0.5)
         self.assertAlmostEqual(values["ictl_m_ua"], 100.0, delta=0.1)
 
+    def test_approach_from_above_reads_its_settling(self):
+        # vint starts at 2 (1 - exp(-1.5)) = 1.554 at release and falls to 1, so ictl_m never
+        # crosses the upper edge of the band from below: 0.554 exp(-t/tau) = 0.01 at 8.03 us.
+        code, values, log = run_deck(fake_lock_deck("2u", start=2))
+        self.assertEqual(code, 0, log[-2000:])
+        self.assertAlmostEqual(values["settle_us"], 2 * math.log(55.4), delta=0.3)
+        self.assertAlmostEqual(values["ictl_m_ua"], 100.0, delta=0.1)
+
     def test_slow_loop_is_not_passed_on_an_early_value(self):
         # A 12 us loop reaches 1% only 55 us after release; its eight-period averages still
-        # differ by 0.7% at the end of the record, so the lock fails instead of passing settle.
+        # differ by 1.4% at the end of the longest record, so the lock fails instead of passing
+        # settle.
         code, values, log = run_deck(fake_lock_deck("12u"))
         self.assertNotEqual(code, 0)
         self.assertNotIn("settle_us", values)
@@ -101,6 +111,14 @@ class Parsing(unittest.TestCase):
         netlist, _ = lockrun.lock_netlist(1, 7)
         high = set(re.findall(r"^v[ct]\d (code\d|trim\d) 0 \{vddd\}$", netlist, flags=re.M))
         self.assertEqual(high, {"code0", "trim0", "trim1", "trim2"})
+
+    def test_lock_session_leaves_the_slave_out(self):
+        netlist, _ = lockrun.lock_netlist(56, 8)
+        lock_only = lockrun.without_slave(netlist)
+        self.assertRegex(lock_only, r"vddd 0 csf_top slave=0\n")
+        self.assertIn("rtie_p outp 0 1g", lock_only)
+        with self.assertRaises(lockrun.MeasureError):
+            lockrun.without_slave(netlist.replace("csf_top", "other_top"))
 
     def test_missing_header_fails(self):
         saved = os.environ.pop("SIGNOFF_HEADER", None)

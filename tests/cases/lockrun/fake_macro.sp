@@ -1,8 +1,9 @@
-* stand-in macro for the lock control tests: ictl_m rises to 100 uA with time constant tau
+* stand-in macro for the lock control tests: ictl_m moves to 100 uA with time constant tau,
+* starting from the level that vint reached from {start} before release
 .subckt csf_top inp inn outp outn vcm clk_ref code6 code5 code4 code3 code2 code1 code0
 + trim3 trim2 trim1 trim0 pd vint ready vcc vddd gnd logic_static=0 code=56 trim=8
 vcm vcm gnd 2.0
-vrelease x0 gnd pwl(0 0 3u 0 3.01u 1)
+vrelease x0 gnd pwl(0 {start} 3u {start} 3.01u 1)
 rtau x0 vint 1k
 ctau vint gnd {tau/1k}
 gictl gnd ictl_mo vint gnd 1e-4
