@@ -38,7 +38,7 @@ let period8 = 4u
 let t_limit = release + 44u
 let t_check = release + 3*period8
 stop when time > $&t_check
-tran 2n 200u 0 20n uic
+tran 2n 200u 0 5n uic
 let locked = 0
 let avg_a = 0
 let avg_b = 0
@@ -46,7 +46,7 @@ let ta = 0
 let tb = 0
 while t_check lt t_limit
   let t_end = time[length(time)-1]
-  if t_end lt t_check
+  if t_end lt t_check - 1n
     echo "lock record stopped early"
     quit 1
   end
@@ -100,8 +100,63 @@ meas tran lp_peak max lp_diff from=$&tb to=$&t_hold
 let lp_peak_mv = lp_peak*1e3
 echo "master_lp_peak_mv = $&lp_peak_mv"
 
-* FULL-SCALE CODE STEP, 0 to 127 once locked
+* REFERENCE STEP, 2% up once locked
+* The clock source is altered 0.1 us into a low half period, and its next rising edge stays where
+* it was, so only the frequency steps. ictl_m is averaged over each reference period, since its
+* ripple is a sixth of the step.
 let vlogic = v(vddd)[length(time)-1]
+let t_ref = t_hold + 0.25u
+let t_alter = t_hold + 0.1u
+delete all
+stop when time > $&t_alter
+resume
+let per_new = 0.5u/1.02
+let pw_new = 0.249u/1.02
+alter @vclk[pulse] = [ 0 $&vlogic $&t_ref 1n 1n $&pw_new $&per_new ]
+let n_avg = 24
+let t_ref_end = t_ref + n_avg*per_new
+delete all
+stop when time > $&t_ref_end
+resume
+let t_end = time[length(time)-1]
+if t_end lt t_ref_end - 1n
+  echo "reference step record stopped early"
+  quit 1
+end
+let period_avg = vector(n_avg)
+let k = 0
+let pa = 0
+while k lt n_avg
+  let pa_from = t_ref + k*per_new
+  let pa_to = pa_from + per_new
+  meas tran pa avg i(v.xdut.vprobe_m) from=$&pa_from to=$&pa_to
+  let period_avg[k] = pa
+  let k = k + 1
+end
+let final_ref = mean(period_avg[16,23])
+let ref_step = final_ref - final
+let ref_step_pct = 100*ref_step/final
+let ref_peak = vecmax(period_avg)
+if ref_step lt 0
+  let ref_peak = vecmin(period_avg)
+end
+let ref_step_overshoot_pct = 100*(ref_peak - final_ref)/ref_step
+let k = 0
+let last_out = -1
+while k lt n_avg
+  if abs(period_avg[k] - final_ref) gt 0.1*abs(ref_step)
+    let last_out = k
+  end
+  let k = k + 1
+end
+let ref_step_settle_us = (last_out + 1)*per_new*1e6
+echo "ref_step_pct = $&ref_step_pct"
+echo "ref_step_overshoot_pct = $&ref_step_overshoot_pct"
+echo "ref_step_settle_us = $&ref_step_settle_us"
+
+* FULL-SCALE CODE STEP, 0 to 127 once locked again
+let final = final_ref
+let t_hold = t_ref_end
 alter vc6 = $&vlogic
 alter vc5 = $&vlogic
 alter vc4 = $&vlogic
@@ -115,7 +170,7 @@ delete all
 stop when time > $&tend
 resume
 let t_end = time[length(time)-1]
-if t_end lt tend
+if t_end lt tend - 1n
   echo "code step record stopped early"
   quit 1
 end

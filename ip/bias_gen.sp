@@ -49,7 +49,7 @@ xmlb vcm mir vcc vcc sg13_hv_pmos w=8u l=2u as=4p ad=4p ps=17u pd=17u     $ same
 xmia mir vref tail gnd sg13_hv_nmos w=8u l=2u as=4p ad=4p ps=17u pd=17u   $ NMOS pair fits under 2.1 V at 3.0 V supply
 xmib vcm vcm tail gnd sg13_hv_nmos w=8u l=2u as=4p ad=4p ps=17u pd=17u    $ same as xmia
 xqt tail qa gnd gnd npn13G2 Nx=1 selft=0                                   $ copies Q1, Vce stays near 1 V
-xccm vcm gnd cap_cmim w=36.5u l=36.5u                                      $ 2 pF sets the buffer bandwidth near 8 MHz
+xccm vcm gnd cap_cmim w=36.5u l=36.5u                                      $ 2 pF sets the loop crossover near 3 MHz
 
 * POWER-DOWN HOLDS
 xhpg pg pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u    $ switch

@@ -15,7 +15,7 @@ import sys
 
 ROOT = os.getcwd()
 LOCK_DECK = os.path.join(ROOT, "benches", "lock.sp")
-CODE_STEP_MARK = "* FULL-SCALE CODE STEP"
+AFTER_LOCK_MARK = "* REFERENCE STEP"      # the lock bench goes on with its steps from here
 HOLD_LIMIT = 1e-3        # ictl_m at the held vint against the locked value
 
 RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -86,10 +86,10 @@ def inline(text):
 
 
 def lock_control(control):
-    """The lock deck's control section up to the code step, closed."""
-    if CODE_STEP_MARK not in control:
-        raise MeasureError("lock deck has no code step marker")
-    control = control.split(CODE_STEP_MARK)[0]
+    """The lock deck's control section up to the reference and code steps, closed."""
+    if AFTER_LOCK_MARK not in control:
+        raise MeasureError("lock deck has no marker after the lock")
+    control = control.split(AFTER_LOCK_MARK)[0]
     if not re.search(r"^tran ", control, flags=re.M):
         raise MeasureError("lock deck has no lock transient")
     return ".control" + control + ".endc\n.end\n"
