@@ -2,7 +2,7 @@ loop gain of the gm_bias beta-helper loop in the slave and the master
 .include $ROOT/ip/lpf5.sp
 .include $ROOT/ip/biquad_master.sp
 
-* Method: Bode's return ratio of the Q1 array, from a unit current injected at Q1's collectors (c1) and a replica Q1 unit that reads the array's transconductance, so the dc point and every load are kept.
+* Method: Bode's return ratio of the Q1 array, by a unit current into c1 and a replica Q1 unit, keeping the dc point and every load.
 * With the injection i into c1 and the returned current h*i (eight replica collector currents,
 * taken into c1), the return ratio is T = -h/(1+h).
 
