@@ -21,6 +21,26 @@ gm_bias: beta helper collector on vcc
   near 0.7 V at both extremes. Q2's base current is returned by a 1:256 PMOS mirror (M1, M2) from
   its collector current instead of a sensing npn.
 
+gm_bias: beta-helper loop margin
+  Cause: iin had only its own capacitance, so the loop crossed at 170 to 760 MHz with 44 to 59
+  degrees, and a 1% step of the control current rang by 16 to 20%. A plain 2 pF on iin still
+  left 43 degrees at 200 uA, because Q2 driving up to 120 tail bases adds lag from 10 MHz up.
+  Fix: 900 ohm in series with 2 pF from iin to gnd, which puts a zero near 90 MHz. The
+  loop_gm_bias deck reads 78 degrees or more at every corner at both ends of the range.
+
+gm_bias: Q2 near saturation
+  Cause: M2c's gate at three Vbe, less its body-affected Vgs of about 1.1 V, left Q2 at 0.14 to
+  0.28 V Vce with its collector junction forward at slow_cold and fast_hot.
+  First fix: an NMOS diode over two Vbe to ground with M1 widened to 16 um. Q2 sat at 0.55 to
+  0.75 V, but reached 1.7 to 1.86 V after pdn release while the control current was still zero.
+  Fix: the cascode bias (NMOS diode over one npn diode) stands on vtune instead of ground. Q2
+  sits at 0.62 to 0.68 V in operation and at 1.2 V with no control current.
+
+gm_bias: base-current return overcompensated
+  Cause: M2 returned 1/256 of Q2's collector current against a beta of 630 to 1000, a mirror
+  error of +0.44% at 20 uA.
+  Fix: M2 at 1/700 (22 um long), -0.03 to +0.04% at 20 uA.
+
 node_load: common-mode loop with a fixed-bias pair
   Cause: the pair tails came from resistors on vcm, so at code 0 the loop had to steer nearly all
   of its current away from the loads. The node common mode rose 270 mV above vcm, and a
@@ -50,6 +70,20 @@ vi_conv: floor dead at low vint
   4 uA instead of 40 uA at vint = 0.
   Fix: the floor is drawn from the core diode node.
 
+vi_conv: input pair in triode at slow_cold
+  Cause: the feedback input device drove the follower gate directly, so its drain sat one
+  follower Vgs above fb. Body effect lifts that Vgs above the PMOS threshold from about
+  vint = 1.0 V, and the device was 65 mV into triode at 1.3 V and 150 mV at 1.6 V.
+  Fix: a folded-cascode OTA whose pair drains sit at folding nodes of 0.37 to 0.44 V, with a
+  wider pair and tail. The pair keeps at least 0.18 V of drain margin over vint 0 to 1.6 V at
+  every corner, and pm_vi is 83 to 84 degrees.
+
+vi_conv: unselected trim drains float to vcc
+  Cause: each binary trim weight had only a switch to the reference line, so an unselected drain
+  rose to vcc, and the load on the pc line changed by 2.2% over the trim codes.
+  Fix: each weight is steered to the reference line or to gnd by a pair of switches, with local
+  inverters for the complements. The pc load changes by 0.05%.
+
 loop_int: loop too slow
   Cause: with 20 pF the loop bandwidth was about 24 kHz.
   Fix: 12 pF, about 44 kHz.
@@ -71,6 +105,13 @@ bias_gen: start-up device stuck on at slow_cold, 3.6 V
   half-width sense mirror, so ibleed settled at 9.77 uA instead of 7.6 uA.
   Fix: a full-width sense mirror and a 100 um pull-down.
 
+bias_gen: power-down vcm 5 mV under vcc/2
+  Cause: the divider's PMOS switch drops 17 to 31 mV against 8 to 23 mV for the NMOS switch, so
+  vcm sits 4.3 to 4.7 mV below vcc/2 in power-down (1.4946 V at slow_cold in the startup bench).
+  Not fixed: the PMOS-to-NMOS on-resistance ratio moves from 2.2 at slow_cold to 1.4 at
+  fast_hot, so no single switch width centres vcc/2 at both ends. The offset is 0.3% of vcc/2
+  and harms nothing.
+
 ref_driver: LO common mode 24 to 37 mV low
   Cause: mirror-ratio error and channel-length modulation against a weak error pair.
   Fix: longer loads, a stronger error pair and a re-centred tail.
@@ -86,9 +127,43 @@ bias_gen: vcm follower did not fit at slow_cold
 DAC
 ---
 
+DAC and V-I converter: CPU of repeated units
+  Cause: dac7 and vi_conv held 638 and 387 instances, nearly all repeated MOS and rppd units, and
+  set much of the cost of every csf_top transient.
+  Fix: one multi-finger MOS (ng = units) and one rppd of the summed width or length for each
+  weight. The kit scales MOS and poly-resistor mismatch with area, so a weight keeps the
+  statistics of its units. The dac bench fell from 26 s to 7 s at tt, and its worst step over 10
+  samples reads 0.889 LSB. npn13G2 units stay repeated.
+
 dac bench: ringing steps with trapezoidal integration
   Cause: trap rang at codes 104 and 120 with a 100 ns step limit and read 0.82 LSB.
   Fix: gear with a 50 ns step limit, 0.9998 LSB nominal.
+
+Benches
+-------
+
+noise bench: no figure at slow_cold and fast_hot
+  Cause: the held session ran ac and .noise over one frequency point, which ngspice keeps as a
+  scalar, so gain[0] and onoise_spectrum[0] could not be indexed and nothing was printed.
+  Fix: several points a sweep, the 1 MHz point read by index. A held session at slow_cold with
+  vint at 1.0 V now prints gain_1m 0.996 and 26.5 nV/rtHz of output noise.
+
+lock bench: no settle figure for a one-sided approach
+  Cause: settle was the later of the last crossings of the upper and lower 1% edges, and a
+  measure of an edge that ictl_m never crossed failed, which voids the run.
+  Fix: settle is the time of the last sample outside the 1% band, from a vector expression with
+  no measure that can fail. A test plants an approach from above.
+
+lock record: a fixed 45 us record
+  Cause: every lock ran 45 us after release whatever its settling, and every lock-first bench
+  paid for it with the slave and the DAC in circuit.
+  Fix: the record pauses every eight reference periods and ends once two eight-period averages
+  agree within 0.1%, and the lock sessions of trim, noise, iip3 and psrr leave the slave and the
+  DAC out (csf_top's slave=0, after the loop blocks, so no loop draw moves).
+
+whole bench: input current measure failed
+  Cause: a measure of a par() expression is not allowed in a control block.
+  Fix: the input current is a vector made by let, then measured.
 
 Whole macro
 -----------

@@ -11,19 +11,32 @@ xma1 vcc p sa gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u    
 xma2 g vcm sa gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmb1 vcc n sb gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmb2 g vcm sb gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqta sa vtune ea gnd npn13G2 Nx=1 selft=0      ; one tail unit a pair, so the pairs balance at every code
-xqtb sb vtune eb gnd npn13G2 Nx=1 selft=0      ; and the loop bandwidth tracks the cells' own
+xmca sa vcm ta gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the pair's density at the full tail, keeps an idle tail under 1.3 V
+xmcb sb vcm tb gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xqta ta vtune ea gnd npn13G2 Nx=1 selft=0      ; one tail unit a pair, so the pairs balance at every code
+xqtb tb vtune eb gnd npn13G2 Nx=1 selft=0      ; and the loop bandwidth tracks the cells' own
 xrea ea gnd gnd rsil w=1u l=200u
 xreb eb gnd gnd rsil w=1u l=200u
+
+* STANDING CURRENTS, independent of vtune
+* The pairs keep 0.5 uA and each side sinks 0.5 uA while the tails are off, so the loop holds the node
+* just above vcm from power-down release until the control current arrives, instead of leaving it floating.
+xmka ta vcm gnd gnd sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 0.49 uA at every corner, a fifth of a tail unit at code 0
+xmkb tb vcm gnd gnd sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp p vcm gnd gnd sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; saturated, so it adds no load on the differential signal
+xmsn n vcm gnd gnd sg13_hv_nmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LOOP COMPENSATION, part of the node's integrating capacitance
 xccp p g cap_cmim w=13u l=13u                  ; 0.25 pF, makes the loads diode-like for common mode at high frequency
 xccn n g cap_cmim w=13u l=13u
 
 * POWER-DOWN HOLD AT MID-SUPPLY
+* In power-down the load gate rests on a wide diode rather than on vcc. The loads stay just below
+* conduction, so on release they follow the cell tails instead of lagging a full threshold behind.
 xmpi pdb pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmni pdb pdn gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmgoff g pdn vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; loads off within ns, ahead of the tails
+xmgoff g pdn gd vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cuts the load mirror to a ninth within ns
+xmgd gd gd vcc vcc sg13_hv_pmos w=48u l=0.6u ng=8 as=5.2p ad=5.2p ps=64u pd=64u      ; eight times xmd
 xrh1 vcc mid gnd rhigh w=0.5u l=55u            ; 150 kohm halves, 12 uA only in power-down
 xrh2 mid hb gnd rhigh w=0.5u l=55u
 xmhb hb pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -34,4 +47,5 @@ xmhn n pdb mid gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cwp p gnd {4f+3f*cells}                        ; node bus to each cell
 cwn n gnd {4f+3f*cells}
 cwg g gnd 5f
+cwgd gd gnd 5f
 .ends node_load
