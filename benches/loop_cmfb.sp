@@ -55,7 +55,7 @@ iy_mb 0 xmaster.xlbp.g dc 0 ac 0
 ix_mla 0 xmaster.xllp.sa dc 0 ac 0
 ix_mlb 0 xmaster.xllp.sb dc 0 ac 0
 iy_ml 0 xmaster.xllp.g dc 0 ac 0
-ix_ra 0 xref.sa dc 0 ac 0                       ; the reference driver's pair has one source node
+ix_ra 0 xref.sa dc 0 ac 0                       ; one side of the degenerated error pair is enough, a gate break agrees within 1 degree
 ix_rb 0 xref.sa dc 0 ac 0
 iy_r 0 xref.pcm dc 0 ac 0
 

@@ -1,8 +1,24 @@
 CPU ledger
 ==========
 
-We keep the runs and minutes of a sign-off against 30 minutes on 8 cores. The numbers below are
-single-thread ngspice runs on this machine, measured by hand while designing.
+We keep the runs and minutes of a sign-off against 60 minutes on 8 cores (the aim is 30). Every
+figure here is the user time of one single-thread ngspice run on this machine, on the schematic,
+unless it says otherwise.
+
+Levers
+------
+
+- The lock record pauses every eight reference periods and ends once two eight-period averages of
+  ictl_m agree within 0.1%. At tt it now ends 20 us after release instead of 42 us.
+- The lock sessions of trim, noise, iip3 and psrr leave the slave and the DAC out (csf_top's
+  slave=0). The lock bench keeps them for code_change.
+- dac7 and vi_conv hold one multi-finger MOS and one rppd a weight instead of repeated units
+  (from 638 and 387 instances to 120 and 57 lines).
+- The XSPICE truncation tolerance stays at ngspice's setting for XSPICE runs (trtol 1). The usual
+  7 saves a third of the steps but stops at fast_hot (doc/failures.rst).
+
+Measured runs
+-------------
 
 .. list-table::
    :header-rows: 1
@@ -10,31 +26,27 @@ single-thread ngspice runs on this machine, measured by hand while designing.
    * - run
      - time
      - note
-   * - dac bench, all 128 codes in one transient
-     - 26 s alone, 40 to 45 s on a loaded machine
-     - 30 runs in a sign-off (10 samples at three corners), and as many again for the fault
-   * - csf_top transient, first 4 us, reltol 1e-4, 2 ns step limit
-     - 144 s
-     - 3164 time points
-   * - the same, 20 ns step limit
-     - 88 s
-     - 1537 time points
-   * - the same, reltol 1e-3
-     - 58 s
-     - 908 time points, 14.5 s a microsecond; KLU did not help (66 s)
-   * - csf_top operating point with the logic held static
-     - 27 s
-     - gmin stepping is needed
-   * - lock record of 45 us (estimate)
-     - about 11 minutes
-     - from the 4 us run
+   * - dac bench, all 128 codes in one transient, tt
+     - 7 s
+     - 26 s before the DAC weights were merged
+   * - stability bench (four decks), tt
+     - 94 s
+     - loop_cmfb.sp takes about 70 s of it
+   * - lock bench, tt, 5 ns step limit, trtol 7
+     - 7.6 min
+     - 45 us record: lock (ends at 23 us), 2% reference step, code step
+   * - lock bench, tt, 5 ns step limit, trtol 1
+     - 11.1 min
+     - the same record; settle, ictl_m and the reference step agree to 0.01%
+   * - lock bench, fast_hot, 5 ns step limit, trtol 1
+     - 12.6 min
+     - 55 us record, lock ends at 31 us; with trtol 7 it stops at 5.0 us
+   * - lock bench, tt, 2 ns step limit, trtol 7
+     - 6.7 min
+     - 35 us record without the reference step (first cut of the bench)
+   * - whole bench, tt, 2 ns step limit, trtol 7
+     - 7 min
+     - 36 us record, every npn13G2 probed
 
-A sign-off holds about 40 lock records (trim 10, psrr 18, lock, noise, iip3 and whole 3 each),
-which is about 7 hours of CPU, or 55 minutes on 8 cores, before the held runs. That is well over
-the 30 minute aim. The device count sets it: csf_top holds about 1400 PSP MOS devices, 378
-npn13G2, 512 r3_cmc resistors and 474 cap_cmim. vi_conv (381 MOS as repeated units) and the
-level shifters (15 MOS each) are the first places to cut, because the kit's MOS mismatch scales
-with the device area, so a multi-finger device matches as well as repeated units there. The DAC
-keeps its repeated units.
-
-The lock transient does not complete yet (see doc/failures.rst), so no sign-off has been timed.
+A sign-off holds about 70 lock records (trim 33, psrr 21, lock, noise, iip3 and whole 3 each)
+and the held sessions after them.

@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had only the requirement
 and again in a second reading of the plan. Each finding below is kept with its failing case, its
 severity, the fix that is built into the circuit or the benches, and the bench or run that covers
 it. Findings 15 to 19 come from the second reading; finding 20 was found while sizing the node
-load on transistors.
+load on transistors. Findings 21 to 27 come from a reading and runs of the first cut of the whole
+circuit; 28 and 29 were found while mending them.
 
 .. list-table::
    :header-rows: 1
@@ -105,9 +106,9 @@ load on transistors.
      - The lock run ended soon after apparent settling, so a slow loop passed settle on an
        unsettled final value and gave a wrong held vint.
      - major
-     - The lock is stretched in steps of eight reference periods until two successive
-       eight-period averages of ictl_m agree within 0.1%, and fails at 150 us. That average is
-       the final value for the settle row and the held vint.
+     - The lock record pauses every eight reference periods and ends once two successive
+       eight-period averages of ictl_m agree within 0.1%, and fails 44 us after release. That
+       average is the final value for the settle row and the held vint.
      - lock.settle_us, and every lock-first bench through the same control section
    * - 16
      - vcm undefined in power-down; a VGA following it to ground puts 1.8 V on the input pairs.
@@ -144,3 +145,67 @@ load on transistors.
        the loop bandwidth follows the cells' at every code. The plan's port list changes by that
        one pin.
      - stability.pm_cmfb_deg at both ends of the control range
+   * - 21
+     - The whole-macro transient stops with "timestep too small" as the master starts after
+       power-down release (4.9 us at tt with the XSPICE tolerance restored), so no lock-first
+       row has a figure.
+     - blocker
+     - Circuit: the summed nodes no longer float or collapse at release (node_load), the
+       gm_bias loop is compensated, the DAC and V-I weights are single devices. Simulator: the
+       lock and whole records keep ngspice's truncation tolerance for XSPICE runs (trtol 1)
+       with a 5 ns step limit; doc/failures.rst holds the analysis and the runs that show the
+       figures unchanged by the setting.
+     - lock and whole complete at tt, slow_cold and fast_hot
+   * - 22
+     - A lock record cost about 11 minutes of CPU and a sign-off about 7 hours.
+     - blocker
+     - Records that end once settled, lock sessions without the slave and the DAC, one device a
+       MOS or resistor weight in dac7 and vi_conv.
+     - doc/cpu.rst, from the CI log
+   * - 23
+     - IIP3 at -30 dBVrms a tone sits near a cancellation of the third- and fifth-order terms,
+       and IM3 moved 4.9 dB with the time step halved in one run.
+     - major
+     - Not done yet: a converged figure with the step halved, and IIP3 with its IM3 slope from
+       -40 to -25 dBVrms at every corner.
+     - listed in signoff/pending
+   * - 24
+     - No margin shown for the common-mode loops or for the local loops of gm_bias and bias_gen.
+     - major
+     - Return-ratio decks for every node_load loop at both ends of the range, ref_driver's loop,
+       the gm_bias beta-helper loop and both bias_gen loops. gm_bias was compensated (44 to 78
+       degrees or more); ref_driver's loop reads 35 to 39 degrees and is being mended.
+     - stability.pm_cmfb_deg and the printed local margins
+   * - 25
+     - The tuning loop as a whole had no shown margin.
+     - major
+     - The lock bench steps the reference up by 2% once locked and prints the step, its
+       overshoot and its settling from period averages of ictl_m.
+     - lock.ref_step_overshoot_pct and lock.ref_step_settle_us at every corner
+   * - 26
+     - Headroom defects: gm_bias Q2 saturated, vi_conv's input pair in triode at slow_cold,
+       loop_int without power-down.
+     - major
+     - Q2's cascode bias stands on vtune (0.62 to 0.68 V Vce), a folded-cascode OTA in vi_conv
+       (0.18 V of drain margin or more), a pdn input and holds in loop_int.
+     - doc/headroom.rst, hand operating points
+   * - 27
+     - Bench faults: no settle value for a one-sided approach; no noise figure at slow_cold and
+       fast_hot.
+     - major
+     - settle from the last sample outside the band; several points a sweep in the noise
+       session.
+     - test_lockrun (approach from above), noise at every corner
+   * - 28
+     - After release the summed nodes were held by nothing until vtune rose, then fell to 0.8
+       to 1.1 V as the tails started ahead of the loads, forward-biasing the doublets by up to
+       0.9 V; idle common-mode tails sat at 1.5 to 1.76 V.
+     - major
+     - Standing 0.5 uA pair and node currents, the load gate parked on a diode in power-down,
+       and a cascode over each common-mode tail.
+     - hand start-up transients of lpf5 and biquad_master; whole.vce_max_v
+   * - 29
+     - The phase detector's quad reached 2.3 V Vce in the first complete whole run (tt).
+     - major
+     - Being mended in phase_det.
+     - whole.vce_max_v

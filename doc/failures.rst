@@ -118,7 +118,16 @@ ref_driver: LO common mode 24 to 37 mV low
 
 ref_driver: LO common-mode loop at 21 degrees
   Cause: the wider loads moved the mirror-gate pole down to about 16 MHz.
-  Fix: a 1:2.5 mirror with a 24 uA error tail and 20 kohm degeneration, about 60 degrees.
+  Fix: a 1:2.5 mirror with a 24 uA error tail and 20 kohm degeneration. It was estimated at
+  about 60 degrees, but the common-mode loop deck later measured 35 to 39 degrees (next entry).
+
+ref_driver: LO common-mode loop at 35 to 39 degrees
+  Cause: the loop crossed over at 22 to 24 MHz, above the pole at pcm and the poles behind it
+  near 20 MHz (38.7 degrees at tt, 35.3 at slow_cold, 38.7 at fast_hot in loop_cmfb).
+  Fix: 1.5 pF from the attenuator's centre tap sqc to gnd. The tap carries no differential
+  signal, so only the common mode slows. The crossover falls to 5.2 to 7.1 MHz, the margin reads
+  68.4, 70.2 and 66.1 degrees, the LO and square levels move by less than 0.1 mV, and the sqc
+  spike at the falling clock edge drops from about 100 mV to 15 mV.
 
 bias_gen: vcm follower did not fit at slow_cold
   Cause: an hv NMOS follower needs 1.1 to 1.2 V of Vgs with body effect, more than 3.0 V allows.

@@ -25,8 +25,8 @@ xmsn lon ys tl gnd sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u         $ sa
 xmtl tl ibias gnd gnd sg13_hv_nmos w=24u l=2u as=12p ad=12p ps=49u pd=49u   $ six times xmb, 60 uA
 
 * LOADS AND COMMON-MODE LOOP
-* The error pair is degenerated to keep the loop bandwidth (about 9 MHz) well below the pole at pcm,
-* which gives about 60 degrees of phase margin at every corner.
+* The output common mode is the dominant pole and pcm the second, near 20 MHz. The error pair's
+* degeneration and the capacitor on sqc keep the crossover at 5 to 7 MHz, well below it.
 xmlp lop pcm vcc vcc sg13_hv_pmos w=40u l=2u as=20p ad=20p ps=81u pd=81u    $ 2.5 times xmdc, half the tail
 xmln lon pcm vcc vcc sg13_hv_pmos w=40u l=2u as=20p ad=20p ps=81u pd=81u    $ same as xmlp
 xmdc pcm pcm vcc vcc sg13_hv_pmos w=16u l=2u as=8p ad=8p ps=33u pd=33u      $ mirror master on the vcm side, wide to keep the pcm pole high
@@ -48,6 +48,10 @@ xr2nh sqn r2n gnd rhigh w=4u l=0.44u    $ same as xr2ph
 xr2np r2n sqc gnd rppd w=2u l=0.84u     $ same as xr2pp
 xr1nh lon r1n gnd rhigh w=1u l=2.43u    $ same as xr1ph
 xr1np r1n sqn gnd rppd w=1u l=9.2u      $ same as xr1pp
+
+* COMMON-MODE COMPENSATION
+* The centre tap carries no differential signal, so this capacitor slows the common mode only.
+xccm sqc gnd cap_cmim w=31.6u l=31.6u   $ 1.5 pF, 66 to 70 degrees of margin
 
 * POWER-DOWN HOLDS
 xhnb ibias pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ switch
