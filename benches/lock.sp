@@ -25,9 +25,10 @@ vt0 trim0 0 0
 xdut inp inn outp outn vcm clk_ref code6 code5 code4 code3 code2 code1 code0
 + trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top
 
-* ngspice keeps its truncation tolerance at 1 with XSPICE devices present; with the usual 7 the
-* record stops at the master's start-up at fast_hot (see the design failures), so it stays at 1.
-.option method=gear reltol=1e-3
+* ngspice keeps its truncation tolerance at 1 with XSPICE devices present, and reltol is 1e-4.
+* With trtol 7 or reltol 1e-3 the record stops at a clock edge during the master's start-up at
+* fast_hot (see the design failures).
+.option method=gear reltol=1e-4
 .control
 save i(v.xdut.vprobe_m) v(vint) v(xdut.lpp) v(xdut.lpn) v(vddd)
 let release = 3u

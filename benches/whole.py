@@ -200,7 +200,7 @@ def measure(workdir):
     control = "\n".join([
         save,
         ".save v(outp) v(outn) i(vcc) v(vgap) v(inp) i(v.xdut.vprobe_m) v(vddd)",
-        ".option method=gear reltol=1e-3",
+        ".option method=gear reltol=1e-4",
         ".control",
         sequence(),
         "",

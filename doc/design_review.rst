@@ -153,8 +153,8 @@ circuit; 28 and 29 were found while mending them.
      - Circuit: the summed nodes no longer float or collapse at release (node_load), the
        gm_bias loop is compensated, the DAC and V-I weights are single devices. Simulator: the
        lock and whole records keep ngspice's truncation tolerance for XSPICE runs (trtol 1)
-       with a 5 ns step limit; doc/failures.rst holds the analysis and the runs that show the
-       figures unchanged by the setting.
+       with reltol 1e-4 and a 5 ns step limit; doc/failures.rst holds the analysis and the runs
+       so far.
      - lock and whole complete at tt, slow_cold and fast_hot
    * - 22
      - A lock record cost about 11 minutes of CPU and a sign-off about 7 hours.
@@ -174,7 +174,8 @@ circuit; 28 and 29 were found while mending them.
      - major
      - Return-ratio decks for every node_load loop at both ends of the range, ref_driver's loop,
        the gm_bias beta-helper loop and both bias_gen loops. gm_bias was compensated (44 to 78
-       degrees or more); ref_driver's loop reads 35 to 39 degrees and is being mended.
+       degrees or more) and ref_driver's loop got a common-mode capacitor (35 to 39 degrees
+       before, 66 to 70 after).
      - stability.pm_cmfb_deg and the printed local margins
    * - 25
      - The tuning loop as a whole had no shown margin.
@@ -205,7 +206,10 @@ circuit; 28 and 29 were found while mending them.
        and a cascode over each common-mode tail.
      - hand start-up transients of lpf5 and biquad_master; whole.vce_max_v
    * - 29
-     - The phase detector's quad reached 2.3 V Vce in the first complete whole run (tt).
+     - The phase detector's quad reached 2.3 V Vce in the first complete whole run (tt), and its
+       followers and lower pair reached 1.7 V while the master's outputs were low after release.
      - major
-     - Being mended in phase_det.
-     - whole.vce_max_v
+     - The quad cascode gate comes from a replica of the quad, the quad collectors are tied to
+       it while it is low, the follower cascode follows the signal port, a clamp pair takes the
+       lower tail, and every stack node is held in power-down.
+     - whole.vce_max_v; a sequence bench of phase_det at three corners (1.24 V at most)

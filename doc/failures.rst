@@ -56,6 +56,32 @@ node_load: common-mode loop phase margin
   to the load gates. The overshoot is 1% at 20 and 200 uA. The noise at 1 MHz rose from 30.6 to
   31.7 nV/rtHz in the same hand run.
 
+node_load: summed nodes collapse at start-up
+  Cause: in power-down the load gate was pulled to vcc. On release the cell tails came on with
+  vtune while the gate still had to fall a full threshold, so the nodes fell to 0.8 to 1.1 V and
+  the doublets' base-collector junctions were forward-biased by 0.8 to 0.9 V (hand transients of
+  lpf5 and biquad_master with the control current ramped in 100 ns, all corners).
+  Fix: the gate rests on an eight-times diode in power-down, and standing 0.5 uA pair and node
+  currents keep the loop alive. The nodes stay at 1.40 V or above and the forward bias is 0.59 V
+  at most, left by gm_bias's fast turn-on.
+
+node_load: summed nodes float after release
+  Cause: nothing held them from pdn release until the control current arrived.
+  Fix: the same standing currents hold each node about 0.1 V above vcm.
+
+node_load: idle common-mode tail above 1.5 V
+  Cause: with vtune at 0 the pair's source rose to vcm less a subthreshold Vgs, 1.50 V at tt and
+  1.62 V at fast_hot in power-down and up to 1.76 V after release.
+  Fix: an NMOS cascode with its gate at vcm over each tail, with the standing current taken at
+  the tail collector. The tail stays at or below 1.29 V in every state.
+
+stability bench: no break point inside a leaf cell
+  Cause: a plain deck can only reach a leaf cell's nodes, not put a probe in series inside it.
+  Fix: the common-mode decks inject current at two nodes of the loop and compute the return
+  ratio from the four transimpedances, and the gm_bias deck uses Bode's return ratio of the Q1
+  array with a bench-only replica unit. Each was checked against Tian's double injection on a
+  copy of the cell with a real break (within 0.2 to 2.1 degrees).
+
 Tuning loop
 -----------
 
@@ -84,6 +110,31 @@ vi_conv: unselected trim drains float to vcc
   Fix: each weight is steered to the reference line or to gnd by a pair of switches, with local
   inverters for the complements. The pc load changes by 0.05%.
 
+phase_det: quad over the Vce limit after release
+  Cause: the cascode gates were the buffered pdn, so at release they rose to vcc and put the quad
+  collectors at vcc less one Vgs, while the quad emitters followed the LO down through the vcm dip
+  and the LO's start from near 0 V. Only the quad can discharge its collectors, so they were
+  stranded: 2.07 V at tt, 2.04 V at slow_cold and 2.22 V at fast_hot on a sequence bench, and
+  2.345 V at xq3 0.24 us after release in the first whole run.
+  Fix: the cascode gate comes from a replica of the quad (npn followers on lop and lon, an npn
+  diode and an NMOS diode) fed by a PMOS source, one Vbe plus one Vgs above the quad emitters or
+  at vcc where that is lower, and an inverter on it ties the quad collectors to the replica while
+  it is low. The quad peaks at 0.73, 1.00 and 0.81 V; the detector gain and its null are unchanged
+  (1.008 uA/rad at tt for the master's 25 mV peak differential).
+
+phase_det: followers and lower pair over the limit while the master's outputs are low
+  Cause: after release the master's low-pass nodes stay near vcc/2 and dip below it for about
+  0.9 us while vcm and the LO are already at 2.09 V, so the followers read up to 1.70 V and the
+  lower pair up to 1.69 V.
+  Fix: the follower cascode gate sits one PMOS Vsg above the lower of sp and sn, and a clamp pair
+  0.5 V below the replica takes over the lower-pair tail once its base falls 0.2 V below normal.
+  The peaks are 1.12 and 1.19 V or less.
+
+phase_det: stack nodes floating in power-down
+  Cause: with the tails and cascodes off, every stack node drifted on leakage.
+  Fix: switches on pdb tie every stack and replica node to vcm, where the bases sit, and the gate
+  lines to their off rails.
+
 loop_int: loop too slow
   Cause: with 20 pF the loop bandwidth was about 24 kHz.
   Fix: 12 pF, about 44 kHz.
@@ -95,7 +146,8 @@ loop_int: integrator phase margin 27 to 34 degrees
 stability bench: combined deck fails its operating point
   Cause: with the amplifier loops and both filters in one deck, gmin stepping, source stepping
   and the transient operating point all fail at one corner or another. reltol 1e-4 made it worse.
-  Not fixed: the common-mode loops are left out of the deck, so pm_cmfb stays pending.
+  Fix: the stability bench runs four small decks (amplifier loops, common-mode loops, gm_bias,
+  bias_gen), each of which reaches its operating point at every corner.
 
 Bias and reference
 ------------------
@@ -170,6 +222,12 @@ lock record: a fixed 45 us record
   agree within 0.1%, and the lock sessions of trim, noise, iip3 and psrr leave the slave and the
   DAC out (csf_top's slave=0, after the loop blocks, so no loop draw moves).
 
+held sessions: operating point fails at tt
+  Cause: the static operating point of csf_top with vint held did not converge at tt nominal
+  after 20 minutes of gmin and source stepping, while the mismatch samples did.
+  Fix: gmin 1e-10 in the held sessions (100 pA at 1 V), which converged in 39 s and gave ictl_m
+  102.778 uA against 102.78 uA locked. itl1 1000 and the fixed gmin and source ladders failed.
+
 whole bench: input current measure failed
   Cause: a measure of a par() expression is not allowed in a control block.
   Fix: the input current is a vector made by let, then measured.
@@ -183,14 +241,37 @@ csf_top operating point with the logic running
   Fix: the lock and whole records start from zero with uic and ramp both supplies, and the held
   sessions hold the logic lines static, which converges in 27 s.
 
-csf_top transient stops at 15 to 17 us
-  Cause: not found yet. The lock transient stops with "timestep too small" at 15.75 us (reltol
-  1e-3) and at 17.25 us (reltol 1e-4), reported at bias_gen Q1, while every observed node is
-  quiet there. Attempts so far: reltol 1e-3 and 1e-4, gear, a 20 ns step limit, and rshunt of
-  1e12 ohm on every node (still 15.75 us), so it is not a floating node. Not fixed, so
-  every lock-first row stands in signoff/pending.
+csf_top transient stops with "timestep too small"
+  Cause: found by reading the accepted points before each stop and by mending blocks one at a
+  time with the stop instant as the test. Every stop came as the master started after power-down
+  release (4.4 to 5.4 us, depending on the corner and the netlist), and once at a code step as
+  the slave's current rose tenfold. After release the summed nodes were held by nothing and the
+  load gates sat at vcc. When vtune rose by 0.5 V within 15 to 30 ns, the master's tails pulled
+  its nodes from 1.65 V to 1.05 V and went into saturation (7 mV Vce) within one or two accepted
+  steps of 5 to 8 ns, while the gm_bias loop rang near 0.6 GHz. Newton then failed from the last
+  accepted point at every step down to 1e-20 s. The device that ngspice names is only the first
+  npn13G2 of its list that fails its check (bias_gen's Q1), never the cause. bias_gen's own loops
+  were measured and are sound (86 to 87 degrees, start-up branch off).
+  Fix: in the circuit, node_load keeps its loop alive with standing currents and parks the load
+  gate on a diode in power-down, and the gm_bias loop is compensated (78 degrees or more). In the
+  simulator, the lock and whole records keep ngspice's truncation tolerance for XSPICE runs
+  (trtol 1) and use reltol 1e-4, with a 5 ns step limit (2 ns in whole, for the tones). The
+  remaining stops fall on reference clock edges (5.0025, 5.7503, 6.7503 us) while the master
+  starts. At fast_hot, with the slave and the DAC left out, reltol 1e-3 stopped at 6.75 us with
+  trtol 1 and at 5.75 us with reltol 1e-4 and trtol 7, while reltol 1e-4 with trtol 1 ran to
+  12 us at all three corners (hand runs of the trim bench's lock session). Hand runs of the whole
+  lock bench at tt with trtol 7 and 1 (reltol 1e-3, 5 ns limit) read settle 4.585 and 4.586 us,
+  ictl_m 102.787 and 102.786 uA, a 1.818% reference step with 4.73% overshoot in both, and
+  code_step 0.413 and 0.458% (ripple peaks), so the tolerance moves no figure. No run at reltol
+  1e-4 was compared with one at 1e-3 on the same circuit yet. Gear with maxord 1 locked at tt but
+  stopped at the code step.
+  Not fully explained: netlist changes that leave the circuit as it is (a 0.07% junction area,
+  a device name) move these stops in small decks, which points at ngspice's error control with
+  the VBIC model at large fast events rather than at one node.
 
 Power-down operating point of csf_top
-  Cause: it does not converge at slow_cold or fast_hot. loop_int has no power-down input, so its
-  nodes are undriven once its bias stops, which is the likely cause.
-  Not fixed: listed in signoff/pending.
+  Cause: it does not converge at slow_cold or fast_hot. loop_int had no power-down input, so its
+  nodes were undriven once its bias stopped, which was the likely cause.
+  Not fixed: loop_int now has pdn and holds, but the operating point has not been run again; the
+  power-down states are covered by block decks and by the whole bench's Vce record, and the item
+  stays in signoff/pending.

@@ -49,8 +49,10 @@ Node load
 ---------
 
 The loads see vcc less vcm, so they lose 0.6 V at slow_cold against fast_hot. The common-mode
-pairs have their drains on vcc and their tails are one gm_bias unit each, so the pair margin and
-the tail Vce both follow the node level and vtune.
+pairs have their drains on vcc, and each tail is one gm_bias unit under an NMOS cascode whose gate
+is at vcm, so the tail Vce no longer follows the node level. A standing 0.5 uA in each pair and
+on each node keeps the loop alive while the tails are off. The load and pair figures are from the
+first cut; the tail figures are from hand operating points of lpf5 after the cascode was added.
 
 =========================  ======  ======  ======  ======  ======  ======
 Device (V)                 slow_cold               fast_hot
@@ -59,31 +61,35 @@ Code                       0       56      126     0       56      126
 =========================  ======  ======  ======  ======  ======  ======
 Load PMOS margin           0.709   0.709   0.649   1.276   1.276   1.209
 CM pair margin             0.850   0.845   0.746   1.497   1.491   1.382
-CM tail Vce, min           0.937   0.934   0.833   1.045   1.040   0.923
-CM tail Vce, max           1.067   0.941   0.941   1.196   1.050   1.050
 =========================  ======  ======  ======  ======  ======  ======
+
+The common-mode tail Vce lies between 0.76 V (slow_cold, 200 uA) and 1.14 V (fast_hot, 20 uA)
+in operation, and at or below 1.29 V in power-down and through start-up.
 
 gm_bias
 -------
 
 Q1 sits under the M1c cascode, so its Vce is the cascode's Vgs less its gate-source and stays
-near 0.6 V. Q2's collector is set by the Q4 stack (three Vbe) less the Vgs of M2c, which puts it
-only about 0.2 V above vtune. That is the weakest point in the ledger (see the faults). Each
-value is the worse of the slave's and the master's gm_bias (the master runs at ictl_m near
-100 uA at every code).
+near 0.6 V. Q2's cascode bias is an NMOS diode over one npn diode standing on vtune, so Q2's
+collector sits one Vbe above its emitter at every code and corner. The figures are hand operating
+points of gm_bias loaded by the slave and by the master at 20, 100 and 200 uA, the worse of the
+two. The columns are labelled by the slave's code at that current.
 
 =========================  ======  ======  ======  ======  ======  ======
 Device (V)                 slow_cold               fast_hot
 -------------------------  ----------------------  ----------------------
 Code                       0       56      126     0       56      126
 =========================  ======  ======  ======  ======  ======  ======
-Q1 Vce                     0.615   0.614   0.574   0.517   0.515   0.472
-M1c margin                 0.775   0.818   0.818   0.540   0.600   0.600
-Q2 Vce                     0.216   0.210   0.163   0.198   0.191   0.136
-Q2 Vbc                     0.571   0.579   0.628   0.449   0.457   0.516
-M2c margin                 0.245   0.230   0.195   1.066   1.054   1.015
-Q4 Vce, each               0.734   0.734   0.734   0.619   0.619   0.619
+Q1 Vce                     0.663   0.617   0.581   0.562   0.514   0.474
+Q2 Vce                     0.642   0.627   0.616   0.683   0.664   0.651
+Q2 Vbc                     0.143   0.161   0.175   -0.046  -0.021  -0.005
+M2c Vds                    0.497   0.439   0.399   1.425   1.342   1.290
+Q4 Vce                     0.739   0.737   0.735   0.635   0.634   0.633
 =========================  ======  ======  ======  ======  ======  ======
+
+With no control current Q2 sits at 1.2 V, and in a turn-on from power-down (control current
+ramped 0 to 100 uA in 100 ns) no npn of gm_bias exceeds 1.19 V. M1c was not measured again
+after the change.
 
 Phase detector
 --------------
@@ -158,21 +164,27 @@ Reference diodes margin    0.812   0.812   0.812   0.559   0.559   0.559
 vi_conv
 -------
 
-The PMOS input pair sits one Vsg above vint, and its tail (xmpt) sits one more Vds above that,
-so the top of the vint range is set by vcc less two PMOS drops. The second input device (xmi2)
-also carries the follower's gate, which sits one Vgs above vint. Both limits are at their worst
-at slow_cold, where vint must be highest for a given ictl_m.
+The OTA is a folded cascode with a PMOS input pair whose drains sit at folding nodes of 0.37 to
+0.44 V, so the pair stays saturated from vint = 0 to 1.6 V. The margins are Vds less vdss, the
+worst over vint 0, 1.0 and 1.6 V and trim 0 and 15, from hand operating points of the block with
+bias_gen, gm_bias on ictl_m and the DAC's reference diodes.
 
 =========================  =========  ========
 Device (V)                 slow_cold  fast_hot
 =========================  =========  ========
-Tail xmpt margin           0.053      0.969
-Input pair margin, min     -0.065     0.169
-Follower xmf margin        0.615      1.958
-ictl_m units margin        1.215      2.050
-Reference sinks margin     1.739      2.544
-Floor sinks margin         1.828      2.546
+Tail xmpt margin           0.33       0.98
+Input pair margin, min     0.32       0.18
+Folding sinks margin       0.29       0.16
+Top mirror xml2 margin     0.16       0.87
+Follower xmf margin        0.26       0.95
+ictl_m weight margin       1.20       1.98
+Trim weights margin        1.93       2.58
+Reference sinks margin     1.60       2.27
+Floor sinks margin         1.84       2.51
 =========================  =========  ========
+
+At exactly vint = 0 the loop rests on its floor and the output cascode falls into triode, which
+is expected there.
 
 loop_int and level_shift
 ------------------------
@@ -188,8 +200,24 @@ corners, and the vddd-absent stack drew 0.40 uA at slow_cold and 0.61 uA at fast
 Power-down and off states
 -------------------------
 
-The power-down operating point (vddd at 0 V, which forces pdn low through the level shifters,
-with the VGA still driving and vint left free) did not converge at either corner. Gmin and
-source stepping both failed, so no power-down or off-state figures are entered yet. The off
-columns must come from a transient (the whole bench covers that interval with its Vce measures)
-or from block decks with pdn held low.
+The power-down operating point of the whole macro (vddd at 0 V, which forces pdn low through the
+level shifters, with the VGA still driving) still does not converge, so these figures come from
+block decks with pdn held low and from turn-on transients.
+
+- gm_bias: vtune falls below 0.3 V within 2 ns of pdn, iin is held at 0.36 to 0.39 V, and Q2
+  sits at 1.2 V with no control current.
+- node_load: the summed nodes sit within 20 mV above vcc/2, and the common-mode tails at or
+  below 1.29 V.
+- vi_conv: every internal node ends within microvolts of a rail and ictl_m is released (4.7 nA
+  at fast_hot).
+- ref_driver: lop, sqp, sqn and sqc stay within 44 uV of vcm and lon within 0.64 mV, with the
+  clock running.
+- loop_int: pdn now switches off both mirrors and pulls the output, vint and the folding nodes
+  to gnd and the conveyor inputs to vcc. Its power-down state has not been run alone yet.
+- gm_cell: the tails are off but not held. With vtune at 0 their collectors rise towards the
+  pair bases, 1.46 V at tt and 1.74 V at fast_hot with the inputs at 2.09 V. This is over the
+  1.45 V rule and stands in signoff/pending under npn_vce.
+- phase_det: every stack and replica node is tied to vcm in power-down. A sequence bench of the
+  block (vcc ramp in power-down, release, operation, power-down again, with bias_gen, ref_driver
+  and loop_int) reads at most 1.24 V on any of its npn13G2 at the three corners, against 2.0 to
+  2.45 V before the quad's cascode gate was taken from a replica.

@@ -178,6 +178,9 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
         raise MeasureError("could not place the supply sources")
     netlist += f".param held_code={code} held_trim={trim}\n"
     netlist += f"vhold vint 0 dc {locked['vint']:.9g}\n"
+    # gmin 1e-10 (100 pA at 1 V) lets the held operating point converge where the default
+    # 1e-12 failed after 20 minutes at tt; the 0.1% check on ictl_m below bounds its effect.
+    netlist += ".option gmin=1e-10\n"
     control = (".control\n"
                "op\n"
                "let ictl_hold = i(v.xdut.vprobe_m)*1e6\n"

@@ -19,11 +19,14 @@ inp, inn (200 ohm per side) -------------------------------------> lpf5 --> outp
 
 ## Status
 
-This is a first cut of the whole circuit on transistors. Every block of the plan is present as a
-hand-written subcircuit in ip/, the logic is rtl/csf_ctrl.sv, and every transistor row has its
-bench. The whole-macro transient does not yet complete: it stops with "timestep too small" about
-15 us after the supply ramp, so function_tt and every lock-first row stand in signoff/pending.
-signoff/pending lists every row, part and fault that is not met or not built, with its reason.
+Every block of the plan is present as a hand-written subcircuit in ip/, the logic is
+rtl/csf_ctrl.sv, and every transistor row has its bench. The whole macro runs on transistors with
+its logic from a supply ramp through lock, a multitone, a code step, a full-scale input and a
+power-down. The lock and whole records keep ngspice's truncation tolerance for XSPICE runs with
+reltol 1e-4, because looser settings stop at a reference clock edge while the master starts
+(doc/failures.rst). signoff/pending lists every row, part and fault that is not met or not
+built, with its reason; the model, the tester, the logic's bench and flow and the master_core
+layout are not built yet.
 
 ## Results
 
@@ -31,19 +34,18 @@ Every figure below comes from the schematic. None is from an extracted layout or
 
 | figure | value | limit | run |
 |---|---|---|---|
-| dac.step_min_lsb, worst of 10 samples | 0.942 to 0.944 | at least 0.5 | `signoff sim signoff/csf.toml dac --corner C`, tt, slow_cold, fast_hot |
-| dac.dac_supply_ma, code 56 | 0.322 | budget 0.35 | same run, nominal |
-| startup.start_us | 0.26 to 0.33 | at most 5 | `signoff sim signoff/csf.toml startup --corner C`, three corners |
-| stability.pm_integrator_deg | 89.9 to 90.6 | at least 60 | `signoff sim signoff/csf.toml stability --corner C`, three corners |
-| stability.pm_vi_deg | 89.7 to 90.6 | at least 60 | same run |
-| slave cutoff at 100 uA control current | 20.0 MHz | | hand AC run of lpf5 at tt, fixed control current |
-| slave noise at 1 MHz | 31.7 nV/rtHz | at most 45 | hand .noise run of lpf5 at tt, fixed control current |
-| slave IIP3, 10 and 11 MHz at -30 dBVrms | -5.6 dBVrms | at least -10 | hand transient of lpf5 at tt, fixed control current |
-| slave attenuation at 80 MHz | 59.9 dB | stretch 50 | hand AC run of lpf5 at tt |
-
-The hand runs are not sign-off figures: they drive the slave's gm_bias from an ideal current
-instead of the locked loop. They show what the lock-first benches should read once the whole
-transient runs.
+| whole.fc20_mhz at tt | 20.74 MHz | 16.9 to 25.3 | `signoff sim signoff/csf.toml whole --corner tt`, reltol 1e-3 and trtol 7 with a 2 ns step limit |
+| whole.supply_ma at tt | 3.19 mA | at most 3.5 | same run |
+| lock.settle_us | 4.6, 22.5 us | at most 30 | `signoff run`, tt and slow_cold, reltol 1e-3, trtol 1, 5 ns step limit |
+| lock.code_step_pct | 0.21, 0.41% | at most 1 | same run |
+| lock.ref_step_overshoot_pct (2% reference step) | 4.7, 8.7% | printed | same run |
+| noise.vn_1m_nv at tt | 30.4 nV/rtHz | at most 45 | `signoff sim signoff/csf.toml noise --corner tt` |
+| trim.err4/err20/err40_pct, three tt samples | -2.5 to +1.9% | within 6 | `signoff run`, tt samples 2 to 4 |
+| dac.step_min_lsb, worst of 10 samples at tt | 0.889 | at least 0.5 | `signoff sim signoff/csf.toml dac --corner tt` |
+| startup.start_us | 0.29 to 0.33 | at most 5 | `signoff sim signoff/csf.toml startup --corner C`, three corners |
+| stability.pm_cmfb_deg | 66.1 to 70.2 deg | at least 60 | hand runs of benches/loop_cmfb.sp, three corners |
+| stability.pm_integrator_deg, pm_vi_deg at tt | 90.0, 83.7 deg | at least 60 | `signoff sim signoff/csf.toml stability --corner tt` |
+| gm_bias beta-helper loop, worst | 78.4 deg | printed | hand runs of benches/loop_gm_bias.sp, three corners |
 
 ## Sign-off
 
