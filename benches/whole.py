@@ -79,6 +79,20 @@ def stimulus(netlist):
     return netlist
 
 
+def run_until(target):
+    """Resume the record up to the control vector target, failing if it stops early."""
+    return [
+        "delete all",
+        f"stop when time > $&{target}",
+        "resume",
+        "let t_end = time[length(time)-1]",
+        f"if t_end lt {target} - 1n",
+        '  echo "whole: record stopped early"',
+        "  quit 1",
+        "end",
+    ]
+
+
 def sequence():
     """The record: lock until settled, then tones, code step, full-scale input, power-down."""
     code_alters = []
@@ -128,51 +142,23 @@ def sequence():
         "* MULTITONE AT CODE 56",
         "alter vgtx = 1",
         f"let t_next = t_lock + {TONE_SETTLE + TONE_WINDOW:.6g}",
-        "delete all",
-        "stop when time > $&t_next",
-        "resume",
-        "let t_end = time[length(time)-1]",
-        "if t_end lt t_next - 1n",
-        '  echo "whole: record stopped early"',
-        "  quit 1",
-        "end",
+        *run_until("t_next"),
         "alter vgtx = 0",
         "",
         f"* CODE STEP TO {CODE_AFTER}",
         *code_alters,
         f"let t_next = t_next + {PHASE:.6g}",
-        "delete all",
-        "stop when time > $&t_next",
-        "resume",
-        "let t_end = time[length(time)-1]",
-        "if t_end lt t_next - 1n",
-        '  echo "whole: record stopped early"',
-        "  quit 1",
-        "end",
+        *run_until("t_next"),
         "",
         "* FULL-SCALE INPUT",
         "alter vgfx = 1",
         f"let t_next = t_next + {PHASE:.6g}",
-        "delete all",
-        "stop when time > $&t_next",
-        "resume",
-        "let t_end = time[length(time)-1]",
-        "if t_end lt t_next - 1n",
-        '  echo "whole: record stopped early"',
-        "  quit 1",
-        "end",
+        *run_until("t_next"),
         "",
         "* POWER-DOWN WITH THE VGA DRIVING",
         "alter vpdx = $&vlogic",
         f"let t_next = t_next + {PHASE:.6g}",
-        "delete all",
-        "stop when time > $&t_next",
-        "resume",
-        "let t_end = time[length(time)-1]",
-        "if t_end lt t_next - 1n",
-        '  echo "whole: record stopped early"',
-        "  quit 1",
-        "end",
+        *run_until("t_next"),
     ])
 
 
