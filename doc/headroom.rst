@@ -95,21 +95,22 @@ Phase detector
 --------------
 
 The followers shift the master's low-pass output down one Vbe, so the lower pair has room above
-its MOS tails. The quad cascode gates are at vcc, so the quad collectors follow vcc less one
-body-affected Vgs, and the quad Vce shrinks by 0.5 V from fast_hot to slow_cold. None of these
-depend on the code.
+its MOS tails. The quad cascode gate comes from a replica of the quad, one Vbe plus one Vgs above
+the quad emitters or at vcc where that is lower, so the gate still sits at vcc at slow_cold and
+the cascode takes the excess at fast_hot. The figures are steady operating points of a sequence
+bench of the block with bias_gen, ref_driver and loop_int, after the replica was added.
 
 =========================  =========  ========
 Device (V)                 slow_cold  fast_hot
 =========================  =========  ========
-Follower Vce               0.537      1.037
-Follower cascode margin    1.034      0.956
-Follower sink margin       1.069      1.100
-Lower pair Vce             0.951      0.820
-Lower tail margin          0.320      0.489
-Quad Vce, min              0.320      0.807
-Quad Vce, max              0.331      0.821
-Quad cascode margin        0.655      0.407
+Quad Vce, average          0.318      0.618
+Quad Vce, min             0.285      0.578
+Quad Vce, max             0.479      0.806
+Cascode gate               3.000      3.378
+Cascode Vds                0.773      0.765
+Lower pair Vce             0.946      0.824
+Lower tail Vds             0.575      0.834
+Follower Vce               0.512      0.866
 =========================  =========  ========
 
 bias_gen
