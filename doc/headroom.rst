@@ -104,8 +104,8 @@ bench of the block with bias_gen, ref_driver and loop_int, after the replica was
 Device (V)                 slow_cold  fast_hot
 =========================  =========  ========
 Quad Vce, average          0.318      0.618
-Quad Vce, min             0.285      0.578
-Quad Vce, max             0.479      0.806
+Quad Vce, min              0.285      0.578
+Quad Vce, max              0.479      0.806
 Cascode gate               3.000      3.378
 Cascode Vds                0.773      0.765
 Lower pair Vce             0.946      0.824
