@@ -228,6 +228,13 @@ held sessions: operating point fails at tt
   Fix: gmin 1e-10 in the held sessions (100 pA at 1 V), which converged in 39 s and gave ictl_m
   102.778 uA against 102.78 uA locked. itl1 1000 and the fixed gmin and source ladders failed.
 
+lock-first benches: logic image not found in a folder with capitals
+  Cause: ngspice folds a model line to lower case, quoted paths included, so the d_cosim image
+  under a clone folder with capitals was not found, the logic never released power-down, and
+  every lock session of trim, noise, iip3, psrr and whole failed (a clean-clone CI run).
+  Fix: the runner copies each d_cosim image beside the deck and names it relatively; a test
+  plants an image under a folder with capitals.
+
 whole bench: input current measure failed
   Cause: a measure of a par() expression is not allowed in a control block.
   Fix: the input current is a vector made by let, then measured.

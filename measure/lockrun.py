@@ -10,6 +10,7 @@ operating point. The 0.1% check on ictl_m at the held vint guards both differenc
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -106,7 +107,24 @@ def without_slave(netlist):
 
 # RUNS
 
+def local_images(deck_text, workdir):
+    """Copy every d_cosim image beside the deck and name it relatively.
+
+    ngspice folds a model line to lower case, quoted paths included, so an image under a folder
+    with capitals would not be found.
+    """
+    def local(match):
+        source = match.group(1)
+        if not os.path.isfile(source):
+            raise MeasureError(f"missing d_cosim image {source}")
+        name = os.path.basename(source).lower()
+        shutil.copyfile(source, os.path.join(workdir, name))
+        return f'sim_args=["./{name}"]'
+    return re.sub(r'sim_args=\["([^"]+)"\]', local, deck_text)
+
+
 def run(deck_text, name, workdir):
+    deck_text = local_images(deck_text, workdir)
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck_text)

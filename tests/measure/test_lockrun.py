@@ -120,6 +120,22 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(lockrun.MeasureError):
             lockrun.without_slave(netlist.replace("csf_top", "other_top"))
 
+    def test_cosim_image_is_copied_beside_the_deck(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source_dir = os.path.join(folder, "Build With Capitals")
+            os.makedirs(source_dir)
+            image = os.path.join(source_dir, "Logic.vvp")
+            with open(image, "w") as handle:
+                handle.write("image")
+            workdir = os.path.join(folder, "run")
+            os.makedirs(workdir)
+            deck = f'.model m d_cosim(simulation="ivlng" sim_args=["{image}"])\n'
+            local = lockrun.local_images(deck, workdir)
+            self.assertIn('sim_args=["./logic.vvp"]', local)
+            self.assertTrue(os.path.isfile(os.path.join(workdir, "logic.vvp")))
+            with self.assertRaises(lockrun.MeasureError):
+                lockrun.local_images(deck.replace("Logic.vvp", "Missing.vvp"), workdir)
+
     def test_missing_header_fails(self):
         saved = os.environ.pop("SIGNOFF_HEADER", None)
         try:
