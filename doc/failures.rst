@@ -222,11 +222,16 @@ lock record: a fixed 45 us record
   agree within 0.1%, and the lock sessions of trim, noise, iip3 and psrr leave the slave and the
   DAC out (csf_top's slave=0, after the loop blocks, so no loop draw moves).
 
-held sessions: operating point fails at tt
+held sessions: operating point fails
   Cause: the static operating point of csf_top with vint held did not converge at tt nominal
   after 20 minutes of gmin and source stepping, while the mismatch samples did.
-  Fix: gmin 1e-10 in the held sessions (100 pA at 1 V), which converged in 39 s and gave ictl_m
-  102.778 uA against 102.78 uA locked. itl1 1000 and the fixed gmin and source ladders failed.
+  First fix: gmin 1e-10 in the held sessions (100 pA at 1 V), which converged in 39 s on that
+  deck and gave ictl_m 102.778 uA against 102.78 uA locked. itl1 1000 and the fixed gmin and
+  source ladders failed.
+  Not fixed: in the clean-clone CI run the held operating point still failed in trim at tt,
+  slow_cold and fast_hot and in one of five tt samples, and in iip3 at fast_hot. The next step
+  is to start it from the lock session's own end state (its node voltages written with wric and
+  read back as nodesets), so that Newton starts next to the answer.
 
 lock-first benches: logic image not found in a folder with capitals
   Cause: ngspice folds a model line to lower case, quoted paths included, so the d_cosim image

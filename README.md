@@ -30,22 +30,31 @@ layout are not built yet.
 
 ## Results
 
-Every figure below comes from the schematic. None is from an extracted layout or the model.
+Every figure below comes from the schematic. None is from an extracted layout or the model. "CI
+run" is `signoff run signoff/csf.toml` in a clean clone of commit 0040a47 with an empty HOME.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| whole.fc20_mhz at tt | 20.74 MHz | 16.9 to 25.3 | `signoff sim signoff/csf.toml whole --corner tt`, reltol 1e-3 and trtol 7 with a 2 ns step limit |
+| lock.settle_us | 4.59 (tt), 22.50 (slow_cold), 15.40 (fast_hot) us | at most 30 | CI run |
+| lock.code_step_pct | 0.21, 0.41, 0.13% | at most 1 | CI run |
+| lock.ref_step_overshoot_pct, 2% reference step | 4.7, 8.7, 1.7% | printed | CI run |
+| lock.ictl_m_ua | 102.8, 94.1, 112.0 uA | | CI run |
+| noise.vn_1m_nv | 30.4 (tt), 25.4 (slow_cold) nV/rtHz | at most 45 | CI run |
+| iip3.iip3_dbvrms at tt, -30 dBVrms a tone | -5.5 dBVrms (-0.2 at -35, -11.3 at -25) | at least -10 | CI run |
+| psrr.psrr_1m_db, tt samples 1 to 5 | 67.2 to 83.8 dB | at least 40 | CI run |
+| trim.err4/err20/err40_pct, tt samples 1 to 3 | -3.0 to +1.5% | within 6 | CI run |
+| trim.atten80_db, tt samples 1 to 3 | 60.2 to 60.7 dB | stretch 50 | CI run |
+| whole.fc20_mhz at tt | 20.74 MHz | 16.9 to 25.3 | `signoff sim signoff/csf.toml whole --corner tt` at an earlier commit (reltol 1e-3, trtol 7, 2 ns step limit) |
 | whole.supply_ma at tt | 3.19 mA | at most 3.5 | same run |
-| lock.settle_us | 4.6, 22.5 us | at most 30 | `signoff run`, tt and slow_cold, reltol 1e-3, trtol 1, 5 ns step limit |
-| lock.code_step_pct | 0.21, 0.41% | at most 1 | same run |
-| lock.ref_step_overshoot_pct (2% reference step) | 4.7, 8.7% | printed | same run |
-| noise.vn_1m_nv at tt | 30.4 nV/rtHz | at most 45 | `signoff sim signoff/csf.toml noise --corner tt` |
-| trim.err4/err20/err40_pct, three tt samples | -2.5 to +1.9% | within 6 | `signoff run`, tt samples 2 to 4 |
 | dac.step_min_lsb, worst of 10 samples at tt | 0.889 | at least 0.5 | `signoff sim signoff/csf.toml dac --corner tt` |
 | startup.start_us | 0.29 to 0.33 | at most 5 | `signoff sim signoff/csf.toml startup --corner C`, three corners |
 | stability.pm_cmfb_deg | 66.1 to 70.2 deg | at least 60 | hand runs of benches/loop_cmfb.sp, three corners |
 | stability.pm_integrator_deg, pm_vi_deg at tt | 90.0, 83.7 deg | at least 60 | `signoff sim signoff/csf.toml stability --corner tt` |
 | gm_bias beta-helper loop, worst | 78.4 deg | printed | hand runs of benches/loop_gm_bias.sp, three corners |
+
+signoff/pending says which rows fail and why. The held operating point of csf_top does not
+converge at every corner, which leaves the nominal trim rows and some iip3 and noise runs without
+a figure.
 
 ## Sign-off
 
