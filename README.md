@@ -44,8 +44,9 @@ run" is `signoff run signoff/csf.toml` in a clean clone of commit 0040a47 with a
 | psrr.psrr_1m_db, tt samples 1 to 5 | 67.2 to 83.8 dB | at least 40 | CI run |
 | trim.err4/err20/err40_pct, tt samples 1 to 3 | -3.0 to +1.5% | within 6 | CI run |
 | trim.atten80_db, tt samples 1 to 3 | 60.2 to 60.7 dB | stretch 50 | CI run |
-| whole.fc20_mhz at tt | 20.74 MHz | 16.9 to 25.3 | `signoff sim signoff/csf.toml whole --corner tt` at an earlier commit (reltol 1e-3, trtol 7, 2 ns step limit) |
-| whole.supply_ma at tt | 3.19 mA | at most 3.5 | same run |
+| whole.fc20_mhz | 21.22 (tt), 20.87 (slow_cold), 21.62 (fast_hot) MHz | 16.9 to 25.3 | `signoff sim signoff/csf.toml whole`, three corners, commit 0040a47 |
+| whole.supply_ma | 3.21 (tt), 2.89, 3.57 mA | at most 3.5 at tt | same run |
+| whole.vce_max_v | 1.74, 1.61, 2.05 V | at most 1.5 | same run, a node_load common-mode tail of the slave |
 | dac.step_min_lsb, worst of 10 samples at tt | 0.889 | at least 0.5 | `signoff sim signoff/csf.toml dac --corner tt` |
 | startup.start_us | 0.29 to 0.33 | at most 5 | `signoff sim signoff/csf.toml startup --corner C`, three corners |
 | stability.pm_cmfb_deg | 66.1 to 70.2 deg | at least 60 | hand runs of benches/loop_cmfb.sp, three corners |
