@@ -48,5 +48,9 @@ Measured runs
      - 7 min
      - 36 us record, every npn13G2 probed
 
+One clean-clone run of .ci/run at commit 0040a47 (empty HOME, shared beside it) took 104 minutes
+of wall time and 669 minutes of CPU on 8 cores, over the 60 minute aim and under CI's 120. It
+ended SIGNOFF FAIL, because its pending list predated the run; the list was then set from it.
+
 A sign-off holds about 70 lock records (trim 33, psrr 21, lock, noise, iip3 and whole 3 each)
 and the held sessions after them.
