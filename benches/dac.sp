@@ -42,7 +42,9 @@ xdac ref_lo ref_hi iout m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 vcc_dac 0 vcc dac7
 vprobe iout iin 0
 xload iin vtune vcc 0 vcc gm_bias
 
-.option klu method=gear
+* KLU stopped one fast_hot mismatch sample at a code edge (timestep too small at iout); the
+* default solver gives the same steps to 1e-4 LSB there and runs through.
+.option method=gear
 
 .control
 save i(vprobe) i(vsupply)

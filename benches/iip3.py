@@ -1,7 +1,9 @@
 """Passband IIP3 from two tones at 10 and 11 MHz, vint held at lock.
 
-The row gates at -30 dBVrms a tone; -35 and -25 dBVrms are printed beside it because the
-fifth-order term takes over above about -40 dBVrms.
+The row gates at -30 dBVrms a tone. The fifth-order term of the doublet takes over above about
+-40 dBVrms, so IIP3 and the slope of the IM3 product are printed from -40 to -25 dBVrms. With
+--convergence the bench runs -30 dBVrms at the step and at half of it instead, a record too long
+for CI that is kept in the design failures.
 """
 
 import math
@@ -12,34 +14,70 @@ sys.path.insert(0, os.path.join(os.getcwd(), "measure"))
 import lockrun
 
 F1, F2 = 10e6, 11e6
-LEVELS = {"m35": -35.0, "m30": -30.0, "m25": -25.0}
+LEVELS = {"m40": -40.0, "m35": -35.0, "m30": -30.0, "m25": -25.0}
+GATED = "m30"
+STEP = 0.25e-9                       # fixed, with the lock deck's gear and reltol 1e-4
 SETTLE, WINDOW = 2e-6, 1e-6          # the window holds 10 and 11 periods
 
 
-def measure(workdir):
+def peak(level):
+    return math.sqrt(2) * 10 ** (level / 20)
+
+
+def tones(name, level, step, workdir):
+    """One record of the two tones at a level, set by alter so the held state stays."""
+    record = f"{workdir}/tones_{name}.dat"
+    lines = [f"alter @vsig[sin] = [ 0 {peak(level):.6g} {F1:.6g} ]",
+             f"alter @vsig2[sin] = [ 0 {peak(level):.6g} {F2:.6g} ]",
+             f"tran {step:.6g} {SETTLE + WINDOW:.6g} {SETTLE - 0.1e-6:.6g} {step:.6g}",
+             "linearize",
+             "let vout = v(outp)-v(outn)",
+             f"wrdata {record} vout"]
+    return record, lines
+
+
+def im3_out(level, result):
+    """Level of the worse IM3 product at the output against the tone, in dB."""
+    return level + max(result["im3_low_dbc"], result["im3_high_dbc"])
+
+
+def held_tones(workdir, runs):
+    """One held session with every (name, level, step) record; IIP3 and IM3 of each."""
     locked = lockrun.lock(workdir)
-    figures = {}
-    for name, level in LEVELS.items():
-        peak = math.sqrt(2) * 10 ** (level / 20)
-        signal = (f"vsig sig tone2 dc 0 sin(0 {peak:.6g} {F1:.6g})\n"
-                  f"vsig2 tone2 0 dc 0 sin(0 {peak:.6g} {F2:.6g})")
-        record = f"{workdir}/tones_{name}.dat"
-        analysis = "\n".join([
-            "save outp outn",
-            f"tran 0.25n {SETTLE + WINDOW:.6g} {SETTLE - 0.1e-6:.6g}",
-            "linearize",
-            "let vout = v(outp)-v(outn)",
-            f"wrdata {record} vout",
-        ])
-        lockrun.held(workdir, locked, analysis, signal=signal, tag=f"held_{name}")
-        result = lockrun.two_tone(record, F1, F2, level, SETTLE, WINDOW)
-        figures[f"iip3_{name}_dbvrms"] = result["iip3_dbvrms"]
-        if name == "m30":
-            figures["iip3_dbvrms"] = result["iip3_dbvrms"]
-            figures["im3_low_dbc"] = result["im3_low_dbc"]
-            figures["im3_high_dbc"] = result["im3_high_dbc"]
+    analysis = ["save outp outn"]
+    records = {}
+    for name, level, step in runs:
+        records[name], lines = tones(name, level, step, workdir)
+        analysis += lines
+    first = runs[0][1]
+    signal = (f"vsig sig tone2 dc 0 sin(0 {peak(first):.6g} {F1:.6g})\n"
+              f"vsig2 tone2 0 dc 0 sin(0 {peak(first):.6g} {F2:.6g})")
+    lockrun.held(workdir, locked, "\n".join(analysis), signal=signal, tag="held_tones")
+    return {name: lockrun.two_tone(records[name], F1, F2, level, SETTLE, WINDOW)
+            for name, level, _ in runs}
+
+
+def measure(workdir):
+    results = held_tones(workdir, [(name, level, STEP) for name, level in LEVELS.items()])
+    figures = {f"iip3_{name}_dbvrms": result["iip3_dbvrms"] for name, result in results.items()}
+    names = list(LEVELS)
+    for lower, upper in zip(names, names[1:]):
+        rise = im3_out(LEVELS[upper], results[upper]) - im3_out(LEVELS[lower], results[lower])
+        figures[f"im3_slope_{lower}_{upper}"] = rise / (LEVELS[upper] - LEVELS[lower])
+    figures["iip3_dbvrms"] = results[GATED]["iip3_dbvrms"]
+    figures["im3_low_dbc"] = results[GATED]["im3_low_dbc"]
+    figures["im3_high_dbc"] = results[GATED]["im3_high_dbc"]
     return figures
 
 
+def convergence(workdir):
+    level = LEVELS[GATED]
+    results = held_tones(workdir, [("step", level, STEP), ("half_step", level, STEP / 2)])
+    return {"iip3_step_dbvrms": results["step"]["iip3_dbvrms"],
+            "iip3_half_step_dbvrms": results["half_step"]["iip3_dbvrms"],
+            "iip3_step_shift_db": abs(results["half_step"]["iip3_dbvrms"]
+                                      - results["step"]["iip3_dbvrms"])}
+
+
 if __name__ == "__main__":
-    lockrun.main(measure)
+    lockrun.main(convergence if "--convergence" in sys.argv[1:] else measure)

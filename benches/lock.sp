@@ -36,10 +36,12 @@ let period8 = 4u
 
 * LOCK RECORD
 * The record runs in chunks of eight reference periods and ends once the last two eight-period
-* averages of ictl_m agree within 0.1%. A loop still moving at t_limit fails here, since it misses
-* the settle row anyway.
-let t_limit = release + 44u
-let t_check = release + 3*period8
+* averages of ictl_m agree within 0.1%. A loop still moving at the last check fails here. The
+* checks are counted in chunks, because a sum of times in seconds lands just past its limit and
+* skipped the last check.
+let n_check = 3
+let n_last = 14
+let t_check = release + n_check*period8
 stop when time > $&t_check
 tran 2n 200u 0 5n uic
 let locked = 0
@@ -47,7 +49,7 @@ let avg_a = 0
 let avg_b = 0
 let ta = 0
 let tb = 0
-while t_check lt t_limit
+while n_check le n_last
   let t_end = time[length(time)-1]
   if t_end lt t_check - 1n
     echo "lock record stopped early"
@@ -63,8 +65,12 @@ while t_check lt t_limit
       break
     end
   end
+  if n_check eq n_last
+    break
+  end
   delete all
-  let t_check = t_check + period8
+  let n_check = n_check + 1
+  let t_check = release + n_check*period8
   stop when time > $&t_check
   resume
 end
@@ -73,7 +79,7 @@ if length(time) lt 100
   quit 1
 end
 if locked eq 0
-  echo "lock did not converge by t_limit"
+  echo "lock did not converge by the last check"
   quit 1
 end
 let t_hold = t_check

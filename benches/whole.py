@@ -17,7 +17,7 @@ import lockrun
 
 T_VCC, T_VDDD, T_RELEASE = 4e-6, 6e-6, 8e-6     # ends of the ramps, pd release
 PERIOD8 = 4e-6                                    # eight reference periods
-T_LIMIT = T_RELEASE + 44e-6                       # longest lock record
+CHECKS = 14                                       # last lock check, in eight-period chunks
 TONES = [2e6, 14e6, 16e6, 18e6, 20e6, 22e6, 24e6, 26e6]
 TONE_PEAK = 0.01                                  # 10 mV a tone, differential
 TONE_SETTLE, TONE_WINDOW = 1e-6, 1e-6
@@ -104,12 +104,13 @@ def sequence():
     return "\n".join([
         f"let release = {T_RELEASE:.6g}",
         f"let period8 = {PERIOD8:.6g}",
-        f"let t_limit = {T_LIMIT:.6g}",
-        "let t_check = release + 3*period8",
+        "let n_check = 3",
+        f"let n_last = {CHECKS}",
+        "let t_check = release + n_check*period8",
         "stop when time > $&t_check",
         "tran 2n 300u 0 2n uic",
         "let locked = 0",
-        "while t_check lt t_limit",
+        "while n_check le n_last",
         "  let t_end = time[length(time)-1]",
         "  if t_end lt t_check - 1n",
         '    echo "whole: record stopped early"',
@@ -125,13 +126,17 @@ def sequence():
         "      break",
         "    end",
         "  end",
+        "  if n_check eq n_last",
+        "    break",
+        "  end",
         "  delete all",
-        "  let t_check = t_check + period8",
+        "  let n_check = n_check + 1",
+        "  let t_check = release + n_check*period8",
         "  stop when time > $&t_check",
         "  resume",
         "end",
         "if locked eq 0",
-        '  echo "whole: lock did not converge by t_limit"',
+        '  echo "whole: lock did not converge by the last check"',
         "  quit 1",
         "end",
         "let t_lock = t_check",

@@ -14,6 +14,9 @@ Levers
   slave=0). The lock bench keeps them for code_change.
 - dac7 and vi_conv hold one multi-finger MOS and one rppd a weight instead of repeated units
   (from 638 and 387 instances to 120 and 57 lines).
+- The held sessions start from the lock's end state (nodesets). The trim bench sets each code of
+  a sweep by alterparam and checks ictl_m once a session, so each AC run costs one operating
+  point instead of two.
 - The XSPICE truncation tolerance stays at ngspice's setting for XSPICE runs (trtol 1). The usual
   7 saves a third of the steps but stops at fast_hot (doc/failures.rst).
 
@@ -44,9 +47,22 @@ Measured runs
    * - lock bench, tt, 2 ns step limit, trtol 7
      - 6.7 min
      - 35 us record without the reference step (first cut of the bench)
+   * - held operating point, trim bench at fast_hot, room lock, nominal
+     - 50 s
+     - with the lock's nodesets; without them it failed after gmin and source stepping
+   * - lock session, trim bench at tt (room lock), slave and DAC left out
+     - about 8 min
+     - read from ps while 13 runs shared 8 cores; the loop settles at 4.6 us, and the record
+       ends at 23 us, once two eight-period averages agree within 0.1%
    * - whole bench, tt, 2 ns step limit, trtol 7
      - 7 min
      - 36 us record, every npn13G2 probed
+   * - psrr lock session, slow_cold sample 5, slave and DAC out
+     - 13.2 min
+     - locks at the 11th check, 44 us after release
+   * - psrr lock session, slow_cold sample 1, slave and DAC out
+     - 15.1 min
+     - locks at the 13th check, 52 us after release; 27.1 min for the same deck run on to 96 us
 
 One clean-clone run of .ci/run at commit 0040a47 (empty HOME, shared beside it) took 104 minutes
 of wall time and 669 minutes of CPU on 8 cores, over the 60 minute aim and under CI's 120. It

@@ -166,9 +166,11 @@ circuit; 28 and 29 were found while mending them.
      - IIP3 at -30 dBVrms a tone sits near a cancellation of the third- and fifth-order terms,
        and IM3 moved 4.9 dB with the time step halved in one run.
      - major
-     - Not done yet: a converged figure with the step halved, and IIP3 with its IM3 slope from
-       -40 to -25 dBVrms at every corner.
-     - listed in signoff/pending
+     - The iip3 bench runs a fixed 0.25 ns step with gear and reltol 1e-4, and prints IIP3 and
+       the slope of the IM3 product at -40, -35, -30 and -25 dBVrms at every corner, all levels
+       in one held session. ``benches/iip3.py --convergence`` runs -30 dBVrms at the step and at
+       half of it, outside CI. Not done yet: 2 dB of margin at every level at slow_cold.
+     - iip3 at every corner; the convergence run in doc/failures.rst
    * - 24
      - No margin shown for the common-mode loops or for the local loops of gm_bias and bias_gen.
      - major
@@ -213,3 +215,28 @@ circuit; 28 and 29 were found while mending them.
        it while it is low, the follower cascode follows the signal port, a clamp pair takes the
        lower tail, and every stack node is held in power-down.
      - whole.vce_max_v; a sequence bench of phase_det at three corners (1.24 V at most)
+   * - 30
+     - Off npn13G2 tails float above 1.5 V Vce in three states: the vcc ramp in power-down
+       (node_load common-mode tails, 1.74 V at tt and 2.05 V at fast_hot), the gap between
+       release and the control current, and a power-down from operation (gm_cell tails, 1.6 to
+       1.8 V).
+     - major
+     - Each node_load taps its power-down divider at 3/8 of vcc (hold) with a two-Vbe clamp, its
+       common-mode tails are tied there in power-down, and the gm_cell tails are tied there
+       while an idle detector in lpf5 and biquad_master sees no control current. At tt the
+       largest Vce is now a signal npn of the output node with the full-scale input (1.523 V).
+     - whole.vce_max_v at every corner; listed in signoff/pending
+   * - 31
+     - The held sessions' operating point of csf_top failed at tt and fast_hot nominal and in a
+       tt sample, leaving the trim, noise and iip3 rows without a figure.
+     - major
+     - The lock writes its end state, the held session starts from it as nodesets, and a failed
+       session is run once more with gmin 1e-10.
+     - trim, noise, iip3 and psrr at every corner
+   * - 32
+     - The lock record summed its check times in seconds and skipped its last check (found by
+       reading the record of a slow_cold psrr sample), and one slow_cold sample needs 52 us.
+     - minor
+     - The checks are counted in chunks of eight periods, the last at 56 us after release, in
+       the lock deck and the whole bench.
+     - psrr at slow_cold, six samples

@@ -75,6 +75,28 @@ node_load: idle common-mode tail above 1.5 V
   Fix: an NMOS cascode with its gate at vcm over each tail, with the standing current taken at
   the tail collector. The tail stays at or below 1.29 V in every state.
 
+node_load and gm_cell: off tails over the Vce limit in the whole bench
+  Cause: the whole bench read 1.74 V at tt at xslave.xl2.xqta, and a sequence deck of the slave
+  with bias_gen and an ideal control current found three states that the earlier decks missed.
+  In the supply ramp vcm stays below a threshold until vcc passes about 2.5 V, so nothing held
+  the common-mode tail collectors, and the channel charge of the 100 um xmka, drawn as vcm rose,
+  pumped them to 1.71 V at tt and 1.98 V at fast_hot. After release the gm_cell tail collectors
+  float up to the bases less two small Vbe until the control current arrives, which is about
+  0.8 us in the whole bench (1.55 V at fast_hot there). After a power-down from operation gm_bias
+  stops the tails within 2 ns while the loads take longer, so the summed nodes overshoot to
+  2.67 V and the gm_cell tail collectors follow them (1.62 V at tt, 1.80 V at fast_hot).
+  Fix: node_load's power-down divider is tapped at 3/8 of vcc (hold), with its switch moved below
+  the tap so that hold rests at gnd in operation. In power-down the node_load tails are switched
+  to hold, and two npn diodes clamp hold while the nodes overshoot. The gm_cell tails are
+  switched to the hold of their node by idle, which the slave and the master each raise from a
+  replica tail unit while no control current flows, and which pdn raises directly. Every tail
+  now stays at or below 1.37 V in the sequence deck at tt, fast_hot and slow_cold (code 0 at
+  slow_cold). The switches are off in operation, and the detector draws under 1 uA.
+  The whole bench (signoff sim, schematic) now reads 1.523 V at tt, at a pair of xg54a with the
+  full-scale input, which is not a tail, against 1.744 V at xl2.xqta before. At fast_hot it reads
+  1.428 V at bias_gen's xqt. fc20 reads 21.223 against 21.224 MHz at tt and the supply 3.208
+  against 3.207 mA.
+
 stability bench: no break point inside a leaf cell
   Cause: a plain deck can only reach a leaf cell's nodes, not put a probe in series inside it.
   Fix: the common-mode decks inject current at two nodes of the loop and compute the return
@@ -143,6 +165,25 @@ loop_int: integrator phase margin 27 to 34 degrees
   Cause: with a 1 Mohm ripple resistor the crossover moved to 23 MHz, near the folding-node poles.
   Fix: 2 pF on the OTA output, 90 degrees at every corner in the stability bench.
 
+loop: slow acquisition from the reset level at slow_cold
+  Cause: int_rst holds vint at loop_int's reset level, which maps to the bleed current, a PTAT
+  current over a poly resistor, while the lock point follows the master's capacitors and the Gm
+  cell's Vt. At slow_cold the two lie far apart. In slow_cold sample 1 of the psrr bench, ictl_m
+  is 65.4 uA (vint 0.70 V) when the reset ends at 7.76 us and 95.45 uA (vint 1.235 V) at lock.
+  Far from lock the master is driven off its resonance (low-pass peak 7.7 mV against 21 mV at
+  lock), so the detector gives little current and vint climbs at only 20 to 24 mV/us. The tail
+  is first order with a 5.0 us time constant (about 32 kHz), without overshoot or idle tone. The
+  step between successive eight-period averages shrinks by a factor 0.45 every 4 us, down to
+  1e-6, and the ripple left is 0.16% peak to peak, at 2 and 4 MHz. ictl_m enters the 1%
+  band 35.5 us after release, over the 30 us of the specification, and two eight-period averages
+  agree within 0.1% only 52 us after release (0.073%, against 0.162% at 48 us). Sample 5 agrees
+  at 44 us (0.063%). Figures are from hand runs of each sample's lock deck as signoff wrote it
+  for `signoff sim signoff/csf.toml psrr --corner slow_cold`, sample 1 recorded to 96 us after
+  release, on the schematic.
+  Not fixed: the settle row is judged at the nominal sample only (22.5 us at slow_cold in the
+  clean-clone CI run), so no row fails yet. A reset level that follows the master's capacitors,
+  or a faster acquisition while ready is low, would bring the slow samples inside 30 us.
+
 stability bench: combined deck fails its operating point
   Cause: with the amplifier loops and both filters in one deck, gmin stepping, source stepping
   and the transient operating point all fail at one corner or another. reltol 1e-4 made it worse.
@@ -162,7 +203,10 @@ bias_gen: power-down vcm 5 mV under vcc/2
   vcm sits 4.3 to 4.7 mV below vcc/2 in power-down (1.4946 V at slow_cold in the startup bench).
   Not fixed: the PMOS-to-NMOS on-resistance ratio moves from 2.2 at slow_cold to 1.4 at
   fast_hot, so no single switch width centres vcc/2 at both ends. The offset is 0.3% of vcc/2
-  and harms nothing.
+  and harms nothing. With ss MOS against bcs passives (27 C, 3.3 V) it grows to 9.4 mV, 0.6%,
+  because the lower rhigh of bcs weighs the switch drops more (36.7 mV across the PMOS switch
+  and 18.0 mV across the NMOS switch, hand run of benches/startup.sp at that crossing with the
+  tt netlist).
 
 ref_driver: LO common mode 24 to 37 mV low
   Cause: mirror-ratio error and channel-length modulation against a weak error pair.
@@ -196,6 +240,14 @@ DAC and V-I converter: CPU of repeated units
   statistics of its units. The dac bench fell from 26 s to 7 s at tt, and its worst step over 10
   samples reads 0.889 LSB. npn13G2 units stay repeated.
 
+dac bench: one fast_hot sample ends early with KLU
+  Cause: with the KLU solver, fast_hot mismatch sample 5 stopped with "timestep too small" at
+  iout on a code edge, so the record had no value at code 127 and read -9.18 LSB (clean-clone
+  CI run).
+  Fix: the bench uses ngspice's default sparse solver. The same steps read within 1e-4 LSB on
+  both solvers, and the worst step over 10 samples reads 0.889 LSB at tt, 0.890 at slow_cold and
+  0.889 at fast_hot (signoff sim of the dac bench at each corner).
+
 dac bench: ringing steps with trapezoidal integration
   Cause: trap rang at codes 104 and 120 with a 100 ns step limit and read 0.82 LSB.
   Fix: gear with a 50 ns step limit, 0.9998 LSB nominal.
@@ -228,10 +280,32 @@ held sessions: operating point fails
   First fix: gmin 1e-10 in the held sessions (100 pA at 1 V), which converged in 39 s on that
   deck and gave ictl_m 102.778 uA against 102.78 uA locked. itl1 1000 and the fixed gmin and
   source ladders failed.
-  Not fixed: in the clean-clone CI run the held operating point still failed in trim at tt,
-  slow_cold and fast_hot and in one of five tt samples, and in iip3 at fast_hot. The next step
-  is to start it from the lock session's own end state (its node voltages written with wric and
-  read back as nodesets), so that Newton starts next to the answer.
+  Second cause: in the clean-clone CI run the held operating point still failed in trim at tt,
+  slow_cold and fast_hot and in one of five tt samples, and in iip3 at fast_hot. Newton started
+  from ngspice's own initial guess, far from the locked state, and gmin and source stepping both
+  failed from there.
+  Fix: the lock session writes its node voltages at the end of the record (wrnodev), and the
+  held session reads them back as nodesets for every analog node of csf_top. The logic and its
+  output lines are left out, since the held session sets them from its own code and trim. On the
+  nominal fast_hot deck of the trim bench (room lock), the operating point with these nodesets
+  and the default gmin converged in 50 s of CPU and read ictl_m 92.4532 uA, equal to the locked
+  value, while gmin 1e-10 without nodesets failed after source stepping (hand runs of that deck).
+  The room sessions of the trim bench then converged at tt (nominal and five samples), fast_hot
+  and slow_cold, each within 0.002% of its locked ictl_m (signoff sim of trim, schematic).
+  Not fixed everywhere: the slow_cold psrr session of sample 5 (-20 C, 3.0 V) did not converge
+  from the nodesets in 15 minutes (hand run). A session that fails is therefore run once more
+  as before, with gmin 1e-10 and no nodesets, the setting under which the other slow_cold
+  samples converged in the clean-clone CI run. On that sample's held deck the retry converged
+  and read ictl_m 96.3514 uA against 96.35 uA locked (hand run, schematic).
+
+iip3 bench: a figure that may depend on the time step
+  Cause: -30 dBVrms a tone sits near a cancellation of the third- and fifth-order terms of the
+  doublet, and in a stopband two-tone run of the slave IM3 moved by 4.9 dB with the step halved.
+  Fix: the bench runs a fixed 0.25 ns step (tmax equal to the step) with gear and reltol 1e-4,
+  all levels in one held session. ``benches/iip3.py --convergence`` at tt read -5.5014 dBVrms
+  at 0.25 ns and -5.5011 dBVrms at 0.125 ns, a shift of 0.0003 dB (hand run with signoff's tt
+  header and netlist, schematic, 23 minutes of CPU with its lock). It was not run at slow_cold
+  or fast_hot.
 
 lock-first benches: logic image not found in a folder with capitals
   Cause: ngspice folds a model line to lower case, quoted paths included, so the d_cosim image
@@ -243,6 +317,22 @@ lock-first benches: logic image not found in a folder with capitals
 whole bench: input current measure failed
   Cause: a measure of a par() expression is not allowed in a control block.
   Fix: the input current is a vector made by let, then measured.
+
+lock record: last check skipped
+  Cause: the record added eight periods to t_check and checked while t_check was below t_limit.
+  The sum came to 4.700000000000001e-5 against a limit of 4.7e-5, so the last chunk was run but
+  never checked, and the last check fell 40 us after release instead of 44 us. slow_cold sample 5
+  of the psrr bench failed that way in the clean-clone CI run: its averages differ by 0.181% at
+  40 us and agree to 0.063% at 44 us after release (hand run of that sample's lock deck, schematic).
+  Fix: the checks are counted in whole chunks of eight periods, and the last one is the 14th,
+  56 us after release, one chunk past the 52 us at which slow_cold sample 1 agrees (see the tuning
+  loop). A record that locks earlier ends at its first agreeing check, so only a slow sample pays.
+  In hand runs of the psrr bench with signoff's headers for those samples (schematic), sample 1
+  now locks at 55 us (ictl_m 95.39 uA, vint 1.234 V, settle 35.5 us) and reads psrr_1m 67.3 dB
+  and psrr_10m 57.3 dB. Sample 5 locks at 47 us (96.35 uA, 1.216 V, settle 29.0 us); its held
+  operating point had not converged after 15 minutes and was stopped.
+  The whole bench's record summed its checks in the same way and now counts them too, with the
+  same 14 checks; it has not been run since that change.
 
 Whole macro
 -----------

@@ -64,7 +64,28 @@ CM pair margin             0.850   0.845   0.746   1.497   1.491   1.382
 =========================  ======  ======  ======  ======  ======  ======
 
 The common-mode tail Vce lies between 0.76 V (slow_cold, 200 uA) and 1.14 V (fast_hot, 20 uA)
-in operation, and at or below 1.29 V in power-down and through start-up.
+in operation.
+
+In power-down each common-mode tail is switched to hold, a tap of the power-down divider at 3/8
+of vcc that two npn diodes clamp. The gm_cell tails of the node are switched to the same hold
+while idle is high, which is in power-down and from release until the control current arrives.
+The table gives the largest tail Vce of node_load and gm_cell in each state of a hand sequence
+deck of the slave with bias_gen and an ideal control current, from the schematic. The deck ramps
+vcc in power-down with the VGA driving, releases, waits 2 us before the control current, runs
+codes 56 and 126 (code 0 at slow_cold) with the full-scale input and powers down from operation.
+
+=====================================  =========  ======  ========
+Tail Vce, max (V)                      slow_cold  tt      fast_hot
+=====================================  =========  ======  ========
+Supply ramp in power-down              1.19       1.21    1.11
+Release, before the control current    1.13       1.22    1.26
+Power-down from operation              1.34       1.37    1.36
+=====================================  =========  ======  ========
+
+Before the hold the same deck read 1.71, 1.45 and 1.62 V at tt and 1.98, 1.71 and 1.80 V at
+fast_hot. With the full-scale input at code 126 the pairs of xg54a and xg54b reach 1.52 V at tt,
+in this deck and in the whole bench (signoff sim, schematic), which is over the limit and not
+mended yet.
 
 gm_bias
 -------
@@ -207,17 +228,15 @@ block decks with pdn held low and from turn-on transients.
 
 - gm_bias: vtune falls below 0.3 V within 2 ns of pdn, iin is held at 0.36 to 0.39 V, and Q2
   sits at 1.2 V with no control current.
-- node_load: the summed nodes sit within 20 mV above vcc/2, and the common-mode tails at or
-  below 1.29 V.
+- node_load: the summed nodes sit about 60 mV below vcc/2 at tt, because the standing sinks
+  now draw from hold, and the common-mode tails sit at hold (1.16 V at tt in the sequence deck).
 - vi_conv: every internal node ends within microvolts of a rail and ictl_m is released (4.7 nA
   at fast_hot).
 - ref_driver: lop, sqp, sqn and sqc stay within 44 uV of vcm and lon within 0.64 mV, with the
   clock running.
 - loop_int: pdn now switches off both mirrors and pulls the output, vint and the folding nodes
   to gnd and the conveyor inputs to vcc. Its power-down state has not been run alone yet.
-- gm_cell: the tails are off but not held. With vtune at 0 their collectors rise towards the
-  pair bases, 1.46 V at tt and 1.74 V at fast_hot with the inputs at 2.09 V. This is over the
-  1.45 V rule and stands in signoff/pending under npn_vce.
+- gm_cell: the tails sit at their node's hold while idle is high (see the node load table).
 - phase_det: every stack and replica node is tied to vcm in power-down. A sequence bench of the
   block (vcc ramp in power-down, release, operation, power-down again, with bias_gen, ref_driver
   and loop_int) reads at most 1.24 V on any of its npn13G2 at the three corners, against 2.0 to

@@ -1,5 +1,5 @@
 * emitter-degenerated multitanh doublet
-.subckt gm_cell inp inn outp outn vtune gnd
+.subckt gm_cell inp inn outp outn vtune hold idle gnd
 
 * PAIR A, 1:4
 xqa1 outn inp ea1 gnd npn13G2 Nx=2 selft=0     ; small side, Nx 2 halves the current per emitter (re compression)
@@ -30,6 +30,12 @@ xrb1 sb1 gnd gnd rsil w=1u l=200u
 xrb2 sb2 gnd gnd rsil w=1u l=200u
 xrb3 sb3 gnd gnd rsil w=1u l=200u
 xrb4 sb4 gnd gnd rsil w=1u l=200u
+
+* TAIL HOLD
+* With vtune at 0 the tail collectors float up to the bases less two small Vbe, 1.8 V at fast_hot
+* after a power-down from operation. While idle is high they sit at the node load's hold instead.
+xhta ta idle hold gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhtb tb idle hold gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * WIRE LOADS, estimated
 cwop outp gnd 8f                               ; collector bus, two pairs

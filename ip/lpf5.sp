@@ -7,34 +7,43 @@ xrat inp inn gnd rppd w=4u l=5.6u               ; about 400 ohm, the input cells
 * BIAS
 xbias ictl vtune vcc gnd pdn gm_bias
 
+* IDLE DETECTOR
+* idle is high in power-down and from release until the control current arrives, and closes the
+* tail holds. In that gap vcm is already up and the cell tails would float to 1.55 V at fast_hot.
+xqid qid vtune eid gnd npn13G2 Nx=1 selft=0    ; one tail unit, 2.6 uA at code 0
+xrid eid gnd gnd rsil w=1u l=200u
+xmidc idle ictl qid gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; cascode from ictl keeps the unit under 1 V with idle at vcc
+xmidp idle gnd vcc vcc sg13_hv_pmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; under 1 uA at every corner, below the unit at code 0
+xmidq idle pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; raises idle within ns of power-down, before the nodes overshoot
+
 * NODE 1, input and source termination
-xgin1 inp inn n1p n1n vtune gnd gm_cell        ; two input cells make up for the attenuator
-xgin2 inp inn n1p n1n vtune gnd gm_cell
-xg11 n1p n1n n1n n1p vtune gnd gm_cell
-xg12 n2p n2n n1n n1p vtune gnd gm_cell
-xl1 n1p n1n vcm vtune vcc gnd pdn node_load cells=4
+xgin1 inp inn n1p n1n vtune hold1 idle gnd gm_cell      ; two input cells make up for the attenuator
+xgin2 inp inn n1p n1n vtune hold1 idle gnd gm_cell
+xg11 n1p n1n n1n n1p vtune hold1 idle gnd gm_cell
+xg12 n2p n2n n1n n1p vtune hold1 idle gnd gm_cell
+xl1 n1p n1n vcm vtune vcc gnd pdn idle hold1 node_load cells=4
 
 * NODE 2
-xg21 n1p n1n n2p n2n vtune gnd gm_cell
-xg23 n3p n3n n2n n2p vtune gnd gm_cell
-xl2 n2p n2n vcm vtune vcc gnd pdn node_load cells=2
+xg21 n1p n1n n2p n2n vtune hold2 idle gnd gm_cell
+xg23 n3p n3n n2n n2p vtune hold2 idle gnd gm_cell
+xl2 n2p n2n vcm vtune vcc gnd pdn idle hold2 node_load cells=2
 
 * NODE 3
-xg32 n2p n2n n3p n3n vtune gnd gm_cell
-xg34 n4p n4n n3n n3p vtune gnd gm_cell
-xl3 n3p n3n vcm vtune vcc gnd pdn node_load cells=2
+xg32 n2p n2n n3p n3n vtune hold3 idle gnd gm_cell
+xg34 n4p n4n n3n n3p vtune hold3 idle gnd gm_cell
+xl3 n3p n3n vcm vtune vcc gnd pdn idle hold3 node_load cells=2
 
 * NODE 4, scaled down by 2 against the output
-xg43a n3p n3n n4p n4n vtune gnd gm_cell
-xg43b n3p n3n n4p n4n vtune gnd gm_cell
-xg45 outp outn n4n n4p vtune gnd gm_cell
-xl4 n4p n4n vcm vtune vcc gnd pdn node_load cells=3
+xg43a n3p n3n n4p n4n vtune hold4 idle gnd gm_cell
+xg43b n3p n3n n4p n4n vtune hold4 idle gnd gm_cell
+xg45 outp outn n4n n4p vtune hold4 idle gnd gm_cell
+xl4 n4p n4n vcm vtune vcc gnd pdn idle hold4 node_load cells=3
 
 * NODE 5, output and load termination
-xg54a n4p n4n outp outn vtune gnd gm_cell
-xg54b n4p n4n outp outn vtune gnd gm_cell
-xg55 outp outn outn outp vtune gnd gm_cell
-xl5 outp outn vcm vtune vcc gnd pdn node_load cells=3
+xg54a n4p n4n outp outn vtune hold5 idle gnd gm_cell
+xg54b n4p n4n outp outn vtune hold5 idle gnd gm_cell
+xg55 outp outn outn outp vtune hold5 idle gnd gm_cell
+xl5 outp outn vcm vtune vcc gnd pdn idle hold5 node_load cells=3
 
 * INTEGRATING CAPACITORS, 0.5 pF units, less the loads' own and the ADC's 2 pF a side
 xcn1_1 n1p n1n cap_unit

@@ -1,5 +1,5 @@
 * PMOS loads and common-mode loop of one summed node
-.subckt node_load p n vcm vtune vcc gnd pdn cells=2
+.subckt node_load p n vcm vtune vcc gnd pdn idle hold cells=2
 
 * LOADS, scaled by the cells feeding the node
 xmlp p g vcc vcc sg13_hv_pmos w={24u*cells} l=0.6u ng={4*cells} as={cells*2.6p} ad={cells*2.6p} ps={cells*32u} pd={cells*32u}   ; 100 uA a cell at code 126 within 0.65 V at slow_cold, 0.6 um keeps the gate pole above the loop's crossover
@@ -38,10 +38,22 @@ xmni pdb pdn gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.
 xmgoff g pdn gd vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cuts the load mirror to a ninth within ns
 xmgd gd gd vcc vcc sg13_hv_pmos w=48u l=0.6u ng=8 as=5.2p ad=5.2p ps=64u pd=64u      ; eight times xmd
 xrh1 vcc mid gnd rhigh w=0.5u l=55u            ; 150 kohm halves, 12 uA only in power-down
-xrh2 mid hb gnd rhigh w=0.5u l=55u
-xmhb hb pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrh2 mid hb gnd rhigh w=0.5u l=14u             ; the lower half is split, hold at 3/8 of vcc
+xmhb hb idle hold gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on from idle, wide because its source sits at hold
+xrh3 hold gnd gnd rhigh w=0.5u l=41u
 xmhp p pdb mid gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmhn n pdb mid gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* TAIL HOLD
+* In the supply ramp vcm stays under a threshold up to about 2.5 V of vcc, nothing holds ta, and the
+* channel charge of xmka pumps it to 1.7 V. The divider is tapped at 3/8 of vcc (hold), which lies
+* above vcm less the cascode's threshold, so holding ta there draws no current through the pairs.
+* The gm_cell tails of this node are held there too, from idle, which also covers the gap between
+* release and the control current. The switch sits below the tap, so hold rests at gnd in operation.
+xmta ta pdb hold gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtb tb pdb hold gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqh1 hold hold hm gnd npn13G2 Nx=8 selft=0     ; two Vbe clamp, sinks the cells' current while the nodes overshoot at power-down
+xqh2 hm hm gnd gnd npn13G2 Nx=8 selft=0
 
 * WIRE LOADS, estimated
 cwp p gnd {4f+3f*cells}                        ; node bus to each cell

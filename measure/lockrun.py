@@ -18,6 +18,8 @@ ROOT = os.getcwd()
 LOCK_DECK = os.path.join(ROOT, "benches", "lock.sp")
 AFTER_LOCK_MARK = "* REFERENCE STEP"      # the lock bench goes on with its steps from here
 HOLD_LIMIT = 1e-3        # ictl_m at the held vint against the locked value
+HELD_RETRY = ".option gmin=1e-10\n"
+LOGIC_LINES = re.compile(r"^xdut\.(xctrl\.|(pdn|rst|ready|[ml]\d|t\d)$)")
 
 RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -86,14 +88,41 @@ def inline(text):
     return "\n".join(lines) + "\n"
 
 
-def lock_control(control):
-    """The lock deck's control section up to the reference and code steps, closed."""
+def lock_control(control, state=None):
+    """The lock deck's control section up to the reference and code steps, closed.
+
+    With state set, the node voltages at the end of the lock are written there.
+    """
     if AFTER_LOCK_MARK not in control:
         raise MeasureError("lock deck has no marker after the lock")
     control = control.split(AFTER_LOCK_MARK)[0]
     if not re.search(r"^tran ", control, flags=re.M):
         raise MeasureError("lock deck has no lock transient")
+    if state:
+        control += f"wrnodev {state}\n"
     return ".control" + control + ".endc\n.end\n"
+
+
+def nodesets(state):
+    """The lock's end state as .nodeset lines for the analog nodes of csf_top.
+
+    Device-internal nodes are left out, and so are the logic and its output lines, since the
+    held session sets them from its own code and trim.
+    """
+    if not os.path.isfile(state):
+        raise MeasureError(f"missing lock state {state}")
+    lines = []
+    for line in open(state).read().splitlines():
+        match = re.match(r"^\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line, flags=re.I)
+        if not match:
+            continue
+        node, value = match.group(1).lower(), match.group(2)
+        if "#" in node or not node.startswith("xdut.") or LOGIC_LINES.match(node):
+            continue
+        lines.append(f".nodeset v({node})={value}")
+    if not lines:
+        raise MeasureError(f"no node voltages in the lock state {state}")
+    return "\n".join(lines) + "\n"
 
 
 def without_slave(netlist):
@@ -165,10 +194,14 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
     """Lock from power-down release; returns the settled vint and ictl_m."""
     netlist, control = lock_netlist(code, trim)
     netlist = without_slave(netlist)
-    deck = "lock session\n" + header(temp, vdd, vddd) + cells() + netlist + lock_control(control)
+    state = os.path.join(workdir, tag + ".ic")
+    if os.path.exists(state):
+        os.remove(state)
+    deck = ("lock session\n" + header(temp, vdd, vddd) + cells() + netlist
+            + lock_control(control, state))
     values = run(deck, tag, workdir)
     vint, ictl, settle = need(values, "vint_v", "ictl_m_ua", "settle_us")
-    return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle}
+    return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle, "state": state}
 
 
 def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=None,
@@ -196,16 +229,23 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
         raise MeasureError("could not place the supply sources")
     netlist += f".param held_code={code} held_trim={trim}\n"
     netlist += f"vhold vint 0 dc {locked['vint']:.9g}\n"
-    # gmin 1e-10 (100 pA at 1 V) lets the held operating point converge where the default
-    # 1e-12 failed after 20 minutes at tt; the 0.1% check on ictl_m below bounds its effect.
-    netlist += ".option gmin=1e-10\n"
     control = (".control\n"
                "op\n"
                "let ictl_hold = i(v.xdut.vprobe_m)*1e6\n"
                'echo "ictl_hold_ua = $&ictl_hold"\n'
                + analysis + "\n.endc\n.end\n")
-    deck = "held session\n" + header(temp, vdd, vddd) + cells() + netlist + control
-    values = run(deck, tag, workdir)
+    start = "held session\n" + header(temp, vdd, vddd) + cells() + netlist
+
+    # Newton starts from the lock's own end state. Without it the operating point failed at
+    # tt and fast_hot after gmin and source stepping. One slow_cold sample failed from the
+    # nodesets too, so a failed session is run once more as before them, with gmin 1e-10
+    # (100 pA at 1 V), and the ictl_m check below bounds its effect.
+    try:
+        if not locked.get("state"):
+            raise MeasureError("no lock state")
+        values = run(start + nodesets(locked["state"]) + control, tag, workdir)
+    except MeasureError:
+        values = run(start + HELD_RETRY + control, tag + "_gmin", workdir)
     (ictl_hold,) = need(values, "ictl_hold_ua")
     check_hold(locked["ictl_m_ua"], ictl_hold)
     return values

@@ -63,8 +63,8 @@ class LockControl(unittest.TestCase):
 
     def test_slow_loop_is_not_passed_on_an_early_value(self):
         # A 12 us loop reaches 1% only 55 us after release; its eight-period averages still
-        # differ by 1.4% at the end of the longest record, so the lock fails instead of passing
-        # settle.
+        # differ by 0.44% at the last check, 56 us after release, so the lock fails instead of
+        # passing settle.
         code, values, log = run_deck(fake_lock_deck("12u"))
         self.assertNotEqual(code, 0)
         self.assertNotIn("settle_us", values)
@@ -144,6 +144,46 @@ class Parsing(unittest.TestCase):
         finally:
             if saved is not None:
                 os.environ["SIGNOFF_HEADER"] = saved
+
+
+# LOCK STATE INTO THE HELD SESSION
+class LockState(unittest.TestCase):
+    STATE = ("* Intermediate Transient Solution\n"
+             ".ic v(vint) = 0.85\n"
+             ".ic v(xdut.xmaster.x1.p) = 1.6125\n"
+             ".ic v(xdut.xmaster.xq1#base) = 0.7\n"
+             ".ic v(xdut.xctrl.bridge) = 1.2\n"
+             ".ic v(xdut.m5) = 3.3\n"
+             ".ic v(xdut.t0) = 0\n"
+             ".ic v(xdut.xvi.t0x) = 0.3\n"
+             ".ic v(xdut.vtune_m) = -2.5e-01\n")
+
+    def write(self, folder, text):
+        path = os.path.join(folder, "lock.ic")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_analog_nodes_of_the_macro_only(self):
+        with tempfile.TemporaryDirectory() as folder:
+            lines = lockrun.nodesets(self.write(folder, self.STATE)).splitlines()
+        self.assertEqual(lines, [".nodeset v(xdut.xmaster.x1.p)=1.6125",
+                                 ".nodeset v(xdut.xvi.t0x)=0.3",
+                                 ".nodeset v(xdut.vtune_m)=-2.5e-01"])
+
+    def test_missing_or_empty_state_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(lockrun.MeasureError):
+                lockrun.nodesets(os.path.join(folder, "lock.ic"))
+            with self.assertRaises(lockrun.MeasureError):
+                lockrun.nodesets(self.write(folder, "* Intermediate Transient Solution\n"))
+
+    def test_lock_writes_its_state_after_the_lock(self):
+        _, control = lockrun.lock_netlist(56, 8)
+        text = lockrun.lock_control(control, "/run/lock.ic")
+        self.assertLess(text.index("wrnodev /run/lock.ic"), text.index(".endc"))
+        self.assertNotIn(lockrun.AFTER_LOCK_MARK, text)
+        self.assertNotIn("wrnodev", lockrun.lock_control(control))
 
 
 if __name__ == "__main__":

@@ -41,21 +41,26 @@ run" is `signoff run signoff/csf.toml` in a clean clone of commit 0040a47 with a
 | lock.ictl_m_ua | 102.8, 94.1, 112.0 uA | | CI run |
 | noise.vn_1m_nv | 30.4 (tt), 25.4 (slow_cold) nV/rtHz | at most 45 | CI run |
 | iip3.iip3_dbvrms at tt, -30 dBVrms a tone | -5.5 dBVrms (-0.2 at -35, -11.3 at -25) | at least -10 | CI run |
+| iip3.iip3_dbvrms at fast_hot, -30 dBVrms a tone | -0.56 dBVrms (+0.12 at -35) | at least -10 | the two-tone extractor on the records of a `signoff sim` iip3 run at fast_hot that timed out after them |
+| trim error at code 56 after trim, room conditions | -0.78% (tt), +0.45% (fast_hot), both trim code 5 | | records of `signoff sim` trim runs at tt and fast_hot, room sessions |
 | psrr.psrr_1m_db, tt samples 1 to 5 | 67.2 to 83.8 dB | at least 40 | CI run |
 | trim.err4/err20/err40_pct, tt samples 1 to 3 | -3.0 to +1.5% | within 6 | CI run |
 | trim.atten80_db, tt samples 1 to 3 | 60.2 to 60.7 dB | stretch 50 | CI run |
 | whole.fc20_mhz | 21.22 (tt), 20.87 (slow_cold), 21.62 (fast_hot) MHz | 16.9 to 25.3 | `signoff sim signoff/csf.toml whole`, three corners, commit 0040a47 |
 | whole.supply_ma | 3.21 (tt), 2.89, 3.57 mA | at most 3.5 at tt | same run |
-| whole.vce_max_v | 1.74, 1.61, 2.05 V | at most 1.5 | same run, a node_load common-mode tail of the slave |
-| dac.step_min_lsb, worst of 10 samples at tt | 0.889 | at least 0.5 | `signoff sim signoff/csf.toml dac --corner tt` |
+| whole.vce_max_v | 1.523 (tt), 1.428 (fast_hot) V | at most 1.5 | `signoff sim signoff/csf.toml whole` at tt and fast_hot on this circuit (tail holds); at tt an output-node gm_cell npn with the full-scale input |
+| dac.step_min_lsb, worst of 10 samples | 0.889 (tt), 0.890 (slow_cold), 0.889 (fast_hot) | at least 0.5 | `signoff sim signoff/csf.toml dac --samples 10`, each corner, default solver |
 | startup.start_us | 0.29 to 0.33 | at most 5 | `signoff sim signoff/csf.toml startup --corner C`, three corners |
 | stability.pm_cmfb_deg | 66.1 to 70.2 deg | at least 60 | hand runs of benches/loop_cmfb.sp, three corners |
 | stability.pm_integrator_deg, pm_vi_deg at tt | 90.0, 83.7 deg | at least 60 | `signoff sim signoff/csf.toml stability --corner tt` |
 | gm_bias beta-helper loop, worst | 78.4 deg | printed | hand runs of benches/loop_gm_bias.sp, three corners |
 
-signoff/pending says which rows fail and why. The held operating point of csf_top does not
-converge at every corner, which leaves the nominal trim rows and some iip3 and noise runs without
-a figure.
+signoff/pending says which rows fail and why. The held sessions of trim, noise, iip3 and psrr now
+start from the lock's own end state (nodesets), with one retry at gmin 1e-10. Since that change
+the room sessions of trim converged at tt (nominal and five samples), fast_hot and slow_cold, and
+noise read 36.96 nV/rtHz at fast_hot (`signoff sim signoff/csf.toml noise --corner fast_hot`, a
+run that still had gmin 1e-10 set with the nodesets). The CI run above predates that change and
+the node_load and gm_cell tail holds.
 
 ## Sign-off
 
