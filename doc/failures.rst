@@ -307,6 +307,13 @@ iip3 bench: a figure that may depend on the time step
   header and netlist, schematic, 23 minutes of CPU with its lock). It was not run at slow_cold
   or fast_hot.
 
+held sessions: lock state not found in a folder with capitals
+  Cause: ngspice folded the wrnodev line to lower case, so in a clean clone under a temporary
+  folder with capitals the lock state was written nowhere, and every held session fell back to
+  its retry (first minutes of a clean-clone CI run, which was stopped).
+  Fix: the state is written by a bare file name into the run folder, and a test refuses a path
+  with folders or capitals.
+
 lock-first benches: logic image not found in a folder with capitals
   Cause: ngspice folds a model line to lower case, quoted paths included, so the d_cosim image
   under a clone folder with capitals was not found, the logic never released power-down, and

@@ -91,8 +91,11 @@ def inline(text):
 def lock_control(control, state=None):
     """The lock deck's control section up to the reference and code steps, closed.
 
-    With state set, the node voltages at the end of the lock are written there.
+    With state set, the node voltages at the end of the lock are written to that file in the
+    run folder. ngspice folds the line to lower case, so it takes a bare file name.
     """
+    if state and (os.sep in state or state != state.lower()):
+        raise MeasureError(f"lock state {state} must be a bare lower-case file name")
     if AFTER_LOCK_MARK not in control:
         raise MeasureError("lock deck has no marker after the lock")
     control = control.split(AFTER_LOCK_MARK)[0]
@@ -198,7 +201,7 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
     if os.path.exists(state):
         os.remove(state)
     deck = ("lock session\n" + header(temp, vdd, vddd) + cells() + netlist
-            + lock_control(control, state))
+            + lock_control(control, os.path.basename(state)))
     values = run(deck, tag, workdir)
     vint, ictl, settle = need(values, "vint_v", "ictl_m_ua", "settle_us")
     return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle, "state": state}

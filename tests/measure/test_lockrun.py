@@ -180,10 +180,17 @@ class LockState(unittest.TestCase):
 
     def test_lock_writes_its_state_after_the_lock(self):
         _, control = lockrun.lock_netlist(56, 8)
-        text = lockrun.lock_control(control, "/run/lock.ic")
-        self.assertLess(text.index("wrnodev /run/lock.ic"), text.index(".endc"))
+        text = lockrun.lock_control(control, "lock.ic")
+        self.assertLess(text.index("wrnodev lock.ic"), text.index(".endc"))
         self.assertNotIn(lockrun.AFTER_LOCK_MARK, text)
         self.assertNotIn("wrnodev", lockrun.lock_control(control))
+
+    def test_state_path_with_folders_or_capitals_is_refused(self):
+        # ngspice folds control lines to lower case, so a clone under /tmp/tmp.AbC would lose it
+        _, control = lockrun.lock_netlist(56, 8)
+        for name in ("/tmp/tmp.AbC/lock.ic", "Lock.ic"):
+            with self.assertRaises(lockrun.MeasureError):
+                lockrun.lock_control(control, name)
 
 
 if __name__ == "__main__":
