@@ -68,5 +68,11 @@ One clean-clone run of .ci/run at commit 0040a47 (empty HOME, shared beside it) 
 of wall time and 669 minutes of CPU on 8 cores, over the 60 minute aim and under CI's 120. It
 ended SIGNOFF FAIL, because its pending list predated the run; the list was then set from it.
 
+A clean-clone run of .ci/run at commit 1be8d20 (empty HOME, shared beside it) was stopped after
+about 100 minutes of wall time, with trim, noise and iip3 done or timed out, psrr part way and
+whole, stability, dac, startup and the fault not started. Its held operating points took 2 to
+20 minutes of CPU each, and a fast_hot trim sample ran out of its 80 minutes in the corner sweep
+with the retry. The held sessions, not the lock records, now set the length of a sign-off.
+
 A sign-off holds about 70 lock records (trim 33, psrr 21, lock, noise, iip3 and whole 3 each)
 and the held sessions after them.

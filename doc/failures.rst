@@ -307,6 +307,20 @@ iip3 bench: a figure that may depend on the time step
   header and netlist, schematic, 23 minutes of CPU with its lock). It was not run at slow_cold
   or fast_hot.
 
+held sessions: operating points of the circuit with the tail holds
+  Cause: not found yet. With the node_load and gm_cell tail holds and the idle detectors in
+  place, the first operating point of every room session of trim converged from the nodesets,
+  but the operating point of an AC run after alterparam and reset failed at some codes or trims:
+  tt samples 1 and 2 in their trim search, tt nominal, tt sample 2, slow_cold and fast_hot in
+  their corner sweeps. At corner conditions the noise and iip3 sessions at fast_hot failed from
+  the nodesets too. The gmin retry converged for noise at fast_hot (36.96 nV/rtHz), for tt
+  nominal and for tt sample 2, failed at slow_cold and for tt sample 1, and ran out of the
+  bench's time in the fast_hot trim sweep. A failed AC operating point leaves the previous plot
+  in place, so the runner must keep failing on ngspice's markers rather than on the records
+  (clean-clone CI run at commit 1be8d20, stopped unfinished).
+  Not fixed. The next step is to give the slave's nodes a start too, from the first held
+  operating point of each session, and to set the logic lines by alter without a reset.
+
 held sessions: lock state not found in a folder with capitals
   Cause: ngspice folded the wrnodev line to lower case, so in a clean clone under a temporary
   folder with capitals the lock state was written nowhere, and every held session fell back to

@@ -56,11 +56,14 @@ run" is `signoff run signoff/csf.toml` in a clean clone of commit 0040a47 with a
 | gm_bias beta-helper loop, worst | 78.4 deg | printed | hand runs of benches/loop_gm_bias.sp, three corners |
 
 signoff/pending says which rows fail and why. The held sessions of trim, noise, iip3 and psrr now
-start from the lock's own end state (nodesets), with one retry at gmin 1e-10. Since that change
-the room sessions of trim converged at tt (nominal and five samples), fast_hot and slow_cold, and
-noise read 36.96 nV/rtHz at fast_hot (`signoff sim signoff/csf.toml noise --corner fast_hot`, a
-run that still had gmin 1e-10 set with the nodesets). The CI run above predates that change and
-the node_load and gm_cell tail holds.
+start from the lock's own end state (nodesets), with one retry at gmin 1e-10. A clean-clone CI
+run at commit 1be8d20, stopped unfinished after about 100 minutes, read noise.vn_1m_nv 30.41
+(tt), 25.56 (slow_cold) and 36.96 (fast_hot) nV/rtHz, iip3 -5.50 (tt) and -9.68 (slow_cold)
+dBVrms with IM3 slopes near 5 from -35 to -25 dBVrms, the tt trim rows -0.31, -0.79 and -1.51%
+after trim, and psrr_1m 60.8 to 70.6 dB over the tt samples. The operating points of the AC runs
+in the trim sweeps still fail at slow_cold, fast_hot and tt sample 1. That run includes the
+node_load and gm_cell tail holds. Of the table above, only whole.vce_max_v comes from the
+circuit with the holds.
 
 ## Sign-off
 
