@@ -69,9 +69,9 @@ of wall time and 669 minutes of CPU on 8 cores, over the 60 minute aim and under
 ended SIGNOFF FAIL, because its pending list predated the run; the list was then set from it.
 
 A clean-clone run of .ci/run at commit 1be8d20 (empty HOME, shared beside it) was stopped after
-about 100 minutes of wall time, with trim, noise and iip3 done or timed out, psrr part way and
-whole, stability, dac, startup and the fault not started. Its held operating points took 2 to
-20 minutes of CPU each, and a fast_hot trim sample ran out of its 80 minutes in the corner sweep
+about 120 minutes of wall time, with trim, noise and iip3 done or timed out, psrr and whole part
+way and stability, dac, startup and the fault not started. Its held operating points took 2 to
+29 minutes of CPU each, and a fast_hot trim sample ran out of its 80 minutes in the corner sweep
 with the retry. The held sessions, not the lock records, now set the length of a sign-off.
 
 A sign-off holds about 70 lock records (trim 33, psrr 21, lock, noise, iip3 and whole 3 each)

@@ -313,9 +313,9 @@ held sessions: operating points of the circuit with the tail holds
   but the operating point of an AC run after alterparam and reset failed at some codes or trims:
   tt samples 1 and 2 in their trim search, tt nominal, tt sample 2, slow_cold and fast_hot in
   their corner sweeps. At corner conditions the noise and iip3 sessions at fast_hot failed from
-  the nodesets too. The gmin retry converged for noise at fast_hot (36.96 nV/rtHz), for tt
-  nominal and for tt sample 2, failed at slow_cold and for tt sample 1, and ran out of the
-  bench's time in the fast_hot trim sweep. A failed AC operating point leaves the previous plot
+  the nodesets too. The gmin retry converged for noise and iip3 at fast_hot (36.96 nV/rtHz and
+  -0.55 dBVrms), for tt nominal and for tt sample 2, failed at slow_cold and for tt sample 1,
+  and ran out of the bench's time in the fast_hot trim sweep. A failed AC operating point leaves the previous plot
   in place, so the runner must keep failing on ngspice's markers rather than on the records
   (clean-clone CI run at commit 1be8d20, stopped unfinished).
   Not fixed. The next step is to give the slave's nodes a start too, from the first held

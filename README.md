@@ -57,10 +57,11 @@ run" is `signoff run signoff/csf.toml` in a clean clone of commit 0040a47 with a
 
 signoff/pending says which rows fail and why. The held sessions of trim, noise, iip3 and psrr now
 start from the lock's own end state (nodesets), with one retry at gmin 1e-10. A clean-clone CI
-run at commit 1be8d20, stopped unfinished after about 100 minutes, read noise.vn_1m_nv 30.41
-(tt), 25.56 (slow_cold) and 36.96 (fast_hot) nV/rtHz, iip3 -5.50 (tt) and -9.68 (slow_cold)
-dBVrms with IM3 slopes near 5 from -35 to -25 dBVrms, the tt trim rows -0.31, -0.79 and -1.51%
-after trim, and psrr_1m 60.8 to 70.6 dB over the tt samples. The operating points of the AC runs
+run at commit 1be8d20, stopped unfinished after about 120 minutes, read noise.vn_1m_nv 30.41
+(tt), 25.56 (slow_cold) and 36.96 (fast_hot) nV/rtHz, iip3 -5.50 (tt), -9.68 (slow_cold) and
+-0.55 (fast_hot) dBVrms with IM3 slopes of 3.3 to 5.7 from -35 to -25 dBVrms, the tt trim rows -0.31, -0.79 and -1.51%
+after trim, psrr_1m 60.8 to 70.6 dB over the samples that ended, and at tt whole.fc20_mhz
+21.22 MHz, whole.supply_ma 3.208 mA and whole.vce_max_v 1.523 V, so function_tt is met. The operating points of the AC runs
 in the trim sweeps still fail at slow_cold, fast_hot and tt sample 1. That run includes the
 node_load and gm_cell tail holds. Of the table above, only whole.vce_max_v comes from the
 circuit with the holds.
