@@ -243,11 +243,13 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
     # tt and fast_hot after gmin and source stepping. One slow_cold sample failed from the
     # nodesets too, so a failed session is run once more as before them, with gmin 1e-10
     # (100 pA at 1 V), and the ictl_m check below bounds its effect.
-    try:
-        if not locked.get("state"):
-            raise MeasureError("no lock state")
-        values = run(start + nodesets(locked["state"]) + control, tag, workdir)
-    except MeasureError:
+    values = None
+    if locked.get("state"):
+        try:
+            values = run(start + nodesets(locked["state"]) + control, tag, workdir)
+        except MeasureError:
+            values = None
+    if values is None:
         values = run(start + HELD_RETRY + control, tag + "_gmin", workdir)
     (ictl_hold,) = need(values, "ictl_hold_ua")
     check_hold(locked["ictl_m_ua"], ictl_hold)
