@@ -1,0 +1,268 @@
+Tuning loop
+===========
+
+The master biquad is held at the reference frequency by a loop with one integrator. ref_driver
+turns the 2 MHz clk_ref into a 20 mV square for the master and a large LO referred to vcm.
+phase_det multiplies the LO by the master's low-pass output, whose phase at f_ref is -90 degrees
+when the master's f0 equals f_ref, so the average differential output current is zero there.
+loop_int takes the difference of the two output currents through its current conveyor, integrates
+it on 12 pF and filters it with the 1 Mohm and 0.4 pF ripple pole. vi_conv turns vint into
+ictl_m, and the master's gm_bias sets the master's Gm, and so its f0, from ictl_m.
+
+We model the loop from measurements of the blocks, each taken from a small ngspice deck of the
+project's own subcircuits at the locked operating point of the lock bench. Every figure in this
+note comes from the schematic. None is from an extracted layout.
+
+Loop model
+----------
+
+With x the relative change of ictl_m, the return ratio is
+
+.. math::
+
+   T(s) = \frac{G_x}{I_{lock}} \, \frac{1}{1 + s\tau_e} \,
+          \frac{1 - sR_zC}{sC} \, \frac{1}{1 + s\tau_r} \, \frac{K_{vi}}{1 + s/\omega_{vi}}
+
+- G_x is the detector's average differential current per unit of ln(ictl_m), with the master in
+  the path. It is measured directly, so the master's phase slope and the detector gain need not
+  be multiplied by hand. The split into radians is given as a check.
+- tau_e is the lag of the master's phase behind a change of its Gm, the envelope time constant
+  of a resonator of Q 2.
+- C is the effective integrating capacitance. R_z is the real part of the integrator's
+  transimpedance at its output. The OTA's finite gain-bandwidth puts it there, and it acts as a
+  right-half-plane zero at 1/(2 pi R_z C).
+- tau_r is the ripple pole as loaded by vi_conv's input and the vint route.
+- K_vi and omega_vi are vi_conv's small-signal gain into the master's gm_bias and its pole.
+
+Crossover and margin are read from the measured frequency responses of the integrator and the
+V-I converter multiplied by the detector figures. The fitted form above gives the same crossover
+within 0.15 kHz and the same margin within 0.05 degrees, and it is the form that the step
+responses below are computed from.
+
+Block figures
+-------------
+
+Each block deck was run by ``python3 benches/loop_model.py`` at the three corners of the
+sign-off, nominal sample, seed 1. ictl_m and vint at lock are those of the lock bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - deck
+   * - master f0 at the locked ictl_m (small signal)
+     - 2.019 MHz
+     - 2.005 MHz
+     - 2.032 MHz
+     - benches/loop_master.sp
+   * - master Q
+     - 1.96
+     - 1.96
+     - 1.97
+     - benches/loop_master.sp
+   * - master phase slope at f_ref, d phi / d ln(ictl_m)
+     - 3.89 rad
+     - 3.88 rad
+     - 3.89 rad
+     - benches/loop_master.sp
+   * - d ln(f0) / d ln(ictl_m)
+     - 0.992
+     - 0.990
+     - 0.994
+     - benches/loop_master.sp
+   * - G_x, detector current per unit ln(ictl_m)
+     - 4.07 uA
+     - 3.39 uA
+     - 4.80 uA
+     - benches/loop_detector.sp
+   * - detector gain per radian (G_x over the phase slope)
+     - 1.05 uA/rad
+     - 0.87 uA/rad
+     - 1.23 uA/rad
+     - both
+   * - detector gain per percent of f0
+     - 41.0 nA
+     - 34.3 nA
+     - 48.2 nA
+     - both
+   * - master low-pass peak, differential
+     - 26.2 mV
+     - 24.2 mV
+     - 27.8 mV
+     - benches/loop_detector.sp
+   * - envelope pole 1/(2 pi tau_e)
+     - 576 kHz
+     - 560 kHz
+     - 531 kHz
+     - benches/loop_detector.sp
+   * - C
+     - 12.1 pF
+     - 13.4 pF
+     - 10.9 pF
+     - benches/loop_integrator.sp
+   * - R_z, and its zero
+     - 57 kohm, 230 kHz
+     - 61 kohm, 194 kHz
+     - 54 kohm, 273 kHz
+     - benches/loop_integrator.sp
+   * - ripple pole
+     - 317 kHz
+     - 211 kHz
+     - 526 kHz
+     - benches/loop_integrator.sp
+   * - K_vi, dictl_m/dvint
+     - 60.8 uA/V
+     - 55.6 uA/V
+     - 66.8 uA/V
+     - benches/loop_vi.sp
+   * - V-I pole
+     - 1.18 MHz
+     - 1.11 MHz
+     - 1.22 MHz
+     - benches/loop_vi.sp
+   * - ictl_m at the bench's locked vint (bench 102.79, 94.15, 111.98 uA)
+     - 102.79 uA
+     - 94.13 uA
+     - 111.95 uA
+     - benches/loop_vi.sp
+
+Notes on the decks:
+
+- loop_master.sp runs biquad_master alone from an ideal control current, with phase_det as the
+  load on its low-pass output. It takes AC at f_ref at 23 values of ictl_m from 0.6 to 1.4 of the
+  locked value, and one sweep at lock for f0 and Q.
+- loop_detector.sp runs ref_driver, biquad_master and phase_det for 17 us. The control current
+  stays at lock for ten reference periods and then steps by +1, -2, +3 and -4% every six. Each
+  level is averaged over its last two periods, and tau_e is fitted to the one-period running
+  average after the first two steps. The detector outputs sit at the conveyor's input level from
+  the integrator deck. The steps at 2% give the same slope as those at 1% within 0.5%. The
+  fitted envelope pole lies 3 to 12% above the narrow-band estimate f0/2Q (511 to 517 kHz),
+  which moves the margin by less than 0.5 degrees.
+- loop_integrator.sp runs loop_int with phase_det on its inputs (LO held, no signal) and vi_conv
+  with the master's gm_bias on vint. A 1 GH inductor closes the integrator at DC only and a
+  source in series moves vint to the locked value. AC current is injected between the detector
+  outputs. At tt the ripple pole sits at 317 kHz, against 381 kHz for the resistor and
+  capacitor alone (a hand AC run of the two at tt), because vi_conv's input pair and the vint
+  route add to the 0.4 pF. The resistor and capacitor corners move it to 211 and 526 kHz.
+- loop_vi.sp runs vi_conv into the master's gm_bias, with DC from 0 to 1.6 V and AC at the
+  locked vint.
+
+Loop gain and margin
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - crossover
+     - phase margin
+     - lag at crossover (zero, ripple, envelope, V-I)
+   * - tt
+     - 31.6 kHz
+     - 71.8 deg
+     - 7.8, 5.7, 3.1, 1.5 deg
+   * - slow_cold
+     - 23.8 kHz
+     - 72.9 deg
+     - 7.0, 6.4, 2.4, 1.2 deg
+   * - fast_hot
+     - 41.9 kHz
+     - 70.2 deg
+     - 8.7, 4.6, 4.5, 2.0 deg
+
+The crossover moves with the detector gain, which scales with the master's amplitude and the
+detector's bias currents, and with C and K_vi. The margin stays between 70 and 73 degrees, since
+the integrator's zero and the ripple pole move with the corner in the same direction as the
+crossover.
+
+Against the lock bench
+----------------------
+
+The lock bench figures are from the clean-clone CI run of commit 0040a47. The decks ran on the
+circuit of commit 8e45beb, which differs in the loop blocks only by the master's tail holds and
+idle detector. The V-I deck reproduces the bench's ictl_m at its vint within 0.03%, which is the
+rounding of the printed vint, so those changes did not move the operating point.
+
+The model's time-domain form follows the bench's own procedure. The record starts when the
+logic ends int_rst, 4.75 us after power-down release in the bench's timing, with vint at the
+reset level from the integrator deck. The detector is taken as large-signal,
+A(ictl_m) sin(phi(ictl_m) - phi_lock), from the master deck's amplitude and phase at f_ref and
+scaled to G_x. The lock is checked every eight reference periods from
+12 us after release, and a 2% reference step follows 0.25 us after the check that passes. The
+figures are taken from period averages exactly as the bench takes them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model tt, slow_cold, fast_hot
+     - lock bench
+   * - lock.ref_step_overshoot_pct
+     - 4.78, 8.81, 1.79%
+     - 4.73, 8.72, 1.67%
+   * - lock.ref_step_settle_us
+     - 7.35, 8.33, 6.37 us
+     - 7.35, 8.33, 6.37 us
+   * - lock.ref_step_pct
+     - 1.80, 1.64, 1.95%
+     - 1.82% at tt (a hand run listed in Design failures, Whole macro)
+   * - lock.settle_us from release
+     - within 1% from the reset, 22.35, 14.95 us
+     - 4.59, 22.5, 15.4 us
+   * - step response, overshoot against its final value
+     - none at any corner
+     - not measured
+   * - step response, 10% and 1% settling
+     - 9.3 and 16.4, 12.7 and 22.4, 6.8 and 11.7 us
+     - not measured
+
+Model and bench agree on the reference step, but the bench's figure is not an overshoot. The
+model's step response rises monotonically at every corner. At the end of the bench's record of
+24 new periods (11.8 us) it has reached only 95, 87 and 99% of its final value. The bench takes
+its final value as the mean of periods 17 to 24 and its peak as the largest of all 24, which is
+the last one, so the printed overshoot is the rise of the still-settling tail over those eight
+periods.
+It is largest at slow_cold, where the loop is slowest, and would grow further if the loop were
+slower still, while a real overshoot from a lower margin would be mixed in with it. For the
+same reason ref_step_settle_us is measured against a low final value and reads short (7.35 us
+at tt against 9.3 us to the true 10% band), and ref_step_pct reads 1.80% instead of about 2%.
+The stability of the tuning loop is therefore shown by the margins above, not by the bench's
+overshoot figure. A record of about 60 periods after the step, with the final value from its
+last eight, would make the bench's figure a true overshoot.
+
+The lock from release agrees within 0.15 us at slow_cold and 0.45 us at fast_hot. There the
+reset level maps to 16.6% below and 22.4% above the locked ictl_m, and the time is the loop's
+acquisition from it. We think the model is slightly fast because it takes the master as settled
+at the end of the reset and leaves out the harmonics of the square. At tt the reset level lies
+0.29% above lock, so the loop never leaves the 1% band after the reset, and the bench's
+4.59 us is the start-up of the bias and the master, which the model does not contain.
+
+Lock offset
+-----------
+
+The detector deck reads its null 0.73% (tt), 0.00% (slow_cold) and 1.34% (fast_hot) below the
+bench's locked ictl_m, where it supplies 29, -0.4 and 65 nA. The integrator deck shows where this
+current goes. The conveyor's NMOS mirror output (xmmo) sits at the integrator's virtual ground,
+which is vref (1.01, 0.85 and 1.23 V), while its diode (xmmd) sits at 0.82, 0.86 and 0.77 V. The
+output then carries 24, -1.6 and 60 nA more than the diode, and the loop locks where the detector
+supplies that difference. With it, the master's small-signal f0 at lock sits 0.95, 0.25 and 1.6%
+above f_ref. The trim at room conditions removes the tt part. The spread across corners, from
+-0.7 to +0.65% about tt, falls inside the 0.8% that the cutoff-error budget allows for lock
+offset (csf architecture, Budgets), with little to spare at fast_hot. It is not changed here. A
+mirror whose diode sits at the level of its output would remove most of it.
+
+Runs
+----
+
+- ``python3 benches/loop_model.py`` in the project root, all three corners: 12 ngspice runs of
+  one thread, two at a time, 5.8 minutes of CPU and 3.5 minutes of wall time. It writes its
+  table to build/loop_model/summary.txt and the decks' records beside it.
+- The decks are run by hand and are not part of signoff/csf.toml. Their figures gate nothing.
+- tests/measure/test_loop_model.py checks the script's crossover, averages, detector fit, bench
+  figures and loop simulation on records with known answers.
+- Not run: mismatch samples, the corner crossings, the extracted master, and a lock bench
+  record long enough to show the step's true final value.
