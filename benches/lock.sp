@@ -26,8 +26,8 @@ xdut inp inn outp outn vcm clk_ref code6 code5 code4 code3 code2 code1 code0
 + trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top
 
 * ngspice keeps its truncation tolerance at 1 with XSPICE devices present, and reltol is 1e-4.
-* With trtol 7 or reltol 1e-3 the record stops at a clock edge during the master's start-up at
-* fast_hot (see the design failures).
+* The usual trtol 7 moved settle by 0.5 us at slow_cold, the last exit from the 1% band, so this
+* bench keeps trtol 1. The lock sessions of the held benches use trtol 7 for their ictl_m and vint.
 .option method=gear reltol=1e-4
 .control
 save i(v.xdut.vprobe_m) v(vint) v(xdut.lpp) v(xdut.lpn) v(vddd)
@@ -112,7 +112,9 @@ echo "master_lp_peak_mv = $&lp_peak_mv"
 * REFERENCE STEP, 2% up once locked
 * The clock source is altered 0.1 us into a low half period, and its next rising edge stays where
 * it was, so only the frequency steps. ictl_m is averaged over each reference period, since its
-* ripple is a sixth of the step.
+* ripple is a sixth of the step. The response is monotonic and reaches only 87% of its final
+* value in 24 periods at slow_cold, so the record runs 60 periods and takes the last eight as
+* the final value.
 let vlogic = v(vddd)[length(time)-1]
 let t_ref = t_hold + 0.25u
 let t_alter = t_hold + 0.1u
@@ -122,7 +124,7 @@ resume
 let per_new = 0.5u/1.02
 let pw_new = 0.249u/1.02
 alter @vclk[pulse] = [ 0 $&vlogic $&t_ref 1n 1n $&pw_new $&per_new ]
-let n_avg = 24
+let n_avg = 60
 let t_ref_end = t_ref + n_avg*per_new
 delete all
 stop when time > $&t_ref_end
@@ -142,7 +144,7 @@ while k lt n_avg
   let period_avg[k] = pa
   let k = k + 1
 end
-let final_ref = mean(period_avg[16,23])
+let final_ref = mean(period_avg[52,59])
 let ref_step = final_ref - final
 let ref_step_pct = 100*ref_step/final
 let ref_peak = vecmax(period_avg)

@@ -6,6 +6,7 @@ tuning loop, detector current against ictl_m with the master and the reference d
 .include $ROOT/ip/node_load.sp
 .include $ROOT/ip/cap_unit.sp
 .include $ROOT/ip/gm_bias.sp
+.include $ROOT/ip/idle_det.sp
 .include $ROOT/ip/biquad_master.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -5,6 +5,7 @@ tuning loop, master phase at the reference frequency against ictl_m
 .include $ROOT/ip/node_load.sp
 .include $ROOT/ip/cap_unit.sp
 .include $ROOT/ip/gm_bias.sp
+.include $ROOT/ip/idle_det.sp
 .include $ROOT/ip/biquad_master.sp
 
 * SUPPLY AND BIAS

@@ -25,19 +25,29 @@ def sweep(workdir, locked, runs, conditions, tag):
 
     ictl_m is checked at the session's first operating point only, because an op before each AC
     run would double the CPU. Code and trim set the DAC and its references, and vint stays held.
+    A later attempt, after a failed operating point, takes only the runs that have no record.
     """
-    lines = []
-    for index, (code, trim) in enumerate(runs):
-        if index:
-            lines += [f"alterparam held_code={code}", f"alterparam held_trim={trim}", "reset"]
-        lines += ["ac dec 40 100k 200meg",
-                  "let gain_db = db(v(outp)-v(outn))",
-                  f"wrdata {workdir}/{tag}_{index}.dat gain_db"]
-    code, trim = runs[0]
-    lockrun.held(workdir, locked, "\n".join(lines), code=code, trim=trim, signal_ac=True,
-                 tag=tag, **conditions)
-    return [lockrun.response(f"{workdir}/{tag}_{index}.dat", at=[80e6])
-            for index in range(len(runs))]
+    records = [f"{workdir}/{tag}_{index}.dat" for index in range(len(runs))]
+    for record in records:
+        if os.path.exists(record):
+            os.remove(record)
+
+    def analysis(attempt):
+        lines = []
+        for index, (code, trim) in enumerate(runs):
+            if os.path.exists(records[index]):
+                continue
+            lines += [f"alterparam held_code={code}", f"alterparam held_trim={trim}", "reset",
+                      "ac dec 40 100k 200meg",
+                      lockrun.guard("frequency").rstrip(),
+                      "let gain_db = db(v(outp)-v(outn))",
+                      f"wrdata {records[index]} gain_db",
+                      "destroy all"]
+        return "\n".join(lines)
+
+    lockrun.held(workdir, locked, analysis, code=TRIM_CODE, trim=8, signal_ac=True, tag=tag,
+                 **conditions)
+    return [lockrun.response(record, at=[80e6]) for record in records]
 
 
 def error_pct(code, f3db):

@@ -14,11 +14,19 @@ Levers
   slave=0). The lock bench keeps them for code_change.
 - dac7 and vi_conv hold one multi-finger MOS and one rppd a weight instead of repeated units
   (from 638 and 387 instances to 120 and 57 lines).
-- The held sessions start from the lock's end state (nodesets). The trim bench sets each code of
-  a sweep by alterparam and checks ictl_m once a session, so each AC run costs one operating
-  point instead of two.
-- The XSPICE truncation tolerance stays at ngspice's setting for XSPICE runs (trtol 1). The usual
-  7 saves a third of the steps but stops at fast_hot (doc/failures.rst).
+- The lock sessions of the held benches also leave out the DAC's code lines, whose stdcell
+  buffers and level shifters drive nothing there (csf_ctrl's code_lines=0). They made up 187 of
+  the session's 672 MOS and resistor instances, and device evaluation takes three quarters of the
+  CPU of a record (.option acct on a 4 us record at tt: 20.9 s of 27.4 s loading).
+- The lock sessions run at the usual truncation tolerance (xtrtol 7), which moved ictl_m by
+  0.005% at each corner. The lock bench keeps trtol 1 for its settle figure.
+- The held sessions start Newton with gmin 1e-10 and no nodesets. With the lock's end state as
+  nodesets the same operating point took four times as long. A session stops at its first
+  failed operating point, and the next attempt takes only the runs that have no record.
+- The trim bench sets each code of a sweep by alterparam and checks ictl_m once a session, so
+  each AC run costs one operating point.
+- The KLU solver saved 13% on a lock record, because the matrix is not where the time goes, and
+  its operating points came out as NaN, so the sparse solver stays.
 
 Measured runs
 -------------
@@ -29,6 +37,21 @@ Measured runs
    * - run
      - time
      - note
+   * - lock session of a held bench, tt / slow_cold / fast_hot, trtol 1
+     - 4.8 / 8.4 / 6.5 min
+     - nominal, slave and DAC out, code lines in; ends at 23 / 39 / 31 us
+   * - the same at trtol 7
+     - 3.4 / 5.6 / 4.5 min
+     - ictl_m moved by 0.005% at each corner
+   * - lock session, tt, trtol 1, code lines out
+     - 3.5 min
+     - wall time with 8 runs on 8 cores, against 4.8 min with them in; ictl_m unchanged
+   * - held psrr session, tt sample 1
+     - 163 / 42 / 45 s
+     - lock nodesets / none / gmin 1e-10; an operating point and two AC runs
+   * - failed held operating point
+     - 6 to 15 min
+     - through dynamic and true gmin stepping, source stepping and a transient op
    * - dac bench, all 128 codes in one transient, tt
      - 7 s
      - 26 s before the DAC weights were merged

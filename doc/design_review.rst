@@ -159,8 +159,10 @@ circuit; 28 and 29 were found while mending them.
    * - 22
      - A lock record cost about 11 minutes of CPU and a sign-off about 7 hours.
      - blocker
-     - Records that end once settled, lock sessions without the slave and the DAC, one device a
-       MOS or resistor weight in dac7 and vi_conv.
+     - Records that end once settled, lock sessions without the slave, the DAC and its code
+       lines and at trtol 7, one device a MOS or resistor weight in dac7 and vi_conv, held
+       operating points with gmin 1e-10 and no nodesets, and a held session that stops at its
+       first failed operating point.
      - doc/cpu.rst, from the CI log
    * - 23
      - IIP3 at -30 dBVrms a tone sits near a cancellation of the third- and fifth-order terms,
@@ -183,8 +185,14 @@ circuit; 28 and 29 were found while mending them.
      - The tuning loop as a whole had no shown margin.
      - major
      - The lock bench steps the reference up by 2% once locked and prints the step, its
-       overshoot and its settling from period averages of ictl_m.
-     - lock.ref_step_overshoot_pct and lock.ref_step_settle_us at every corner
+       overshoot and its settling from period averages of ictl_m over 60 periods. A linear
+       model of the loop from block decks gives its crossover and margin: 31.6 kHz and 71.8
+       degrees at tt, 23.8 kHz and 72.9 degrees at slow_cold, 41.9 kHz and 70.2 degrees at
+       fast_hot. The model's step response is monotonic, and its reading of the first 24-period
+       record reproduced that record's 4.7 to 8.7% "overshoot" as a tail still rising, so the
+       record was lengthened.
+     - lock.ref_step_overshoot_pct and lock.ref_step_settle_us at every corner; the tuning loop
+       note (benches/loop_model.py, schematic)
    * - 26
      - Headroom defects: gm_bias Q2 saturated, vi_conv's input pair in triode at slow_cold,
        loop_int without power-down.
@@ -230,8 +238,10 @@ circuit; 28 and 29 were found while mending them.
      - The held sessions' operating point of csf_top failed at tt and fast_hot nominal and in a
        tt sample, leaving the trim, noise and iip3 rows without a figure.
      - major
-     - The lock writes its end state, the held session starts from it as nodesets, and a failed
-       session is run once more with gmin 1e-10.
+     - The held session starts Newton with gmin 1e-10, then without it. It stops at its first
+       failed operating point, and the next attempt takes only the runs without a record. The
+       lock's end state as nodesets made the operating point four times slower and is no
+       longer used. Not fixed: some codes and samples still fail every attempt (doc/failures.rst).
      - trim, noise, iip3 and psrr at every corner
    * - 32
      - The lock record summed its check times in seconds and skipped its last check (found by

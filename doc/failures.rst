@@ -318,8 +318,22 @@ held sessions: operating points of the circuit with the tail holds
   and ran out of the bench's time in the fast_hot trim sweep. A failed AC operating point leaves the previous plot
   in place, so the runner must keep failing on ngspice's markers rather than on the records
   (clean-clone CI run at commit 1be8d20, stopped unfinished).
-  Not fixed. The next step is to give the slave's nodes a start too, from the first held
-  operating point of each session, and to set the logic lines by alter without a reset.
+  Second cause: a failed operating point did not end the session. ngspice went through dynamic
+  and true gmin stepping, source stepping and a transient op again for every later analysis,
+  6 to 15 minutes of CPU each, and the retry then started the whole sweep again.
+  Fix: every held session checks for its vectors after each operating point and quits at the
+  first that is missing, and the next attempt runs only the sweep points without a record. The
+  attempts start with gmin 1e-10 and then drop it. The nodesets went: on the psrr deck of tt
+  sample 1 the operating point took 163 s with them, 42 s without and 45 s with gmin 1e-10, and
+  read ictl_m 104.106, 104.106 and 104.102 uA and psrr_1m 64.8007, 64.8007 and 64.8000 dB
+  (hand runs, schematic). The trim bench at tt then read err4 -0.31%, err20 -0.78% and err40
+  -1.51% as before, with one failed operating point (code 64, default gmin) taken up by the
+  next attempt, and tt sample 1 passed the trim search that had failed (signoff sim of trim).
+  Not fixed: at fast_hot the operating point at code 0 fails every attempt, with the default
+  gmin, with 1e-10, with the lock's end state as nodesets, with nodesets from the same deck's
+  own operating point at code 56, with the latch nodes of the static logic set from the code,
+  with rshunt 1e10 and with a transient op alone (hand runs of that deck). The same deck
+  converges at code 56 in 20 s, and the lock bench runs the slave at code 0 in its transient.
 
 held sessions: lock state not found in a folder with capitals
   Cause: ngspice folded the wrnodev line to lower case, so in a clean clone under a temporary

@@ -1,6 +1,6 @@
 .subckt csf_ctrl clk pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0
 + pdn rst m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd
-+ logic_static=0 code=56 trim=8
++ logic_static=0 code=56 trim=8 code_lines=1
 
 .if (logic_static == 0)
 
@@ -20,6 +20,9 @@ aout [run_d int_rst_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_
 * BUFFERS
 xbuf_run run_v run_a vddd gnd sg13g2_buf_1
 xbuf_int_rst int_rst_v int_rst_a vddd gnd sg13g2_buf_1
+* Without the DAC (code_lines=0) its lines drive nothing, and their buffers and shifters would
+* cost a quarter of a lock session's device evaluations.
+.if (code_lines == 1)
 xbuf_m6 m6_v m6_a vddd gnd sg13g2_buf_1
 xbuf_m5 m5_v m5_a vddd gnd sg13g2_buf_1
 xbuf_m4 m4_v m4_a vddd gnd sg13g2_buf_1
@@ -31,6 +34,7 @@ xbuf_l3 l3_v l3_a vddd gnd sg13g2_buf_1
 xbuf_l2 l2_v l2_a vddd gnd sg13g2_buf_1
 xbuf_l1 l1_v l1_a vddd gnd sg13g2_buf_1
 xbuf_l0 l0_v l0_a vddd gnd sg13g2_buf_1
+.endif
 xbuf_t3 t3_v t3_a vddd gnd sg13g2_buf_1
 xbuf_t2 t2_v t2_a vddd gnd sg13g2_buf_1
 xbuf_t1 t1_v t1_a vddd gnd sg13g2_buf_1
@@ -44,6 +48,7 @@ xbuf_ready ready ready_a vddd gnd sg13g2_buf_1
 * with the macro operating and the integrator released.
 xbuf_run run_v vddd vddd gnd sg13g2_buf_1
 xbuf_int_rst int_rst_v gnd vddd gnd sg13g2_buf_1
+.if (code_lines == 1)
 .if ((floor(code/16) > 6) == 1)
 xbuf_m6 m6_v vddd vddd gnd sg13g2_buf_1
 .else
@@ -99,6 +104,7 @@ xbuf_l0 l0_v vddd vddd gnd sg13g2_buf_1
 .else
 xbuf_l0 l0_v gnd vddd gnd sg13g2_buf_1
 .endif
+.endif
 .if ((floor(trim/8) - 2*floor(trim/16)) == 1)
 xbuf_t3 t3_v vddd vddd gnd sg13g2_buf_1
 .else
@@ -126,6 +132,7 @@ xbuf_ready ready vddd vddd gnd sg13g2_buf_1
 * LEVEL SHIFTERS
 xls_pdn run_v pdn pdn_b vddd vcc gnd level_shift
 xls_rst int_rst_v rst rst_b vddd vcc gnd level_shift
+.if (code_lines == 1)
 xls_m6 m6_v m6 m6_b vddd vcc gnd level_shift
 xls_m5 m5_v m5 m5_b vddd vcc gnd level_shift
 xls_m4 m4_v m4 m4_b vddd vcc gnd level_shift
@@ -137,6 +144,7 @@ xls_l3 l3_v l3 l3_b vddd vcc gnd level_shift
 xls_l2 l2_v l2 l2_b vddd vcc gnd level_shift
 xls_l1 l1_v l1 l1_b vddd vcc gnd level_shift
 xls_l0 l0_v l0 l0_b vddd vcc gnd level_shift
+.endif
 xls_t3 t3_v t3 t3_b vddd vcc gnd level_shift
 xls_t2 t2_v t2 t2_b vddd vcc gnd level_shift
 xls_t1 t1_v t1 t1_b vddd vcc gnd level_shift
@@ -145,6 +153,7 @@ xls_t0 t0_v t0 t0_b vddd vcc gnd level_shift
 * WIRE LOADS, estimated
 cwrun run_v gnd 5f
 cwint_rst int_rst_v gnd 5f
+.if (code_lines == 1)
 cwm6 m6_v gnd 5f
 cwm5 m5_v gnd 5f
 cwm4 m4_v gnd 5f
@@ -156,6 +165,7 @@ cwl3 l3_v gnd 5f
 cwl2 l2_v gnd 5f
 cwl1 l1_v gnd 5f
 cwl0 l0_v gnd 5f
+.endif
 cwt3 t3_v gnd 5f
 cwt2 t2_v gnd 5f
 cwt1 t1_v gnd 5f

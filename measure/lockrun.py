@@ -19,6 +19,7 @@ LOCK_DECK = os.path.join(ROOT, "benches", "lock.sp")
 AFTER_LOCK_MARK = "* REFERENCE STEP"      # the lock bench goes on with its steps from here
 HOLD_LIMIT = 1e-3        # ictl_m at the held vint against the locked value
 HELD_RETRY = ".option gmin=1e-10\n"
+LOCK_TOLERANCE = ".option xtrtol=7\n"
 LOGIC_LINES = re.compile(r"^xdut\.(xctrl\.|(pdn|rst|ready|[ml]\d|t\d)$)")
 
 RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -202,7 +203,14 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
         os.remove(state)
     deck = ("lock session\n" + header(temp, vdd, vddd) + cells() + netlist
             + lock_control(control, os.path.basename(state)))
-    values = run(deck, tag, workdir)
+
+    # The usual truncation tolerance (trtol 7) takes a third fewer steps, and moved ictl_m by
+    # 0.005% at tt and fast_hot. It once stopped the record at a clock edge as the master
+    # started, so a stopped session is run again at ngspice's XSPICE setting (trtol 1).
+    try:
+        values = run(deck.replace(".control\n", LOCK_TOLERANCE + ".control\n", 1), tag, workdir)
+    except MeasureError:
+        values = run(deck, tag + "_trtol1", workdir)
     vint, ictl, settle = need(values, "vint_v", "ictl_m_ua", "settle_us")
     return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle, "state": state}
 
@@ -211,8 +219,9 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
          tag="held", signal_ac=False, supply_ac=False, signal=None):
     """The same netlist with vint held at the locked value and the logic lines static.
 
-    analysis is the bench's own control text; it runs after an operating point whose
-    ictl_m is compared with the locked value.
+    analysis is the bench's own control text, or a function of the attempt's number that
+    returns it, so a sweep can go on where a failed attempt stopped. It runs after an operating
+    point whose ictl_m is compared with the locked value.
     """
     netlist, _ = lock_netlist(code, trim)
     netlist = re.sub(r"(\+ trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top)",
@@ -232,28 +241,47 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
         raise MeasureError("could not place the supply sources")
     netlist += f".param held_code={code} held_trim={trim}\n"
     netlist += f"vhold vint 0 dc {locked['vint']:.9g}\n"
-    control = (".control\n"
-               "op\n"
-               "let ictl_hold = i(v.xdut.vprobe_m)*1e6\n"
-               'echo "ictl_hold_ua = $&ictl_hold"\n'
-               + analysis + "\n.endc\n.end\n")
     start = "held session\n" + header(temp, vdd, vddd) + cells() + netlist
 
-    # Newton starts from the lock's own end state. Without it the operating point failed at
-    # tt and fast_hot after gmin and source stepping. One slow_cold sample failed from the
-    # nodesets too, so a failed session is run once more as before them, with gmin 1e-10
-    # (100 pA at 1 V), and the ictl_m check below bounds its effect.
-    values = None
+    # OPERATING POINT ATTEMPTS
+    # gmin 1e-10 (100 pA at 1 V) comes first: with the default gmin, the ops after some code
+    # steps failed through every stepping method in ref_driver's attenuator, and gmin 1e-10 moved
+    # ictl_m by 0.004% and PSRR by under 0.001 dB at tt. The lock's end state as nodesets made
+    # the op four times slower, so it comes last. A session stops at its first failed op, since
+    # ngspice would otherwise repeat the failing search for every later analysis.
+    attempts = [(HELD_RETRY, tag), ("", tag + "_plain")]
     if locked.get("state"):
+        attempts.append(("nodesets", tag + "_nodesets"))
+    failure = None
+    for number, (options, name) in enumerate(attempts):
+        text = analysis(number) if callable(analysis) else analysis
+        if options == "nodesets":
+            options = nodesets(locked["state"])
+        control = (".control\n"
+                   "op\n"
+                   + guard("i(v.xdut.vprobe_m)") +
+                   "let ictl_hold = i(v.xdut.vprobe_m)*1e6\n"
+                   'echo "ictl_hold_ua = $&ictl_hold"\n'
+                   + text + "\n.endc\n.end\n")
         try:
-            values = run(start + nodesets(locked["state"]) + control, tag, workdir)
-        except MeasureError:
-            values = None
-    if values is None:
-        values = run(start + HELD_RETRY + control, tag + "_gmin", workdir)
-    (ictl_hold,) = need(values, "ictl_hold_ua")
-    check_hold(locked["ictl_m_ua"], ictl_hold)
-    return values
+            values = run(start + options + control, name, workdir)
+        except MeasureError as error:
+            failure = error
+            continue
+        (ictl_hold,) = need(values, "ictl_hold_ua")
+        check_hold(locked["ictl_m_ua"], ictl_hold)
+        return values
+    raise MeasureError(f"every operating point attempt failed, the last with: {failure}")
+
+
+def guard(vector):
+    """Control lines that end the session when the analysis before them gave no vector."""
+    return ("let solved = 0\n"
+            f"let solved = length({vector})\n"
+            "if solved eq 0\n"
+            '  echo "operating point failed"\n'
+            "  quit 3\n"
+            "end\n")
 
 
 def check_hold(locked_ua, held_ua):

@@ -193,5 +193,87 @@ class LockState(unittest.TestCase):
                 lockrun.lock_control(control, name)
 
 
+# ATTEMPTS OF THE HELD AND LOCK SESSIONS
+class Attempts(unittest.TestCase):
+    LOCKED = {"vint": 1.0, "ictl_m_ua": 100.0, "settle_us": 5.0, "state": None}
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        header = os.path.join(self.folder.name, "header.spice")
+        with open(header, "w") as handle:
+            handle.write("* tt\n.temp 27\n.param vdd=3.3\n.param vddd=1.2\n")
+        self.saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+        os.environ["SIGNOFF_HEADER"] = header
+        os.environ["SIGNOFF_NETLIST"] = header
+        self.decks = []
+        self.real_run = lockrun.run
+
+    def tearDown(self):
+        lockrun.run = self.real_run
+        for key, value in self.saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+        self.folder.cleanup()
+
+    def fake_run(self, failures, ictl="100.05"):
+        def run(deck, name, workdir):
+            self.decks.append((name, deck))
+            if len(self.decks) <= failures:
+                raise lockrun.MeasureError(f"ngspice failed in {name} (exit 3)")
+            return {"ictl_hold_ua": float(ictl), "vint_v": 1.0, "ictl_m_ua": 100.0,
+                    "settle_us": 5.0}
+        lockrun.run = run
+
+    def test_gmin_first_then_plain_newton(self):
+        self.fake_run(failures=1)
+        asked = []
+
+        def analysis(attempt):
+            asked.append(attempt)
+            return f"* analysis {attempt}"
+        lockrun.held(self.folder.name, self.LOCKED, analysis)
+        self.assertEqual([name for name, _ in self.decks], ["held", "held_plain"])
+        self.assertIn(lockrun.HELD_RETRY, self.decks[0][1])
+        self.assertNotIn("gmin", self.decks[1][1])
+        self.assertEqual(asked, [0, 1])
+        self.assertIn("* analysis 1", self.decks[1][1])
+        self.assertLess(self.decks[0][1].index("quit 3"), self.decks[0][1].index("* analysis 0"))
+
+    def test_every_attempt_failing_fails(self):
+        self.fake_run(failures=5)
+        with self.assertRaises(lockrun.MeasureError):
+            lockrun.held(self.folder.name, self.LOCKED, "* analysis")
+        self.assertEqual(len(self.decks), 2)
+
+    def test_held_current_off_the_lock_fails(self):
+        self.fake_run(failures=0, ictl="100.2")
+        with self.assertRaises(lockrun.MeasureError):
+            lockrun.held(self.folder.name, self.LOCKED, "* analysis")
+
+    def test_lock_falls_back_to_the_xspice_tolerance(self):
+        self.fake_run(failures=1)
+        locked = lockrun.lock(self.folder.name)
+        self.assertEqual(locked["ictl_m_ua"], 100.0)
+        self.assertEqual([name for name, _ in self.decks], ["lock", "lock_trtol1"])
+        self.assertIn(lockrun.LOCK_TOLERANCE, self.decks[0][1])
+        self.assertNotIn("xtrtol", self.decks[1][1])
+
+    def test_guard_stops_a_session_without_its_vector(self):
+        deck = ("guard\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n" + lockrun.guard("v(a)")
+                + 'echo "first = 1"\n' + lockrun.guard("v(missing)") + 'echo "second = 1"\n'
+                ".endc\n.end\n")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "guard.sp")
+            with open(path, "w") as handle:
+                handle.write(deck)
+            proc = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
+                                  text=True, timeout=60)
+        values = lockrun.parse(proc.stdout)
+        self.assertEqual(proc.returncode, 3)
+        self.assertEqual(values, {"first": 1.0})
+
+
 if __name__ == "__main__":
     unittest.main()
