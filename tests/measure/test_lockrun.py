@@ -264,14 +264,8 @@ class Attempts(unittest.TestCase):
         deck = ("guard\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n" + lockrun.guard("v(a)")
                 + 'echo "first = 1"\n' + lockrun.guard("v(missing)") + 'echo "second = 1"\n'
                 ".endc\n.end\n")
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "guard.sp")
-            with open(path, "w") as handle:
-                handle.write(deck)
-            proc = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                  text=True, timeout=60)
-        values = lockrun.parse(proc.stdout)
-        self.assertEqual(proc.returncode, 3)
+        code, values, _ = run_deck(deck)
+        self.assertEqual(code, 3)
         self.assertEqual(values, {"first": 1.0})
 
 
