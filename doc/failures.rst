@@ -97,6 +97,50 @@ node_load and gm_cell: off tails over the Vce limit in the whole bench
   1.428 V at bias_gen's xqt. fc20 reads 21.223 against 21.224 MHz at tt and the supply 3.208
   against 3.207 mA.
 
+lpf5: output node overdriven by the full-scale input
+  Cause: the output node swung at twice the level of the input cells, which see the input halved
+  by the attenuator. With the whole bench's full-scale input (0.25 V peak differential at 5 MHz)
+  its own termination xg55 and the feedback cell xg45 see about 0.24 V peak differential, which
+  is beyond the doublet's linear range. As they compress, the node loses its termination and
+  its swing grows until the cells are fully switched. At code 126 and tt the output reached
+  1.45 V peak differential, against 0.17 V with 0.15 V of input and 0.60 V with 0.20 V, so the
+  xg54 collectors rose to 2.82 V while their emitters stayed one Vbe under node 4. The output
+  common mode stayed 4 mV above vcm at tt and 31 mV under it at slow_cold, and no tail or diode
+  took part, so neither the node_load level nor the degeneration sets this figure.
+  These figures come from the slave_swing deck, which runs the slave alone with bias_gen, an
+  ideal 200.5 uA control current (the dac bench's code 126 at tt) and the whole bench's VGA,
+  input and 2 pF loads, on the schematic. It read 1.519 V at tt (xg54a.xqb1), 1.610 V at
+  slow_cold (xg54a.xqa2) and 1.056 V at fast_hot, where the diodes' wider linear range leaves
+  the output at 0.64 V peak differential.
+  Fix: the output node is scaled down by 2, so that it swings at the input cells' level like
+  the inner nodes. xg54 is one cell instead of two and xg45 two cells instead of one, and the
+  loads follow (cells=2 and 4), so the cell count and the supply current stay as they were. The
+  passband gain falls by 6 dB (0.956 to 0.478 at 1 MHz, code 56, tt).
+  Runs of the slave_swing deck, schematic, before and after the fix:
+
+  =============================================  ==========  ==========
+  Figure                                         before      after
+  =============================================  ==========  ==========
+  Largest npn13G2 Vce, full-scale input, tt      1.519 V     0.822 V
+  Same, slow_cold                                1.610 V     0.883 V
+  Same, fast_hot                                 1.056 V     0.816 V
+  Output at full scale, tt, peak differential    1.45 V      0.12 V
+  Input noise at 1 MHz, code 56, tt              31.7        34.1 nV/rtHz
+  Same, slow_cold                                25.1        27.0 nV/rtHz
+  Same, fast_hot                                 40.6        43.6 nV/rtHz
+  IIP3, -30 dBVrms a tone, code 56, slow_cold    -9.69       +2.57 dBVrms
+  =============================================  ==========  ==========
+
+  The noise runs use 100.24 uA at every corner and an ideal vcm, so they compare the two
+  circuits and stand in for no bench. With 1.4 times the full-scale input the largest Vce at
+  slow_cold is 0.911 V, with no sign of the overdrive. The output node no longer adds its own
+  IM3, which is why IIP3 rises. The stability bench at tt reads 85.9 and 77.2 degrees for the
+  node 4 and output common-mode loops, against 85.3 and 77.6 degrees before, and pm_cmfb stays
+  at 68.4 degrees (ref_driver's loop). The whole bench at tt (signoff sim, schematic) reads
+  1.383 V at xslave.xg34.xtb1, a tail, against 1.523 V before, with fc20 at 21.217 against
+  21.223 MHz and the supply at 3.208 mA in both. The whole bench was not run at slow_cold or
+  fast_hot on this circuit, and psrr, trim and the iip3 bench were not run on it.
+
 stability bench: no break point inside a leaf cell
   Cause: a plain deck can only reach a leaf cell's nodes, not put a probe in series inside it.
   Fix: the common-mode decks inject current at two nodes of the loop and compute the return

@@ -83,9 +83,12 @@ Power-down from operation              1.34       1.37    1.36
 =====================================  =========  ======  ========
 
 Before the hold the same deck read 1.71, 1.45 and 1.62 V at tt and 1.98, 1.71 and 1.80 V at
-fast_hot. With the full-scale input at code 126 the pairs of xg54a and xg54b reach 1.52 V at tt,
-in this deck and in the whole bench (signoff sim, schematic), which is over the limit and not
-mended yet.
+fast_hot. With the full-scale input at code 126 the pairs of xg54a and xg54b reached 1.52 V at tt,
+in this deck and in the whole bench, because that input overdrove the output node. With the
+output node scaled down by 2, the slave_swing deck (the slave alone with that input at code 126,
+schematic) reads at most 0.82, 0.88 and 0.82 V on any npn13G2 of the slave at tt, slow_cold and
+fast_hot, and the whole bench at tt (signoff sim, schematic) reads 1.383 V at a gm_cell tail of
+node 3.
 
 gm_bias
 -------

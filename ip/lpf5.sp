@@ -27,17 +27,20 @@ xg32 n2p n2n n3p n3n vtune hold3 idle gnd gm_cell
 xg34 n4p n4n n3n n3p vtune hold3 idle gnd gm_cell
 xl3 n3p n3n vcm vtune vcc gnd pdn idle hold3 node_load cells=2
 
-* NODE 4, scaled down by 2 against the output
+* NODE 4, at the output's level
 xg43a n3p n3n n4p n4n vtune hold4 idle gnd gm_cell
 xg43b n3p n3n n4p n4n vtune hold4 idle gnd gm_cell
-xg45 outp outn n4n n4p vtune hold4 idle gnd gm_cell
-xl4 n4p n4n vcm vtune vcc gnd pdn idle hold4 node_load cells=3
+xg45a outp outn n4n n4p vtune hold4 idle gnd gm_cell     ; two cells, the output node is scaled down by 2
+xg45b outp outn n4n n4p vtune hold4 idle gnd gm_cell
+xl4 n4p n4n vcm vtune vcc gnd pdn idle hold4 node_load cells=4    ; xg43a, xg43b, xg45a and xg45b
 
 * NODE 5, output and load termination
-xg54a n4p n4n outp outn vtune hold5 idle gnd gm_cell
-xg54b n4p n4n outp outn vtune hold5 idle gnd gm_cell
+* The output node swings at the input cells' level, at the cost of 6 dB of passband gain. At twice
+* that level the full-scale input overdrives xg55 and xg45, the node loses its termination and
+* swings to 0.5 V a side, which put the xg54 pairs at 1.52 V Vce at tt and 1.61 V at slow_cold.
+xg54 n4p n4n outp outn vtune hold5 idle gnd gm_cell      ; one cell, half the drive from node 4
 xg55 outp outn outn outp vtune hold5 idle gnd gm_cell
-xl5 outp outn vcm vtune vcc gnd pdn idle hold5 node_load cells=3
+xl5 outp outn vcm vtune vcc gnd pdn idle hold5 node_load cells=2   ; xg54 and xg55
 
 * INTEGRATING CAPACITORS, 0.5 pF units, less the loads' own and the ADC's 2 pF a side
 xcn1_1 n1p n1n cap_unit

@@ -48,7 +48,7 @@ run" is `signoff run signoff/csf.toml` in a clean clone of commit 0040a47 with a
 | trim.atten80_db, tt samples 1 to 3 | 60.2 to 60.7 dB | stretch 50 | CI run |
 | whole.fc20_mhz | 21.22 (tt), 20.87 (slow_cold), 21.62 (fast_hot) MHz | 16.9 to 25.3 | `signoff sim signoff/csf.toml whole`, three corners, commit 0040a47 |
 | whole.supply_ma | 3.21 (tt), 2.89, 3.57 mA | at most 3.5 at tt | same run |
-| whole.vce_max_v | 1.523 (tt), 1.428 (fast_hot) V | at most 1.5 | `signoff sim signoff/csf.toml whole` at tt and fast_hot on this circuit (tail holds); at tt an output-node gm_cell npn with the full-scale input |
+| whole.vce_max_v | 1.383 (tt), 1.428 (fast_hot) V | at most 1.5 | `signoff sim signoff/csf.toml whole`; tt on this circuit, at a gm_cell tail of node 3 (xslave.xg34.xtb1); fast_hot before the output node was scaled down, at bias_gen's xqt in power-down |
 | dac.step_min_lsb, worst of 10 samples | 0.889 (tt), 0.890 (slow_cold), 0.889 (fast_hot) | at least 0.5 | `signoff sim signoff/csf.toml dac --samples 10`, each corner, default solver |
 | startup.start_us | 0.29 to 0.33 | at most 5 | `signoff sim signoff/csf.toml startup --corner C`, three corners |
 | stability.pm_cmfb_deg | 66.1 to 70.2 deg | at least 60 | hand runs of benches/loop_cmfb.sp, three corners |
@@ -65,6 +65,13 @@ after trim, psrr_1m 60.8 to 70.6 dB over the samples that ended, and at tt whole
 in the trim sweeps still fail at slow_cold, fast_hot and tt sample 1. That run includes the
 node_load and gm_cell tail holds. Of the table above, only whole.vce_max_v comes from the
 circuit with the holds.
+
+The slave's output node is now scaled down by 2, which costs 6 dB of passband gain, so that the
+full-scale input no longer overdrives it (Design failures, "lpf5: output node overdriven by the
+full-scale input"). whole.vce_max_v and the stability figures at tt were run on that circuit;
+the other figures above were not run again.
+benches/slave_swing.py runs the slave alone with an ideal control current by hand, outside the
+sign-off, for the largest Vce at full scale, the noise at 1 MHz and a two-tone IIP3.
 
 ## Sign-off
 
