@@ -109,7 +109,7 @@ def noise(workdir, base, corner):
     base = re.sub(r"^xqb[l123] .*\n", "", base, flags=re.M)
     base = substitute(base, r"^vcc vcc 0 .*$", "vcc vcc 0 {vdd}")
     base = substitute(base, r"^vpdn pdn 0 .*$", "vpdn pdn 0 {vdd}")
-    base = substitute(base, r"^ictl vcc ictl .*$", f"ictl vcc ictl {ICTL_56}")
+    base = substitute(base, r"^ictl vcc ictl .*$", "ictl vcc ictl {ictl}")
     base = substitute(base, r"^bsig sig 0 .*$", "vsig sig 0 dc 0 ac 1")
     output = run(workdir, base + "\n".join([
         ".control", "op",
@@ -124,7 +124,6 @@ def noise(workdir, base, corner):
 # Fixed 0.25 ns steps and a 2 us window, whole periods of both tones and their products.
 def tones(workdir, base):
     base = re.sub(r"^\.save .*\n", "", base, flags=re.M)
-    base = substitute(base, r"^ictl vcc ictl pwl\((.*) \{ictl\}\)$", rf"ictl vcc ictl pwl(\1 {ICTL_56})")
     two = "+".join(f"sin(6.283185307*{freq}*(time-4u))" for freq in ["10e6", "11e6"])
     base = substitute(base, r"^bsig sig 0 .*$", f"bsig sig 0 v={TONE_PEAK}*({two})*(time > 4u)")
     record = os.path.join(workdir, "tones.dat")
@@ -148,7 +147,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--mode", default="swing", choices=["swing", "noise", "tones"])
-    parser.add_argument("--ictl", help="control current of the swing run, for example 212u")
+    parser.add_argument("--ictl", help="control current, for example 212u (default 200.5u for swing, "
+                        f"{ICTL_56} for noise and tones)")
     parser.add_argument("--peak", help="differential input peak of the swing run, in V")
     parser.add_argument("--stop", default="6u", help="end of the swing record")
     parser.add_argument("--out", required=True, help="work folder")
@@ -159,8 +159,9 @@ def main():
     spiceinit(workdir)
 
     title, body = open(os.path.join(ROOT, "benches", "slave_swing.sp")).read().split("\n", 1)
-    if arguments.ictl:
-        body = substitute(body, r"^\.param ictl=\S+", f".param ictl={arguments.ictl}")
+    ictl = arguments.ictl or (ICTL_56 if arguments.mode != "swing" else None)
+    if ictl:
+        body = substitute(body, r"^\.param ictl=\S+", f".param ictl={ictl}")
     if arguments.peak:
         body = substitute(body, r"^\.param peak=\S+", f".param peak={arguments.peak}")
     includes = "".join(f".include {ROOT}/ip/{cell}.sp\n" for cell in CELLS)

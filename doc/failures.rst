@@ -128,18 +128,22 @@ lpf5: output node overdriven by the full-scale input
   Input noise at 1 MHz, code 56, tt              31.7        34.1 nV/rtHz
   Same, slow_cold                                25.1        27.0 nV/rtHz
   Same, fast_hot                                 40.6        43.6 nV/rtHz
+  Same, fast_hot at 117.8 uA                     37.1        39.9 nV/rtHz
   IIP3, -30 dBVrms a tone, code 56, slow_cold    -9.69       +2.57 dBVrms
   =============================================  ==========  ==========
 
-  The noise runs use 100.24 uA at every corner and an ideal vcm, so they compare the two
-  circuits and stand in for no bench. With 1.4 times the full-scale input the largest Vce at
-  slow_cold is 0.911 V, with no sign of the overdrive. The output node no longer adds its own
-  IM3, which is why IIP3 rises. The stability bench at tt reads 85.9 and 77.2 degrees for the
-  node 4 and output common-mode loops, against 85.3 and 77.6 degrees before, and pm_cmfb stays
-  at 68.4 degrees (ref_driver's loop). The whole bench at tt (signoff sim, schematic) reads
-  1.383 V at xslave.xg34.xtb1, a tail, against 1.523 V before, with fc20 at 21.217 against
-  21.223 MHz and the supply at 3.208 mA in both. The whole bench was not run at slow_cold or
-  fast_hot on this circuit, and psrr, trim and the iip3 bench were not run on it.
+  The noise runs use an ideal vcm and 100.24 uA (the dac bench's code 56 at tt), so they compare
+  the two circuits and stand in for no bench. 117.8 uA is the slave's code 56 current scaled from
+  the fast_hot lock of the noise bench (ictl_m 112.0 uA), and there the deck's 37.1 nV/rtHz agrees
+  with the 36.96 nV/rtHz that the noise bench read on the circuit before the fix (clean-clone CI
+  run at commit 1be8d20). With 1.4 times the full-scale input the largest Vce at slow_cold is
+  0.911 V, with no sign of the overdrive. The output node no longer adds its own IM3, which is why
+  IIP3 rises. The stability bench at tt reads 85.9 and 77.2 degrees for the node 4 and output
+  common-mode loops, against 85.3 and 77.6 degrees before, and pm_cmfb stays at 68.4 degrees
+  (ref_driver's loop). The whole bench at tt (signoff sim, schematic) reads 1.383 V at
+  xslave.xg34.xtb1, a tail, against 1.523 V before, with fc20 at 21.217 against 21.223 MHz and the
+  supply at 3.208 mA in both. The whole bench was not run at slow_cold or fast_hot on this
+  circuit, and psrr, trim and the iip3 bench were not run on it.
 
 stability bench: no break point inside a leaf cell
   Cause: a plain deck can only reach a leaf cell's nodes, not put a probe in series inside it.
