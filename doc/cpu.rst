@@ -80,6 +80,15 @@ Measured runs
    * - whole bench, tt, 2 ns step limit, trtol 7
      - 7 min
      - 36 us record, every npn13G2 probed
+   * - whole bench, tt, output node scaled down by 2
+     - 18.5 min
+     - signoff sim alone, nominal, while other jobs shared the machine
+   * - noise bench, fast_hot, nominal
+     - 43.0 min
+     - the held operating point failed from the nodesets and passed on the gmin retry
+   * - iip3 bench, slow_cold, nominal
+     - 30.4 min
+     - lock and one held session with four tone levels
    * - psrr lock session, slow_cold sample 5, slave and DAC out
      - 13.2 min
      - locks at the 11th check, 44 us after release

@@ -138,12 +138,17 @@ lpf5: output node overdriven by the full-scale input
   with the 36.96 nV/rtHz that the noise bench read on the circuit before the fix (clean-clone CI
   run at commit 1be8d20). With 1.4 times the full-scale input the largest Vce at slow_cold is
   0.911 V, with no sign of the overdrive. The output node no longer adds its own IM3, which is why
-  IIP3 rises. The stability bench at tt reads 85.9 and 77.2 degrees for the node 4 and output
-  common-mode loops, against 85.3 and 77.6 degrees before, and pm_cmfb stays at 68.4 degrees
-  (ref_driver's loop). The whole bench at tt (signoff sim, schematic) reads 1.383 V at
-  xslave.xg34.xtb1, a tail, against 1.523 V before, with fc20 at 21.217 against 21.223 MHz and the
-  supply at 3.208 mA in both. The whole bench was not run at slow_cold or fast_hot on this
-  circuit, and psrr, trim and the iip3 bench were not run on it.
+  IIP3 rises. Benches run on the fixed circuit (signoff sim, nominal, schematic): the whole bench
+  at tt reads 1.383 V at xslave.xg34.xtb1, a tail, against 1.523 V before, with fc20 at 21.217
+  against 21.223 MHz and the supply at 3.208 mA in both. The noise bench at fast_hot reads 39.75
+  nV/rtHz with a gain of -6.82 dB, against 36.96 nV/rtHz and -0.80 dB before. Its held operating
+  point failed from the lock's nodesets and passed on the gmin retry. The iip3 bench at slow_cold
+  reads +2.36 dBVrms at -30 dBVrms a tone, against -9.68 before, and -2.36, -0.58 and -6.68 dBVrms
+  at -40, -35 and -25 dBVrms. The stability bench at tt reads 85.9 and 77.2 degrees for the node 4
+  and output common-mode loops, against 85.3 and 77.6 degrees before, and pm_cmfb stays at 68.4
+  degrees (ref_driver's loop). The whole bench was not run at slow_cold or fast_hot on this
+  circuit, and psrr, trim, the noise bench at tt and slow_cold and the iip3 bench at tt and
+  fast_hot were not run on it.
 
 stability bench: no break point inside a leaf cell
   Cause: a plain deck can only reach a leaf cell's nodes, not put a probe in series inside it.

@@ -68,8 +68,10 @@ circuit with the holds.
 
 The slave's output node is now scaled down by 2, which costs 6 dB of passband gain, so that the
 full-scale input no longer overdrives it (Design failures, "lpf5: output node overdriven by the
-full-scale input"). whole.vce_max_v and the stability figures at tt were run on that circuit;
-the other figures above were not run again.
+full-scale input"). On that circuit the whole bench at tt reads whole.vce_max_v 1.383 V, fc20
+21.217 MHz and 3.208 mA, the noise bench at fast_hot 39.75 nV/rtHz (gain -6.82 dB), the iip3
+bench at slow_cold +2.36 dBVrms at -30 dBVrms a tone (-6.68 at -25), and the stability bench at
+tt the figures in the table. The other figures above were not run again.
 benches/slave_swing.py runs the slave alone with an ideal control current by hand, outside the
 sign-off, for the largest Vce at full scale, the noise at 1 MHz and a two-tone IIP3.
 
