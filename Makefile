@@ -22,7 +22,7 @@ $(BUILD)/measure/wrdata_measure.vvp: measure/measure_pkg.sv measure/wrdata_measu
 
 # MASTER CORE LAYOUT AND ITS LVS SCHEMATIC
 MASTER := ip/biquad_master.sp ip/gm_bias.sp ip/gm_cell.sp ip/node_load.sp ip/cap_unit.sp
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(BUILD)/layout/biquad_master.gds $(BUILD)/layout/biquad_master.sp
 
@@ -43,7 +43,9 @@ test-measure: all
 	$(PYTHON) -m pytest -q tests/measure
 
 signoff: all
-	signoff run signoff/csf.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run signoff/master_core.toml; core=$$?; \
+	signoff run signoff/csf.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; \
+	[ $$core -eq 0 ] && exit $$status || exit $$core
 
 # the whole macro at the typical corner, figures printed
 whole: all

@@ -95,6 +95,10 @@ Measured runs
    * - psrr lock session, slow_cold sample 1, slave and DAC out
      - 15.1 min
      - locks at the 13th check, 52 us after release; 27.1 min for the same deck run on to 96 us
+   * - signoff run signoff/master_core.toml -j 2, after make clean and make
+     - 30 s CPU, 18 s wall
+     - DRC 14 s, LVS and extraction 3 s each, master_f0 at three corners 13 s; before the deck
+       used KLU, the operating point of the extracted netlist alone took 4 to 8 minutes
 
 One clean-clone run of .ci/run at commit 0040a47 (empty HOME, shared beside it) took 104 minutes
 of wall time and 669 minutes of CPU on 8 cores, over the 60 minute aim and under CI's 120. It

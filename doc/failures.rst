@@ -465,3 +465,27 @@ Power-down operating point of csf_top
   Not fixed: loop_int now has pdn and holds, but the operating point has not been run again; the
   power-down states are covered by block decks and by the whole bench's Vce record, and the item
   stays in signoff/pending.
+
+master_core layout
+------------------
+
+Capacitor array: coupling between bp and lp
+  Cause: the first array placed bp and lp units in a checkerboard, with the five buses (bpp, bpn,
+  gnd, lpn, lpp) in every column gap and the plate orientation alternating by row. Magic found
+  2.1 to 2.4 pF on each node, 470 to 480 fF from each bp side to the opposite lp side and 340 to
+  350 fF to the like side, and the drawn master peaked at 1.826 MHz against 1.884 MHz for the
+  schematic at tt (102.8 uA), 3.1% low.
+  Fix: whole columns of one node (B L L B ..., 16 columns), each gap with the p, gnd and n buses of
+  its own node, each column with one plate orientation, and every second pair of gaps flipped, so
+  the plates facing the other node are half of like and half of opposite sign. The four bp to lp
+  couplings are now 129 to 145 fF and cancel differentially, each node has 1.28 to 1.48 pF, and
+  the peak is 1.847 MHz at tt, 2.0% low (signoff extract and the master_f0 deck at tt).
+
+master_f0 bench: no operating point
+  Cause: with the phase detector's LO held at one end of its swing (vcm plus and minus 0.15 V),
+  the schematic master had no operating point at slow_cold after gmin and source stepping and the
+  transient start. With the extracted netlist the default solver took 4 to 8 minutes for the
+  operating point at tt and failed it at slow_cold and fast_hot.
+  Fix: the LO is held at vcm, which moves the tt peak by under 0.01%, and the deck uses KLU with a
+  1 Gohm shunt on every node. That shunt moves the schematic peak by 0.01 to 0.02% at the three
+  corners (hand runs with and without it), and the extracted run takes seconds.

@@ -14,8 +14,8 @@ OUT = os.path.join(ROOT, "build/layout/biquad_master.gds")
 SOURCES = ["biquad_master", "gm_bias", "gm_cell", "node_load", "cap_unit"]
 PORTS = ["inp", "inn", "lpp", "lpn", "ictl", "vcm", "vcc", "gnd", "pdn"]
 
-ACTIV, POLY, CONT, M1, V1, M2, V2, M3, V3, M4, V4, M5, TV1, TM1, NWELL = (
-    (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
+POLY, CONT, M1, V1, M2, V2, M3, V3, M4, V4, M5, TV1, TM1, NWELL = (
+    (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
     (125, 0), (126, 0), (31, 0))
 GAP = 2.0          # between device outlines
 TRACK = 1.0        # channel pitch
@@ -104,15 +104,15 @@ def via1(x, y):
     square(V1, x, y, 0.19)
 
 
-def stack(x, y, lowest=M2):
+def stack(x, y):
     """Vias from Metal5 down to Metal2 at one point."""
     for metal, via in ((M5, V4), (M4, V3), (M3, V2)):
         square(metal, x, y, 0.42)
         square(via, x, y, 0.19)
 
 
-def um(text):
-    return f"{text * 1e6:.4g}u"
+def um(metres):
+    return f"{metres * 1e6:.4g}u"
 
 
 class Placed:
@@ -229,7 +229,7 @@ def draw_resistor(device, x, y):
     return placed
 
 
-def mim_terminals(x, y, plate, top_net, bottom_net):
+def mim_terminals(plate, top_net, bottom_net):
     """Bottom plate by a Metal5 tab on the left, top plate by a TopMetal1 tab to a Metal5 island on the right."""
     box(M5, plate.left - 1.8, plate.bottom, plate.left + 0.1, plate.bottom + 1.0)
     box(TM1, plate.right - 0.5, plate.top - 2.0, plate.right + 3.4, plate.top)
@@ -246,7 +246,7 @@ def draw_mim(device, x, y):
     plate = shapes(cell, M5)[0].moved(x, y)
     plate.top = shapes(cell, TM1)[0].moved(x, y).top
     plate.right = shapes(cell, TM1)[0].moved(x, y).right
-    for net, px, py in mim_terminals(x, y, plate, top_plate, bottom_plate):
+    for net, px, py in mim_terminals(plate, top_plate, bottom_plate):
         stack(px, py)
         placed.exits.append((net, px, py))
     placed.left, placed.bottom, placed.right, placed.top = outline.left - 1.9, outline.bottom, plate.right + 3.5, outline.top
@@ -325,52 +325,57 @@ def build_row(name, entries, devices, y):
     return row
 
 
-def channel(rows_and_exits, base_y, widths):
-    """Tracks for the nets of one row, in the order met from the left. Returns {net: (y, x_min, x_max)}."""
+def channel(exits, base_y, widths):
+    """Tracks for the nets of one row, in the order met from the left: {net: [y, x_min, x_max, width]}."""
     order = []
-    for net, x, y in sorted(rows_and_exits, key=lambda e: e[1]):
+    for net, x, y in sorted(exits, key=lambda e: e[1]):
         if net not in order:
             order.append(net)
     tracks, y = {}, base_y
     for net in order:
         width = widths.get(net, 0.4)
         y += width / 2
-        xs = [x for n, x, _ in rows_and_exits if n == net]
+        xs = [x for n, x, _ in exits if n == net]
         tracks[net] = [y, min(xs), max(xs), width]
         y += width / 2 + TRACK - 0.4
     return tracks, y
 
 
 # CAPACITOR ARRAY
-# Columns in pairs share a gap with five Metal4 buses. Each unit reaches its buses by a Metal5 tab from
-# the bottom plate and a TopMetal1 tab from the top plate. The outer ring of units is dummies on gnd.
+# Columns come in pairs about a gap that holds the p, gnd and n buses of one node on Metal4. The
+# columns of bp and lp go B L L B B L L B ..., so each node is centred on the array, and each gap
+# serves one node only. The left column of a gap carries the top plates of one side and the right
+# column those of the other. The pairs go plain and flipped two at a time, so half of the plates
+# that face the other node are of like sign and the coupling between the nodes cancels
+# differentially. Each unit reaches its buses by a Metal5 tab from the bottom plate and
+# a TopMetal1 tab from the top plate. The outer ring of units is dummies on gnd.
 
 UNIT = 12.9
 PLATE = UNIT + 1.2
-BUS_GAP = 8.0
+BUS_GAP = 7.0
 PAIR = 2 * PLATE + BUS_GAP + 0.6
 PITCH_Y = PLATE + 0.6
-BUSES = ["bpp", "bpn", "gnd", "lpn", "lpp"]
+ORDER = "BLLBBLLBBLLBBLLB"
 
 
-def cap_array(devices, columns, rows, x0, y0):
-    units = {key: sorted((d for d in devices.values() if re.fullmatch(rf"xc{key}\d+\.xc[12]", d[0])),
-                         key=lambda d: d[0]) for key in ("bp", "lp")}
-    split = {(key, top): [d for d in units[key] if d[2][0] == top] for key, top in
-             (("bp", "bpp"), ("bp", "bpn"), ("lp", "lpp"), ("lp", "lpn"))}
+def cap_array(devices, rows, x0, y0):
+    units = {}
+    for d in sorted(devices.values(), key=lambda d: d[0]):
+        if re.fullmatch(r"xc(bp|lp)\d+\.xc[12]", d[0]):
+            units.setdefault((d[2][0], d[2][1]), []).append(d)
     bottoms = {}
-    for column in range(columns + 2):
+    for column in range(len(ORDER) + 2):
         pair, right = divmod(column, 2)
+        node = "bp" if ORDER[min(max(pair * 2 - 1, 0), len(ORDER) - 1)] == "B" else "lp"
         gap_x = x0 + pair * PAIR + PLATE
-        bus_x = {net: gap_x + 2.0 + k * 1.0 for k, net in enumerate(BUSES)}
+        bus_x = {net: gap_x + 2.3 + k * 1.2 for k, net in enumerate((node + "p", "gnd", node + "n"))}
+        active = 0 < column <= len(ORDER)
+        sides = (node + "p", node + "n") if (column - 1 + pair // 2) % 2 == 0 else (node + "n", node + "p")
         for row in range(rows + 2):
             mim_x = x0 + pair * PAIR + (PLATE + BUS_GAP if right else 0) + 0.6
             mim_y = y0 + row * PITCH_Y + 0.6
-            inner = 0 < column <= columns and 0 < row <= rows
-            if inner:
-                key = "bp" if (row + column) % 2 == 0 else "lp"
-                top_net = (key + "p") if row % 2 else (key + "n")
-                device = split[(key, top_net)].pop()
+            if active and 0 < row <= rows:
+                device = units[sides].pop()
                 devices.pop(device[0])
                 top_net, bottom_net = device[2]
             else:
@@ -379,22 +384,20 @@ def cap_array(devices, columns, rows, x0, y0):
             if not right:
                 tab_y, island_y, tm_y = mim_y + 0.4, mim_y + 10.3, (mim_y + 8.9, mim_y + UNIT - 0.15)
                 box(M5, mim_x + UNIT, tab_y, bus_x[bottom_net] + 0.3, tab_y + 1.0)
-                square(V4, bus_x[bottom_net], tab_y + 0.5, 0.19)
                 box(TM1, mim_x + UNIT - 0.15, tm_y[0], bus_x[top_net] + 0.63, tm_y[1])
             else:
                 tab_y, island_y, tm_y = mim_y + 2.0, mim_y + 4.9, (mim_y + 3.8, mim_y + 7.0)
                 box(M5, bus_x[bottom_net] - 0.3, tab_y, mim_x, tab_y + 1.0)
-                square(V4, bus_x[bottom_net], tab_y + 0.5, 0.19)
                 box(TM1, bus_x[top_net] - 0.63, tm_y[0], mim_x + 0.15, tm_y[1])
+            square(V4, bus_x[bottom_net], tab_y + 0.5, 0.19)
             square(M5, bus_x[top_net], island_y + 0.5, 1.0)
             square(TV1, bus_x[top_net], island_y + 0.5, 0.42)
             square(V4, bus_x[top_net], island_y + 0.5, 0.19)
         if right:
             for net, bx in bus_x.items():
                 bottoms.setdefault(net, []).append(bx)
-    assert not any(split.values()), "capacitor units left over"
-    height = (rows + 2) * PITCH_Y
-    return bottoms, height
+    assert not any(units.values()), "capacitor units left over"
+    return bottoms, (rows + 2) * PITCH_Y
 
 
 # FLOORPLAN
@@ -440,10 +443,10 @@ def main():
         rows.append((row, tracks))
         y = y_end + 3.0
 
-    bottoms, height = cap_array(devices, 16, 24, 0.0, y + 8.0)
+    bottoms, height = cap_array(devices, 24, 0.0, y + 8.0)
     assert not devices, f"devices not drawn: {sorted(devices)[:8]}"
     cap_tracks, cap_y = {}, y + 0.4
-    for net in BUSES:
+    for net in ("bpp", "bpn", "gnd", "lpn", "lpp"):
         width = widths.get(net, 0.4)
         cap_tracks[net] = [cap_y + width / 2, min(bottoms[net]), max(bottoms[net]), width]
         for bx in bottoms[net]:
@@ -458,14 +461,14 @@ def main():
             seen[net] = seen.get(net, 0) + 1
     for net in cap_tracks:
         seen[net] = seen.get(net, 0) + 1
-    spines = [net for net in PORTS] + sorted(n for n, count in seen.items() if count > 1 and n not in PORTS)
+    spines = PORTS + sorted(n for n, count in seen.items() if count > 1 and n not in PORTS)
     spine_x, x = {}, -3.0
     for net in spines:
         width = 2.0 if net in widths else 0.6
         spine_x[net] = x - width / 2
         x -= width + 0.8
-    left_edge = x - 2.0
 
+    # risers, tracks and spines
     reach = {}
     for row, tracks in rows:
         for net, x_pos, y_pos in row.exits:
@@ -477,6 +480,8 @@ def main():
                 square(V3, x1, ty, 0.19)
                 reach.setdefault(net, []).append(ty)
             box(M3, x1 - 0.3, ty - width / 2, x2 + 0.3, ty + width / 2)
+
+    # port labels on the Metal4 spines
     for net, ys in reach.items():
         width = 2.0 if net in widths else 0.6
         box(M4, spine_x[net] - width / 2, min(ys) - 0.4, spine_x[net] + width / 2, max(ys) + 0.4)
@@ -488,7 +493,7 @@ def main():
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     layout.write(OUT)
     bbox = top.dbbox()
-    print(f"biquad_master: {bbox.width():.1f} x {bbox.height():.1f} um, {len(flat)} devices, left edge {left_edge:.1f}")
+    print(f"biquad_master: {bbox.width():.1f} x {bbox.height():.1f} um, {len(flat)} devices")
 
 
 if __name__ == "__main__":
