@@ -478,7 +478,7 @@ Capacitor array: coupling between bp and lp
   Fix: whole columns of one node (B L L B ..., 16 columns), each gap with the p, gnd and n buses of
   its own node, each column with one plate orientation, and every second pair of gaps flipped, so
   the plates facing the other node are half of like and half of opposite sign. The four bp to lp
-  couplings are now 129 to 145 fF and cancel differentially, each node has 1.28 to 1.48 pF, and
+  couplings are now 129 to 145 fF and cancel differentially, each node has 1.29 to 1.49 pF, and
   the peak is 1.847 MHz at tt, 2.0% low (signoff extract and the master_f0 deck at tt).
 
 master_f0 bench: no operating point

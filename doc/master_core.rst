@@ -15,9 +15,10 @@ Floorplan
 
 The block is 451 x 920 um (0.41 mm2, from signoff's area figure). From the bottom up it holds:
 
-- two rows of gm_bias and the idle detector,
+- one row with the rest of gm_bias and the idle detector,
 - one row for each node_load (bp, then lp),
-- six gm_cell rows (g1a, g2a, gin, gt, g2b, g1b),
+- six gm_cell rows (g1a, g2a, gin, then gt, g2b, g1b), with a gm_bias row between gin and gt that
+  holds the Q1 array, its cascode and the loop compensation,
 - the capacitor array, 18 x 26 cmim of 12.9 um, which is about 40% of the height.
 
 Each row has a channel of Metal3 tracks above it, one track a net. Every device terminal rises on
@@ -41,8 +42,10 @@ Matching
 - Tails: the eight tail units go ta1 tb1 tb2 ta2 on the left of the doublet and ta3 tb3 tb4 ta4 on
   the right (ABBA ABBA), and their rsil units follow the same order at the row ends, so both tails
   share one centroid.
-- gm_bias Q1: the eight units sit in one group with their rsil units beside them. They are not
-  interleaved with the cell tails, which sit in other rows.
+- gm_bias Q1: the Q1 row is built like a gm_cell row. Its two groups of four units and their rsil
+  units sit at exactly the x of the tails and tail resistors in the cell rows, and the row lies in
+  the middle of the six cell rows, so the reference shares the centroid of the 48 tails that it
+  mirrors into.
 - Capacitors: the array columns go B L L B B L L B B L L B B L L B (bp and lp), so both nodes share
   one centroid. Each pair of columns shares a gap with the p, gnd and n buses of its node, the
   left column carrying one side's top plates and the right column the other side's. The pairs
@@ -66,12 +69,12 @@ instead. From signoff extract on this layout:
      - to its other side
      - schematic estimate
    * - bpp, bpn
-     - 1428, 1483 fF
-     - 413 fF
+     - 1436, 1489 fF
+     - 417 fF
      - 60 fF each, to gnd
    * - lpp, lpn
-     - 1282, 1305 fF
-     - 423 fF
+     - 1288, 1319 fF
+     - 427 fF
      - 60 fF each, to gnd
 
 The bp to lp coupling is 129 to 145 fF for each of the four pairs and cancels differentially.
@@ -103,16 +106,16 @@ Results
      - 414460
      - same run
    * - biquad_master.wiring_fF
-     - 10221
+     - 10251
      - same run
    * - master_f0.f0_mhz, extracted layout, at 102.8 / 94.2 / 112.0 uA
-     - 1.8471 (tt), 1.8352 (slow_cold), 1.8581 (fast_hot) MHz, limit 1.815 to 1.916
+     - 1.8469 (tt), 1.8350 (slow_cold), 1.8579 (fast_hot) MHz, limit 1.815 to 1.916
      - same run
    * - master_f0.f0_mhz, schematic with its wire estimates
      - 1.8844 (tt), 1.8712 (slow_cold), 1.8969 (fast_hot) MHz
      - ngspice on the master_f0 deck with the ip/ subcircuits in place of the extracted netlist
    * - master_f0.f90_mhz (low-pass phase at -90 degrees), extracted layout
-     - 1.9814, 1.9690, 1.9929 MHz
+     - 1.9811, 1.9688, 1.9926 MHz
      - signoff run, same bench
    * - master_f0.f90_mhz, schematic
      - 2.0198, 2.0062, 2.0328 MHz
@@ -124,8 +127,8 @@ detector bias are the bias_gen values of the startup bench at each corner, and t
 current is the locked one of the lock bench on the schematic (the lock bench's slow_cold record
 reads 94.1 uA, 0.1% below the value used here).
 
-The drawn master peaks 1.98% (tt), 1.93% (slow_cold) and 2.04% (fast_hot) below the schematic at
-the same current, so the shift changes by 0.11% over the corners. In closed loop the drawn master
+The drawn master peaks 1.99% (tt), 1.93% (slow_cold) and 2.06% (fast_hot) below the schematic at
+the same current, so the shift changes by 0.13% over the corners. In closed loop the drawn master
 will ask for about 2% more control current than the schematic did. The slave's schematic does not
 hold the plate parasitics of its own units either, so its cutoff before trim will move up by
 about 2%, and the trim at room temperature removes it. Giving cap_unit an estimate of its own

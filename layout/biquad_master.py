@@ -305,9 +305,13 @@ class Row:
         self.top, self.right = max(self.top, placed.top), max(self.right, placed.right)
 
 
-def build_row(name, entries, devices, y):
+def build_row(name, entries, devices, y, lefts):
+    """lefts holds the left edge of every device placed so far, so a row can line up with another."""
     row, x = Row(name), 0.0
     for entry in entries:
+        if isinstance(entry, tuple):
+            x = max(x, lefts[entry[1]])
+            continue
         if entry == "tap":
             placed = draw_tap(x, y)
         elif isinstance(entry, list):
@@ -320,6 +324,7 @@ def build_row(name, entries, devices, y):
                 level_y = part.top + 1.0
         else:
             placed = place(devices.pop(entry), x, y)
+            lefts[entry] = placed.left
         row.add(placed)
         x = placed.right + GAP
     return row
@@ -418,13 +423,15 @@ def node_load_row(prefix):
 
 
 def bias_rows():
+    """The Q1 row is built like a gm_cell row and lines up with the tails of the rows below it."""
     q1 = [f"xbias.xq1{c}" for c in "abcdefgh"]
     r1 = [f"xbias.xr1{c}" for c in "abcdefgh"]
-    first = ["xbias.xcc", "xbias.xrz", "tap"] + q1[:4] + ["tap"] + q1[4:] + ["tap"] + r1 + ["xbias.xm1c", "tap"]
+    first = (r1[:4] + ["tap", ("align", "xgin.xta1")] + q1[:4] + ["tap", "xbias.xm1c", "tap", "xbias.xrz", "xbias.xcc",
+             ("align", "xgin.xta3")] + q1[4:] + ["tap", ("align", "xgin.xra3")] + r1[4:] + ["tap"])
     second = ["xbias.xq2", "tap", "xbias.xm2c", "xbias.xmp1", "xbias.xmp2", "xbias.xrbl", "xbias.xcd", "xbias.xmref",
               "tap", "xbias.xq4", "xbias.xmrb", "xbias.xrb", "xbias.xmpi", "xbias.xmni", "xbias.xmoff", "xbias.xmin",
               "xbias.xmvb", "tap", "xqid", "xrid", "xmidc", "tap", "xmidq", ["xmidp"]]
-    return [("bias_a", first), ("bias_b", second)]
+    return ("bias_q1", first), ("bias", second)
 
 
 def main():
@@ -433,12 +440,15 @@ def main():
     devices = {d[0]: d for d in flat}
     widths = {"vcc": 1.0, "gnd": 1.0}
 
-    plan = bias_rows() + [("load_bp", node_load_row("xlbp.")), ("load_lp", node_load_row("xllp."))]
-    plan += [(f"cell_{p}", gm_cell_row(f"{p}.")) for p in ("xg1a", "xg2a", "xgin", "xgt", "xg2b", "xg1b")]
+    # the Q1 row sits in the middle of the six gm_cell rows, at the centroid of their tails
+    q1_row, bias_row = bias_rows()
+    cells = [(f"cell_{p}", gm_cell_row(f"{p}.")) for p in ("xg1a", "xg2a", "xgin", "xgt", "xg2b", "xg1b")]
+    plan = [bias_row, ("load_bp", node_load_row("xlbp.")), ("load_lp", node_load_row("xllp."))]
+    plan += cells[:3] + [q1_row] + cells[3:]
 
-    rows, y = [], 0.0
+    rows, y, lefts = [], 0.0, {}
     for name, entries in plan:
-        row = build_row(name, entries, devices, y)
+        row = build_row(name, entries, devices, y, lefts)
         tracks, y_end = channel(row.exits, row.top + 1.5, widths)
         rows.append((row, tracks))
         y = y_end + 3.0
