@@ -96,8 +96,8 @@ Measured runs
      - 15.1 min
      - locks at the 13th check, 52 us after release; 27.1 min for the same deck run on to 96 us
    * - signoff run signoff/master_core.toml -j 2, after make clean and make
-     - 30 s CPU, 18 s wall
-     - DRC 14 s, LVS and extraction 3 s each, master_f0 at three corners 13 s; before the deck
+     - 34 s CPU, 23 s wall
+     - DRC 17 s, LVS and extraction 4 s each, master_f0 at three corners 15 s; before the deck
        used KLU, the operating point of the extracted netlist alone took 4 to 8 minutes
 
 One clean-clone run of .ci/run at commit 0040a47 (empty HOME, shared beside it) took 104 minutes
