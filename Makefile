@@ -21,7 +21,7 @@ $(BUILD)/measure/wrdata_measure.vvp: measure/measure_pkg.sv measure/wrdata_measu
 	iverilog -g2012 -o $@ $^
 
 # MASTER CORE LAYOUT AND ITS LVS SCHEMATIC
-MASTER := ip/biquad_master.sp ip/gm_bias.sp ip/gm_cell.sp ip/node_load.sp ip/cap_unit.sp
+MASTER := ip/biquad_master.sp ip/gm_bias.sp ip/idle_det.sp ip/gm_cell.sp ip/node_load.sp ip/cap_unit.sp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(BUILD)/layout/biquad_master.gds $(BUILD)/layout/biquad_master.sp

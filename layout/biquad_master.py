@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build/layout/biquad_master.gds")
-SOURCES = ["biquad_master", "gm_bias", "gm_cell", "node_load", "cap_unit"]
+SOURCES = ["biquad_master", "gm_bias", "idle_det", "gm_cell", "node_load", "cap_unit"]
 PORTS = ["inp", "inn", "lpp", "lpn", "ictl", "vcm", "vcc", "gnd", "pdn"]
 
 POLY, CONT, M1, V1, M2, V2, M3, V3, M4, V4, M5, TV1, TM1, NWELL = (
@@ -430,7 +430,7 @@ def bias_rows():
              ("align", "xgin.xta3")] + q1[4:] + ["tap", ("align", "xgin.xra3")] + r1[4:] + ["tap"])
     second = ["xbias.xq2", "tap", "xbias.xm2c", "xbias.xmp1", "xbias.xmp2", "xbias.xrbl", "xbias.xcd", "xbias.xmref",
               "tap", "xbias.xq4", "xbias.xmrb", "xbias.xrb", "xbias.xmpi", "xbias.xmni", "xbias.xmoff", "xbias.xmin",
-              "xbias.xmvb", "tap", "xqid", "xrid", "xmidc", "tap", "xmidq", ["xmidp"]]
+              "xbias.xmvb", "tap", "xidle.xqid", "xidle.xrid", "xidle.xmidc", "tap", "xidle.xmidq", ["xidle.xmidp"]]
     return ("bias_q1", first), ("bias", second)
 
 
