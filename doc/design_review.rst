@@ -238,10 +238,10 @@ circuit; 28 and 29 were found while mending them.
      - The held sessions' operating point of csf_top failed at tt and fast_hot nominal and in a
        tt sample, leaving the trim, noise and iip3 rows without a figure.
      - major
-     - The held session starts Newton with gmin 1e-10, then without it. It stops at its first
-       failed operating point, and the next attempt takes only the runs without a record. The
-       lock's end state as nodesets made the operating point four times slower and is no
-       longer used. Not fixed: some codes and samples still fail every attempt (doc/failures.rst).
+     - The held session starts Newton with gmin 1e-10 and no nodesets, then from the lock's
+       end state as nodesets. It stops at its first failed operating point, and the next
+       attempt takes only the runs without a record. Not fixed: some codes and samples still
+       fail both attempts (doc/failures.rst).
      - trim, noise, iip3 and psrr at every corner
    * - 32
      - The lock record summed its check times in seconds and skipped its last check (found by

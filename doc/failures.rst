@@ -376,17 +376,44 @@ held sessions: operating points of the circuit with the tail holds
   6 to 15 minutes of CPU each, and the retry then started the whole sweep again.
   Fix: every held session checks for its vectors after each operating point and quits at the
   first that is missing, and the next attempt runs only the sweep points without a record. The
-  attempts start with gmin 1e-10 and then drop it. The nodesets went: on the psrr deck of tt
-  sample 1 the operating point took 163 s with them, 42 s without and 45 s with gmin 1e-10, and
+  first attempt has gmin 1e-10 and no nodesets, and the second the lock's end state as nodesets.
+  On the psrr deck of tt sample 1 the operating point took 163 s with the nodesets, 42 s without
+  them and 45 s with gmin 1e-10, and
   read ictl_m 104.106, 104.106 and 104.102 uA and psrr_1m 64.8007, 64.8007 and 64.8000 dB
   (hand runs, schematic). The trim bench at tt then read err4 -0.31%, err20 -0.78% and err40
   -1.51% as before, with one failed operating point (code 64, default gmin) taken up by the
   next attempt, and tt sample 1 passed the trim search that had failed (signoff sim of trim).
+  In later runs the default gmin never took up a session where gmin 1e-10 had failed, while the
+  nodesets took up two (the corner sweep of tt sample 1, which then read err4 -1.50%, err20
+  -1.14% and err40 -1.51%, and the trim search of tt sample 2).
   Not fixed: at fast_hot the operating point at code 0 fails every attempt, with the default
   gmin, with 1e-10, with the lock's end state as nodesets, with nodesets from the same deck's
   own operating point at code 56, with the latch nodes of the static logic set from the code,
   with rshunt 1e10 and with a transient op alone (hand runs of that deck). The same deck
   converges at code 56 in 20 s, and the lock bench runs the slave at code 0 in its transient.
+
+held sessions: operating point at code 0 when the slave takes the DAC's current
+  Cause: not found yet, but narrowed down. On the nominal fast_hot held deck (trim 5, vint held
+  at 0.85049 V, logic static, gmin 1e-10) the operating point fails at code 0 through dynamic
+  gmin, true gmin, source stepping and the transient operating point, ending with NaN at every
+  node after 346 s of CPU, while code 56 converges in 16 s. The deck converges in 7 to 15 s
+  whenever the slave's control current does not follow the DAC: with the DAC's output into a
+  fixed voltage or into 57 kohm and the slave fed by an ideal 21.8 uA (the DAC's own current at
+  code 0), with the slave at an ideal 0 A, and with the DAC driving one bare gm_bias instead of
+  the slave. A DC sweep of the slave's ideal current from 0 to 25 uA is continuous (idle falls
+  near 4.5 uA). A DC sweep that blends the ideal feed into a 1 mS link from the DAC's output runs
+  through without a step, so the coupled operating point exists, is unique along that path and
+  lies within 2 mV of the decoupled one. The failure therefore lies in ngspice's path to that
+  point and not in a missing or second DC solution.
+  With the DAC's output held by a source and its current copied into the slave by a controlled
+  source, code 0 still fails (at one and five times the current, and with the copy clamped to
+  0 to 50 uA) while code 56 converges in 15 s. Code 0 also fails with idle tied to gnd, with nodesets for the
+  logic lines and level_shift latches from the code and trim, with nodesets for every node from
+  the converged decoupled deck, and with a transient operating point at a 2 ns step over 6 us.
+  An operating point after a converged DC sweep starts afresh, so a sweep cannot hand its
+  result to the AC runs. Figures are from hand runs of that deck (schematic).
+  Not fixed. The next step is to bisect the DAC at code 0 with the copied-current deck, which
+  fails in under a minute: the off units and their switch nodes, then ref_lo's diode and copy.
 
 held sessions: lock state not found in a folder with capitals
   Cause: ngspice folded the wrnodev line to lower case, so in a clean clone under a temporary

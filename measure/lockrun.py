@@ -245,11 +245,12 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
 
     # OPERATING POINT ATTEMPTS
     # gmin 1e-10 (100 pA at 1 V) comes first: with the default gmin, the ops after some code
-    # steps failed through every stepping method in ref_driver's attenuator, and gmin 1e-10 moved
-    # ictl_m by 0.004% and PSRR by under 0.001 dB at tt. The lock's end state as nodesets made
-    # the op four times slower, so it comes last. A session stops at its first failed op, since
-    # ngspice would otherwise repeat the failing search for every later analysis.
-    attempts = [(HELD_RETRY, tag), ("", tag + "_plain")]
+    # steps failed through every stepping method, and gmin 1e-10 moved ictl_m by 0.004% and PSRR
+    # by under 0.001 dB at tt. The lock's end state as nodesets made the op four times slower but
+    # took up two sweeps where gmin failed, so it comes second. The default gmin never took up a
+    # failed session. A session stops at its first failed op, since ngspice would otherwise
+    # repeat the failing search for every later analysis.
+    attempts = [(HELD_RETRY, tag)]
     if locked.get("state"):
         attempts.append(("nodesets", tag + "_nodesets"))
     failure = None

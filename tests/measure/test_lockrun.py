@@ -226,17 +226,23 @@ class Attempts(unittest.TestCase):
                     "settle_us": 5.0}
         lockrun.run = run
 
-    def test_gmin_first_then_plain_newton(self):
+    def test_gmin_first_then_the_lock_state(self):
         self.fake_run(failures=1)
         asked = []
 
         def analysis(attempt):
             asked.append(attempt)
             return f"* analysis {attempt}"
-        lockrun.held(self.folder.name, self.LOCKED, analysis)
-        self.assertEqual([name for name, _ in self.decks], ["held", "held_plain"])
+        with tempfile.TemporaryDirectory() as folder:
+            state = os.path.join(folder, "lock.ic")
+            with open(state, "w") as handle:
+                handle.write(".ic v(xdut.xmaster.lpp) = 2.1\n")
+            locked = dict(self.LOCKED, state=state)
+            lockrun.held(self.folder.name, locked, analysis)
+        self.assertEqual([name for name, _ in self.decks], ["held", "held_nodesets"])
         self.assertIn(lockrun.HELD_RETRY, self.decks[0][1])
         self.assertNotIn("gmin", self.decks[1][1])
+        self.assertIn(".nodeset v(xdut.xmaster.lpp)=2.1", self.decks[1][1])
         self.assertEqual(asked, [0, 1])
         self.assertIn("* analysis 1", self.decks[1][1])
         self.assertLess(self.decks[0][1].index("quit 3"), self.decks[0][1].index("* analysis 0"))
@@ -245,7 +251,7 @@ class Attempts(unittest.TestCase):
         self.fake_run(failures=5)
         with self.assertRaises(lockrun.MeasureError):
             lockrun.held(self.folder.name, self.LOCKED, "* analysis")
-        self.assertEqual(len(self.decks), 2)
+        self.assertEqual(len(self.decks), 1)
 
     def test_held_current_off_the_lock_fails(self):
         self.fake_run(failures=0, ictl="100.2")
