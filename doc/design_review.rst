@@ -231,8 +231,11 @@ circuit; 28 and 29 were found while mending them.
      - major
      - Each node_load taps its power-down divider at 3/8 of vcc (hold) with a two-Vbe clamp, its
        common-mode tails are tied there in power-down, and the gm_cell tails are tied there
-       while an idle detector in lpf5 and biquad_master sees no control current. At tt the
-       largest Vce is now a signal npn of the output node with the full-scale input (1.523 V).
+       while an idle detector in lpf5 and biquad_master sees no control current. The full-scale
+       input then still overdrove the output node, which swung at twice the input cells' level
+       and put its signal npn at 1.523 V at tt; the output node is now scaled down by 2 like the
+       inner nodes, at 6 dB less passband gain, and the whole bench reads 1.383 V at tt, at a
+       node 3 tail.
      - whole.vce_max_v at every corner; listed in signoff/pending
    * - 31
      - The held sessions' operating point of csf_top failed at tt and fast_hot nominal and in a
@@ -250,3 +253,21 @@ circuit; 28 and 29 were found while mending them.
      - The checks are counted in chunks of eight periods, the last at 56 us after release, in
        the lock deck and the whole bench.
      - psrr at slow_cold, six samples
+   * - 33
+     - The slave's output node ran at twice the input cells' swing, so the full-scale input
+       overdrove its termination and feedback cells and the node swung until the cells switched
+       fully (1.45 V peak differential at tt, code 126).
+     - major
+     - The output node is scaled down by 2 (one cell from node 4, two back into it, loads to
+       match), at 6 dB less passband gain. IIP3 at slow_cold rose from -9.68 to +2.36 dBVrms,
+       and noise at fast_hot from 36.96 to 39.75 nV/rtHz.
+     - whole.vce_max_v, noise and iip3 at every corner; benches/slave_swing.py by hand
+   * - 34
+     - The kit's cap_cmim model leaves the plate parasitics to extraction, about 2 fF a unit, so
+       the drawn master peaks about 2% below its schematic at every corner, and the slave's
+       schematic carries no such capacitance either.
+     - minor
+     - None yet. The shift is alike at every corner (0.13% spread), so the loop and the trim take
+       it up; the master_core row allows 2% for it. A plate estimate in cap_unit would let master
+       and slave schematics carry the same capacitance.
+     - signoff/master_core.toml, master_f0 at three corners on the extracted layout

@@ -22,11 +22,17 @@ inp, inn (200 ohm per side) -------------------------------------> lpf5 --> outp
 Every block of the plan is present as a hand-written subcircuit in ip/, the logic is
 rtl/csf_ctrl.sv, and every transistor row has its bench. The whole macro runs on transistors with
 its logic from a supply ramp through lock, a multitone, a code step, a full-scale input and a
-power-down. The lock and whole records keep ngspice's truncation tolerance for XSPICE runs with
-reltol 1e-4, because looser settings stop at a reference clock edge while the master starts
-(doc/failures.rst). signoff/pending lists every row, part and fault that is not met or not
-built, with its reason; the model, the tester, the logic's bench and flow and the master_core
-layout are not built yet.
+power-down. The master biquad is drawn by layout/biquad_master.py, DRC clean, LVS matched and
+extracted, and signed off alone by signoff/master_core.toml (doc/master_core.rst); the csf
+benches still simulate the schematic master. The tuning loop's linear model and margins are in
+doc/tuning_loop.rst. signoff/pending lists every row, part and fault that is not met or not
+built, with its reason; the model, the tester and the logic's bench and flow are not built yet.
+
+The slave figures come from held sessions: the loop locks in a transient, then vint is held at
+its locked value and the logic lines are tied static for the AC, noise and two-tone runs. Their
+operating points of csf_top are the weak point. They start with gmin 1e-10, fall back to the
+lock's end state as nodesets, and still fail at some codes, corners and samples
+(doc/failures.rst).
 
 ## Results
 
