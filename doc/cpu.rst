@@ -113,3 +113,8 @@ with the retry. The held sessions, not the lock records, now set the length of a
 
 A sign-off holds about 70 lock records (trim 33, psrr 21, lock, noise, iip3 and whole 3 each)
 and the held sessions after them.
+
+A clean-clone run of .ci/run at commit 6084193 (empty HOME, shared beside it) took 114 minutes of
+wall time and 825 minutes of CPU on 8 cores, master_core included (under a minute). Lock sessions
+took 2.5 to 5 minutes each. Most of the rest went into held operating points that failed: each
+failed attempt costs 6 to 15 minutes, and 20 of the 32 runs of the held benches failed both attempts.

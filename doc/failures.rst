@@ -415,6 +415,18 @@ held sessions: operating point at code 0 when the slave takes the DAC's current
   Not fixed. The next step is to bisect the DAC at code 0 with the copied-current deck, which
   fails in under a minute: the off units and their switch nodes, then ref_lo's diode and copy.
 
+held sessions: operating points after the output node change
+  Cause: not found. Once the slave's output node was scaled down by 2 (see lpf5: output node
+  overdriven), the held operating points failed both attempts in every trim run (tt, slow_cold,
+  fast_hot and five tt samples), in noise and iip3 at fast_hot and in 10 of 18 psrr samples
+  (clean-clone CI run at commit 6084193). On the circuit before the change the trim bench at tt
+  had passed with gmin 1e-10 alone (signoff sim of trim at commit 2e7cec2). KLU with a 1 Gohm
+  shunt on every node converges the code-0 deck at fast_hot in 14 s, but moves ictl_m by 0.29%,
+  beyond the 0.1% check, and a 10 Gohm shunt does not converge (hand runs).
+  Not fixed. The whole bench, a transient, meets function at every corner on the same circuit.
+  The next step is a held measurement that needs no static operating point of csf_top, or the
+  bisection of dac7 at code 0 named above.
+
 held sessions: lock state not found in a folder with capitals
   Cause: ngspice folded the wrnodev line to lower case, so in a clean clone under a temporary
   folder with capitals the lock state was written nowhere, and every held session fell back to

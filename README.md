@@ -36,50 +36,34 @@ lock's end state as nodesets, and still fail at some codes, corners and samples
 
 ## Results
 
-Every figure below comes from the schematic. None is from an extracted layout or the model. "CI
-run" is `signoff run signoff/csf.toml` in a clean clone of commit 0040a47 with an empty HOME.
+Every figure below comes from the schematic, except master_f0, which comes from the extracted
+master_core layout. None is from the model. "CI run" is `make test` (.ci/run) in a clean clone of
+commit 6084193 with an empty HOME; tt, slow_cold and fast_hot in that order.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lock.settle_us | 4.59 (tt), 22.50 (slow_cold), 15.40 (fast_hot) us | at most 30 | CI run |
-| lock.code_step_pct | 0.21, 0.41, 0.13% | at most 1 | CI run |
-| lock.ref_step_overshoot_pct, 2% reference step | 4.7, 8.7, 1.7% | printed | CI run |
-| lock.ictl_m_ua | 102.8, 94.1, 112.0 uA | | CI run |
-| noise.vn_1m_nv | 30.4 (tt), 25.4 (slow_cold) nV/rtHz | at most 45 | CI run |
-| iip3.iip3_dbvrms at tt, -30 dBVrms a tone | -5.5 dBVrms (-0.2 at -35, -11.3 at -25) | at least -10 | CI run |
-| iip3.iip3_dbvrms at fast_hot, -30 dBVrms a tone | -0.56 dBVrms (+0.12 at -35) | at least -10 | the two-tone extractor on the records of a `signoff sim` iip3 run at fast_hot that timed out after them |
-| trim error at code 56 after trim, room conditions | -0.78% (tt), +0.45% (fast_hot), both trim code 5 | | records of `signoff sim` trim runs at tt and fast_hot, room sessions |
-| psrr.psrr_1m_db, tt samples 1 to 5 | 67.2 to 83.8 dB | at least 40 | CI run |
-| trim.err4/err20/err40_pct, tt samples 1 to 3 | -3.0 to +1.5% | within 6 | CI run |
-| trim.atten80_db, tt samples 1 to 3 | 60.2 to 60.7 dB | stretch 50 | CI run |
-| whole.fc20_mhz | 21.22 (tt), 20.87 (slow_cold), 21.62 (fast_hot) MHz | 16.9 to 25.3 | `signoff sim signoff/csf.toml whole`, three corners, commit 0040a47 |
-| whole.supply_ma | 3.21 (tt), 2.89, 3.57 mA | at most 3.5 at tt | same run |
-| whole.vce_max_v | 1.383 (tt), 1.428 (fast_hot) V | at most 1.5 | `signoff sim signoff/csf.toml whole`; tt on this circuit, at a gm_cell tail of node 3 (xslave.xg34.xtb1); fast_hot before the output node was scaled down, at bias_gen's xqt in power-down |
-| dac.step_min_lsb, worst of 10 samples | 0.889 (tt), 0.890 (slow_cold), 0.889 (fast_hot) | at least 0.5 | `signoff sim signoff/csf.toml dac --samples 10`, each corner, default solver |
-| startup.start_us | 0.29 to 0.33 | at most 5 | `signoff sim signoff/csf.toml startup --corner C`, three corners |
-| stability.pm_cmfb_deg | 66.1 to 70.2 deg | at least 60 | hand runs of benches/loop_cmfb.sp, three corners |
-| stability.pm_integrator_deg, pm_vi_deg at tt | 90.0, 83.7 deg | at least 60 | `signoff sim signoff/csf.toml stability --corner tt` |
-| gm_bias beta-helper loop, worst | 78.4 deg | printed | hand runs of benches/loop_gm_bias.sp, three corners |
+| whole.fc20_mhz | 21.22, 20.86, 21.62 MHz | 16.9 to 25.3 | CI run |
+| whole.supply_ma | 3.21, 2.89, 3.57 mA | at most 3.5 at tt | CI run |
+| whole.vce_max_v | 1.383, 1.348, 1.428 V | at most 1.5 | CI run |
+| lock.settle_us | 4.59, 22.50, 15.40 us | at most 30 | CI run |
+| lock.code_step_pct | 0.13, 0.23, 0.19% | at most 1 | CI run |
+| lock.ref_step_overshoot_pct, 2% reference step, 60 periods | 0.01, 0.10, 0.03% | printed | CI run |
+| tuning loop crossover and phase margin | 31.6 kHz and 71.8 deg, 23.8 and 72.9, 41.9 and 70.2 | | benches/loop_model.py (doc/tuning_loop.rst) |
+| noise.vn_1m_nv | 32.70, 27.33 nV/rtHz; fast_hot not measured | at most 45 | CI run |
+| iip3.iip3_dbvrms, -30 dBVrms a tone | +5.24, +2.36 dBVrms; fast_hot not measured | at least -10 | CI run |
+| psrr.psrr_1m_db, samples that ended | 59.4 to 65.8, 63.1 to 70.4, 58.5 to 64.8 dB | at least 40 | CI run |
+| trim rows (cutoff_error, linearity) | not measured: held operating points fail | within 6 | CI run |
+| dac.step_min_lsb, worst of 10 samples | 0.889 LSB worst over three corners | at least 0.5 | CI run |
+| startup.start_us | 0.29 to 0.32 us | at most 5 | CI run |
+| stability.pm_cmfb_deg | 68.4, 70.2, 66.0 deg | at least 60 | CI run |
+| stability.pm_integrator_deg, pm_vi_deg | 89.9 to 90.6, 82.8 to 84.4 deg | at least 60 | CI run |
+| master_core.master_f0 (extracted) | 1.847, 1.835, 1.858 MHz | 1.815 to 1.916 | CI run, signoff/master_core.toml |
 
-signoff/pending says which rows fail and why. The held sessions of trim, noise, iip3 and psrr now
-start from the lock's own end state (nodesets), with one retry at gmin 1e-10. A clean-clone CI
-run at commit 1be8d20, stopped unfinished after about 120 minutes, read noise.vn_1m_nv 30.41
-(tt), 25.56 (slow_cold) and 36.96 (fast_hot) nV/rtHz, iip3 -5.50 (tt), -9.68 (slow_cold) and
--0.55 (fast_hot) dBVrms with IM3 slopes of 3.3 to 5.7 from -35 to -25 dBVrms, the tt trim rows -0.31, -0.79 and -1.51%
-after trim, psrr_1m 60.8 to 70.6 dB over the samples that ended, and at tt whole.fc20_mhz
-21.22 MHz, whole.supply_ma 3.208 mA and whole.vce_max_v 1.523 V, so function_tt is met. The operating points of the AC runs
-in the trim sweeps still fail at slow_cold, fast_hot and tt sample 1. That run includes the
-node_load and gm_cell tail holds. Of the table above, only whole.vce_max_v comes from the
-circuit with the holds.
-
-The slave's output node is now scaled down by 2, which costs 6 dB of passband gain, so that the
-full-scale input no longer overdrives it (Design failures, "lpf5: output node overdriven by the
-full-scale input"). On that circuit the whole bench at tt reads whole.vce_max_v 1.383 V, fc20
-21.217 MHz and 3.208 mA, the noise bench at fast_hot 39.75 nV/rtHz (gain -6.82 dB), the iip3
-bench at slow_cold +2.36 dBVrms at -30 dBVrms a tone (-6.68 at -25), and the stability bench at
-tt the figures in the table. The other figures above were not run again.
-benches/slave_swing.py runs the slave alone with an ideal control current by hand, outside the
-sign-off, for the largest Vce at full scale, the noise at 1 MHz and a two-tone IIP3.
+The slave's output node is scaled down by 2, at 6 dB less passband gain, so that the full-scale
+input no longer overdrives it (doc/failures.rst). Since that change the held operating points fail
+in every trim run, so the cutoff rows have no figure on this circuit; before it, the trim bench
+read -0.31, -0.79 and -1.51% at tt (signoff sim of trim at commit 2e7cec2). signoff/pending says
+which rows fail and why.
 
 ## Sign-off
 
@@ -92,7 +76,8 @@ Run the main job, the whole macro at the typical corner with its figures printed
 
     make whole
 
-Run the tests (measurement tests, then the whole sign-off, then the pending list):
+Run the tests (measurement tests, then the sign-off of master_core and of the whole macro, then
+the pending list):
 
     make test
 
