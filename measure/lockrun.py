@@ -18,7 +18,7 @@ ROOT = os.getcwd()
 LOCK_DECK = os.path.join(ROOT, "benches", "lock.sp")
 AFTER_LOCK_MARK = "* REFERENCE STEP"      # the lock bench goes on with its steps from here
 HOLD_LIMIT = 1e-3        # ictl_m at the held vint against the locked value
-HELD_RETRY = ".option gmin=1e-10\n"
+HELD_GMIN = ".option gmin=1e-10\n"
 LOCK_TOLERANCE = ".option xtrtol=7\n"
 LOGIC_LINES = re.compile(r"^xdut\.(xctrl\.|(pdn|rst|ready|[ml]\d|t\d)$)")
 
@@ -250,7 +250,7 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
     # took up two sweeps where gmin failed, so it comes second. The default gmin never took up a
     # failed session. A session stops at its first failed op, since ngspice would otherwise
     # repeat the failing search for every later analysis.
-    attempts = [(HELD_RETRY, tag)]
+    attempts = [(HELD_GMIN, tag)]
     if locked.get("state"):
         attempts.append(("nodesets", tag + "_nodesets"))
     failure = None

@@ -240,7 +240,7 @@ class Attempts(unittest.TestCase):
             locked = dict(self.LOCKED, state=state)
             lockrun.held(self.folder.name, locked, analysis)
         self.assertEqual([name for name, _ in self.decks], ["held", "held_nodesets"])
-        self.assertIn(lockrun.HELD_RETRY, self.decks[0][1])
+        self.assertIn(lockrun.HELD_GMIN, self.decks[0][1])
         self.assertNotIn("gmin", self.decks[1][1])
         self.assertIn(".nodeset v(xdut.xmaster.lpp)=2.1", self.decks[1][1])
         self.assertEqual(asked, [0, 1])
