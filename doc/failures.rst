@@ -427,6 +427,21 @@ held sessions: operating points after the output node change
   The next step is a held measurement that needs no static operating point of csf_top, or the
   bisection of dac7 at code 0 named above.
 
+lock bench: reference step read as an overshoot
+  Cause: the record after the 2% reference step ran 24 periods and took periods 17 to 24 as the
+  final value. The loop's response is monotonic and reaches only 95, 87 and 99% of its final
+  value by then at tt, slow_cold and fast_hot, so the tail still rising was printed as 4.7 to 8.7%
+  of overshoot (found with the loop's linear model, benches/loop_model.py, schematic).
+  Fix: the record runs 60 periods and takes the last eight as the final value. The clean-clone
+  CI run at commit 6084193 reads 0.01, 0.10 and 0.03% overshoot.
+
+dac fault: not caught at fast_hot
+  Cause: under tests/faults/dac7_short_segment.patch the dac bench's transient stopped with
+  "timestep too small" at node iout in fast_hot sample 1, which voids that run, so signoff saw no
+  item of dac_monotonic go from pass to fail (clean-clone CI run at commit 6084193). The same
+  patch read -0.071 LSB in a hand run at tt.
+  Not fixed: the item stands in signoff/pending.
+
 held sessions: lock state not found in a folder with capitals
   Cause: ngspice folded the wrnodev line to lower case, so in a clean clone under a temporary
   folder with capitals the lock state was written nowhere, and every held session fell back to
