@@ -20,10 +20,11 @@ Levers
   CPU of a record (.option acct on a 4 us record at tt: 20.9 s of 27.4 s loading).
 - The lock sessions run at the usual truncation tolerance (xtrtol 7), which moved ictl_m by
   0.005% at each corner. The lock bench keeps trtol 1 for its settle figure.
-- The held sessions start Newton with gmin 1e-10 and no nodesets, and use the lock's end state
-  as nodesets only when that fails, because with them the same operating point took four times
-  as long. A session stops at its first failed operating point, and the next attempt takes only
-  the runs that have no record.
+- The held sessions run Newton with gmin 1e-10, gmin stepping and source stepping, and never
+  ngspice's transient op, which took 5 to 14 minutes of CPU each time it failed. Where Newton
+  fails, the second attempt starts it from the end state of a 4 us power-up transient. A
+  session stops at its first failed operating point, and the next attempt takes only the runs
+  that have no record.
 - The trim bench sets each code of a sweep by alterparam and checks ictl_m once a session, so
   each AC run costs one operating point.
 - The KLU solver saved 13% on a lock record, because the matrix is not where the time goes, and

@@ -161,7 +161,7 @@ circuit; 28 and 29 were found while mending them.
      - blocker
      - Records that end once settled, lock sessions without the slave, the DAC and its code
        lines and at trtol 7, one device a MOS or resistor weight in dac7 and vi_conv, held
-       operating points with gmin 1e-10 and no nodesets, and a held session that stops at its
+       operating points without ngspice's transient op, and a held session that stops at its
        first failed operating point.
      - doc/cpu.rst, from the CI log
    * - 23
@@ -241,10 +241,10 @@ circuit; 28 and 29 were found while mending them.
      - The held sessions' operating point of csf_top failed at tt and fast_hot nominal and in a
        tt sample, leaving the trim, noise and iip3 rows without a figure.
      - major
-     - The held session starts Newton with gmin 1e-10 and no nodesets, then from the lock's
-       end state as nodesets. It stops at its first failed operating point, and the next
-       attempt takes only the runs without a record. Not fixed: some codes and samples still
-       fail both attempts (doc/failures.rst).
+     - The held session runs Newton with gmin 1e-10 and the stepping methods, with the
+       transient op off, because its end state gave a wrong AC response. The second attempt
+       starts Newton from the end state of a power-up transient. A session stops at its first
+       failed operating point, and the next attempt takes only the runs without a record.
      - trim, noise, iip3 and psrr at every corner
    * - 32
      - The lock record summed its check times in seconds and skipped its last check (found by

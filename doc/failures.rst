@@ -427,6 +427,23 @@ held sessions: operating points after the output node change
   The next step is a held measurement that needs no static operating point of csf_top, or the
   bisection of dac7 at code 0 named above.
 
+held sessions: a transient op taken as the operating point
+  Cause: when Newton, gmin stepping and source stepping all failed, ngspice went on to its
+  transient op, 10 us at 100 ns steps. That took 5 to 14 minutes of CPU to fail on the held
+  decks, and where it did finish, its end state was not a DC solution for the AC analyses. On
+  the tt noise deck a transient op alone (2 ns steps, 4 us) left every slave node within 0.1 mV
+  of Newton's solution, yet the AC gain at 1 MHz read 0.329 against 0.478, and the input noise
+  38.0 against 32.7 nV/rtHz (hand runs of that deck, schematic). A failed operating point
+  could therefore have passed as a figure.
+  Fix: the held sessions turn the transient op off in every analysis (``optran 1 1 1 0 0 0``,
+  set again after each reset), and a test shows that ngspice then fails a deck with no DC
+  solution that it otherwise reports as solved. The second attempt runs the power-up transient
+  alone, only to write its end state, and starts Newton from it as nodesets.
+  Not fixed: Newton from that state failed too, at tt in the trim search and at fast_hot in the
+  first operating point of trim, noise and iip3 (signoff sim of each, schematic). With the
+  integrator held in reset, with itl1 500 or with gmin 1e-10 the fast_hot noise deck still
+  failed from those nodesets (hand runs). Every such row stays in signoff/pending.
+
 lock bench: reference step read as an overshoot
   Cause: the record after the 2% reference step ran 24 periods and took periods 17 to 24 as the
   final value. The loop's response is monotonic and reaches only 95, 87 and 99% of its final

@@ -19,8 +19,9 @@ LOCK_DECK = os.path.join(ROOT, "benches", "lock.sp")
 AFTER_LOCK_MARK = "* REFERENCE STEP"      # the lock bench goes on with its steps from here
 HOLD_LIMIT = 1e-3        # ictl_m at the held vint against the locked value
 HELD_GMIN = ".option gmin=1e-10\n"
+NO_TRANSIENT_OP = "optran 1 1 1 0 0 0\n"       # Newton, gmin and source stepping, no transient op
+POWER_UP = "optran 0 0 0 2n 4u 0\n"           # transient op alone, a power-up from zero
 LOCK_TOLERANCE = ".option xtrtol=7\n"
-LOGIC_LINES = re.compile(r"^xdut\.(xctrl\.|(pdn|rst|ready|[ml]\d|t\d)$)")
 
 RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -89,43 +90,27 @@ def inline(text):
     return "\n".join(lines) + "\n"
 
 
-def lock_control(control, state=None):
-    """The lock deck's control section up to the reference and code steps, closed.
-
-    With state set, the node voltages at the end of the lock are written to that file in the
-    run folder. ngspice folds the line to lower case, so it takes a bare file name.
-    """
-    if state and (os.sep in state or state != state.lower()):
-        raise MeasureError(f"lock state {state} must be a bare lower-case file name")
+def lock_control(control):
+    """The lock deck's control section up to the reference and code steps, closed."""
     if AFTER_LOCK_MARK not in control:
         raise MeasureError("lock deck has no marker after the lock")
     control = control.split(AFTER_LOCK_MARK)[0]
     if not re.search(r"^tran ", control, flags=re.M):
         raise MeasureError("lock deck has no lock transient")
-    if state:
-        control += f"wrnodev {state}\n"
     return ".control" + control + ".endc\n.end\n"
 
 
 def nodesets(state):
-    """The lock's end state as .nodeset lines for the analog nodes of csf_top.
-
-    Device-internal nodes are left out, and so are the logic and its output lines, since the
-    held session sets them from its own code and trim.
-    """
+    """Node voltages written by wrnodev, as .nodeset lines."""
     if not os.path.isfile(state):
-        raise MeasureError(f"missing lock state {state}")
+        raise MeasureError(f"missing operating point state {state}")
     lines = []
     for line in open(state).read().splitlines():
         match = re.match(r"^\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line, flags=re.I)
-        if not match:
-            continue
-        node, value = match.group(1).lower(), match.group(2)
-        if "#" in node or not node.startswith("xdut.") or LOGIC_LINES.match(node):
-            continue
-        lines.append(f".nodeset v({node})={value}")
+        if match and "#" not in match.group(1):
+            lines.append(f".nodeset v({match.group(1).lower()})={match.group(2)}")
     if not lines:
-        raise MeasureError(f"no node voltages in the lock state {state}")
+        raise MeasureError(f"no node voltages in the operating point state {state}")
     return "\n".join(lines) + "\n"
 
 
@@ -198,11 +183,8 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
     """Lock from power-down release; returns the settled vint and ictl_m."""
     netlist, control = lock_netlist(code, trim)
     netlist = without_slave(netlist)
-    state = os.path.join(workdir, tag + ".ic")
-    if os.path.exists(state):
-        os.remove(state)
     deck = ("lock session\n" + header(temp, vdd, vddd) + cells() + netlist
-            + lock_control(control, os.path.basename(state)))
+            + lock_control(control))
 
     # The usual truncation tolerance (trtol 7) takes a third fewer steps, and moved ictl_m by
     # 0.005% at tt and fast_hot. It once stopped the record at a clock edge as the master
@@ -212,7 +194,7 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
     except MeasureError:
         values = run(deck, tag + "_trtol1", workdir)
     vint, ictl, settle = need(values, "vint_v", "ictl_m_ua", "settle_us")
-    return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle, "state": state}
+    return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle}
 
 
 def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=None,
@@ -244,27 +226,37 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
     start = "held session\n" + header(temp, vdd, vddd) + cells() + netlist
 
     # OPERATING POINT ATTEMPTS
-    # gmin 1e-10 (100 pA at 1 V) comes first: with the default gmin, the ops after some code
-    # steps failed through every stepping method, and gmin 1e-10 moved ictl_m by 0.004% and PSRR
-    # by under 0.001 dB at tt. The lock's end state as nodesets made the op four times slower but
-    # took up two sweeps where gmin failed, so it comes second. The default gmin never took up a
-    # failed session. A session stops at its first failed op, since ngspice would otherwise
-    # repeat the failing search for every later analysis.
-    attempts = [(HELD_GMIN, tag)]
-    if locked.get("state"):
-        attempts.append(("nodesets", tag + "_nodesets"))
+    # The first attempt is Newton with gmin 1e-10 (100 pA at 1 V), then gmin and source stepping.
+    # ngspice would then fall back on a transient op, which took 5 to 14 minutes of CPU to fail
+    # here and whose end state gave the wrong AC response (gain 0.329 against 0.478 from Newton
+    # on the same tt noise deck, every slave node within 0.1 mV), so the transient op is off in
+    # every analysis. The second attempt runs that power-up transient alone, 2 ns steps for 4 us,
+    # only to write its end state, and starts Newton from it as nodesets. A session stops at its
+    # first failed op, since ngspice would otherwise repeat the failing search for every later
+    # analysis, and the next attempt takes only the sweep points without a record.
+    attempts = [("newton", tag), ("power_up", tag + "_power_up")]
     failure = None
-    for number, (options, name) in enumerate(attempts):
+    for number, (kind, name) in enumerate(attempts):
         text = analysis(number) if callable(analysis) else analysis
-        if options == "nodesets":
-            options = nodesets(locked["state"])
+        # reset brings back ngspice's own op ladder, so the setting is made again after it
+        text = re.sub(r"^reset\s*$", "reset\n" + NO_TRANSIENT_OP.rstrip(), text, flags=re.M)
         control = (".control\n"
+                   + NO_TRANSIENT_OP +
                    "op\n"
                    + guard("i(v.xdut.vprobe_m)") +
                    "let ictl_hold = i(v.xdut.vprobe_m)*1e6\n"
                    'echo "ictl_hold_ua = $&ictl_hold"\n'
                    + text + "\n.endc\n.end\n")
         try:
+            if kind == "newton":
+                options = HELD_GMIN
+            else:
+                state = name + ".ic"
+                if os.path.exists(os.path.join(workdir, state)):
+                    os.remove(os.path.join(workdir, state))
+                run(start + ".control\n" + POWER_UP + "op\n" + guard("i(v.xdut.vprobe_m)")
+                    + f"wrnodev {state}\n.endc\n.end\n", name + "_state", workdir)
+                options = nodesets(os.path.join(workdir, state))
             values = run(start + options + control, name, workdir)
         except MeasureError as error:
             failure = error

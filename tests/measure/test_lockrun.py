@@ -146,56 +146,23 @@ class Parsing(unittest.TestCase):
                 os.environ["SIGNOFF_HEADER"] = saved
 
 
-# LOCK STATE INTO THE HELD SESSION
-class LockState(unittest.TestCase):
-    STATE = ("* Intermediate Transient Solution\n"
-             ".ic v(vint) = 0.85\n"
-             ".ic v(xdut.xmaster.x1.p) = 1.6125\n"
-             ".ic v(xdut.xmaster.xq1#base) = 0.7\n"
-             ".ic v(xdut.xctrl.bridge) = 1.2\n"
-             ".ic v(xdut.m5) = 3.3\n"
-             ".ic v(xdut.t0) = 0\n"
-             ".ic v(xdut.xvi.t0x) = 0.3\n"
-             ".ic v(xdut.vtune_m) = -2.5e-01\n")
-
-    def write(self, folder, text):
-        path = os.path.join(folder, "lock.ic")
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
-
-    def test_analog_nodes_of_the_macro_only(self):
-        with tempfile.TemporaryDirectory() as folder:
-            lines = lockrun.nodesets(self.write(folder, self.STATE)).splitlines()
-        self.assertEqual(lines, [".nodeset v(xdut.xmaster.x1.p)=1.6125",
-                                 ".nodeset v(xdut.xvi.t0x)=0.3",
-                                 ".nodeset v(xdut.vtune_m)=-2.5e-01"])
-
-    def test_missing_or_empty_state_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(lockrun.MeasureError):
-                lockrun.nodesets(os.path.join(folder, "lock.ic"))
-            with self.assertRaises(lockrun.MeasureError):
-                lockrun.nodesets(self.write(folder, "* Intermediate Transient Solution\n"))
-
-    def test_lock_writes_its_state_after_the_lock(self):
+# LOCK SESSION CONTROL
+class LockControl(unittest.TestCase):
+    def test_lock_session_stops_before_the_steps(self):
         _, control = lockrun.lock_netlist(56, 8)
-        text = lockrun.lock_control(control, "lock.ic")
-        self.assertLess(text.index("wrnodev lock.ic"), text.index(".endc"))
+        text = lockrun.lock_control(control)
         self.assertNotIn(lockrun.AFTER_LOCK_MARK, text)
-        self.assertNotIn("wrnodev", lockrun.lock_control(control))
+        self.assertIn("\ntran ", text)
+        self.assertTrue(text.endswith(".endc\n.end\n"))
 
-    def test_state_path_with_folders_or_capitals_is_refused(self):
-        # ngspice folds control lines to lower case, so a clone under /tmp/tmp.AbC would lose it
-        _, control = lockrun.lock_netlist(56, 8)
-        for name in ("/tmp/tmp.AbC/lock.ic", "Lock.ic"):
-            with self.assertRaises(lockrun.MeasureError):
-                lockrun.lock_control(control, name)
+    def test_deck_without_the_marker_fails(self):
+        with self.assertRaises(lockrun.MeasureError):
+            lockrun.lock_control("\ntran 2n 10u\n")
 
 
 # ATTEMPTS OF THE HELD AND LOCK SESSIONS
 class Attempts(unittest.TestCase):
-    LOCKED = {"vint": 1.0, "ictl_m_ua": 100.0, "settle_us": 5.0, "state": None}
+    LOCKED = {"vint": 1.0, "ictl_m_ua": 100.0, "settle_us": 5.0}
 
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -226,32 +193,49 @@ class Attempts(unittest.TestCase):
                     "settle_us": 5.0}
         lockrun.run = run
 
-    def test_gmin_first_then_the_lock_state(self):
+    def test_newton_first_then_from_the_power_up_state(self):
         self.fake_run(failures=1)
         asked = []
 
         def analysis(attempt):
             asked.append(attempt)
             return f"* analysis {attempt}"
-        with tempfile.TemporaryDirectory() as folder:
-            state = os.path.join(folder, "lock.ic")
-            with open(state, "w") as handle:
-                handle.write(".ic v(xdut.xmaster.lpp) = 2.1\n")
-            locked = dict(self.LOCKED, state=state)
-            lockrun.held(self.folder.name, locked, analysis)
-        self.assertEqual([name for name, _ in self.decks], ["held", "held_nodesets"])
-        self.assertIn(lockrun.HELD_GMIN, self.decks[0][1])
-        self.assertNotIn("gmin", self.decks[1][1])
-        self.assertIn(".nodeset v(xdut.xmaster.lpp)=2.1", self.decks[1][1])
+        with open(os.path.join(self.folder.name, "held_power_up.ic"), "w") as handle:
+            handle.write("* state\n.ic v(xdut.xslave.n1p) = 1.61\n.ic v(xdut.xq1#base) = 0.7\n")
+        real_remove = os.remove
+        os.remove = lambda path: None      # the fake power-up run writes no state of its own
+        try:
+            lockrun.held(self.folder.name, self.LOCKED, analysis)
+        finally:
+            os.remove = real_remove
+        names = [name for name, _ in self.decks]
+        self.assertEqual(names, ["held", "held_power_up_state", "held_power_up"])
+        newton, power_up, second = (deck for _, deck in self.decks)
+        self.assertIn(lockrun.HELD_GMIN, newton)
+        self.assertLess(newton.index(lockrun.NO_TRANSIENT_OP), newton.index("\nop\n"))
+        self.assertIn(lockrun.POWER_UP, power_up)
+        self.assertIn("wrnodev held_power_up.ic", power_up)
+        self.assertIn(".nodeset v(xdut.xslave.n1p)=1.61", second)
+        self.assertNotIn("#base", second)
+        self.assertNotIn(lockrun.POWER_UP, second)
         self.assertEqual(asked, [0, 1])
-        self.assertIn("* analysis 1", self.decks[1][1])
-        self.assertLess(self.decks[0][1].index("quit 3"), self.decks[0][1].index("* analysis 0"))
+        self.assertIn("* analysis 1", second)
+        self.assertLess(newton.index("quit 3"), newton.index("* analysis 0"))
 
     def test_every_attempt_failing_fails(self):
         self.fake_run(failures=5)
         with self.assertRaises(lockrun.MeasureError):
             lockrun.held(self.folder.name, self.LOCKED, "* analysis")
-        self.assertEqual(len(self.decks), 1)
+        self.assertEqual([name for name, _ in self.decks], ["held", "held_power_up_state"])
+
+    def test_missing_or_empty_state_fails(self):
+        with self.assertRaises(lockrun.MeasureError):
+            lockrun.nodesets(os.path.join(self.folder.name, "none.ic"))
+        empty = os.path.join(self.folder.name, "empty.ic")
+        with open(empty, "w") as handle:
+            handle.write("* Intermediate Transient Solution\n")
+        with self.assertRaises(lockrun.MeasureError):
+            lockrun.nodesets(empty)
 
     def test_held_current_off_the_lock_fails(self):
         self.fake_run(failures=0, ictl="100.2")
@@ -265,6 +249,15 @@ class Attempts(unittest.TestCase):
         self.assertEqual([name for name, _ in self.decks], ["lock", "lock_trtol1"])
         self.assertIn(lockrun.LOCK_TOLERANCE, self.decks[0][1])
         self.assertNotIn("xtrtol", self.decks[1][1])
+
+    def test_transient_op_is_off_in_ngspice(self):
+        # a current into a bare capacitor has no DC solution, yet the transient op reports one
+        deck = "no dc solution\ni1 0 a 1\nc1 a 0 1n\n.control\n{}op\n" + lockrun.guard("v(a)") \
+            + 'echo "solved = 1"\n.endc\n.end\n'
+        code, values, _ = run_deck(deck.format(""))
+        self.assertEqual((code, values), (0, {"solved": 1.0}))
+        code, values, _ = run_deck(deck.format(lockrun.NO_TRANSIENT_OP))
+        self.assertEqual((code, values), (3, {}))
 
     def test_guard_stops_a_session_without_its_vector(self):
         deck = ("guard\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n" + lockrun.guard("v(a)")
