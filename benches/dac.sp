@@ -14,36 +14,37 @@ iref_hi ref_hi 0 {iref_lo*141/14}
 
 * CODE LINES
 * One code per tcode, counting up from 0. Each line has the output resistance of a level shifter.
-vl0 l0s 0 pulse(0 {vdd} {tcode} {tedge} {tedge} {tcode-tedge} {2*tcode})
-vl1 l1s 0 pulse(0 {vdd} {2*tcode} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
-vl2 l2s 0 pulse(0 {vdd} {4*tcode} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
-vl3 l3s 0 pulse(0 {vdd} {8*tcode} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
-vm0 m0s 0 pwl(0 0 {16*tcode} 0 {16*tcode+tedge} {vdd})
-vm1 m1s 0 pwl(0 0 {32*tcode} 0 {32*tcode+tedge} {vdd})
-vm2 m2s 0 pwl(0 0 {48*tcode} 0 {48*tcode+tedge} {vdd})
-vm3 m3s 0 pwl(0 0 {64*tcode} 0 {64*tcode+tedge} {vdd})
-vm4 m4s 0 pwl(0 0 {80*tcode} 0 {80*tcode+tedge} {vdd})
-vm5 m5s 0 pwl(0 0 {96*tcode} 0 {96*tcode+tedge} {vdd})
-vm6 m6s 0 pwl(0 0 {112*tcode} 0 {112*tcode+tedge} {vdd})
-rl0 l0s l0 2k
-rl1 l1s l1 2k
-rl2 l2s l2 2k
-rl3 l3s l3 2k
-rm0 m0s m0 2k
-rm1 m1s m1 2k
-rm2 m2s m2 2k
-rm3 m3s m3 2k
-rm4 m4s m4 2k
-rm5 m5s m5 2k
-rm6 m6s m6 2k
+* Every ramp is drawn as five PWL segments on the same straight line. After a breakpoint ngspice
+* restarts at a tenth of the segment and doubles the step, so with one segment a single step took
+* a rising line from 1.08 to 2.52 V across the gate inverter's switching point. When Newton failed
+* on that step, every retry down to the minimum step failed as well ("timestep too small" at iout).
+.subckt code_line out delay=0 half=0
+vline line 0 pwl(0 0
++ {tedge/5} {vdd/5} {2*tedge/5} {2*vdd/5} {3*tedge/5} {3*vdd/5} {4*tedge/5} {4*vdd/5} {tedge} {vdd}
++ {half} {vdd}
++ {half+tedge/5} {4*vdd/5} {half+2*tedge/5} {3*vdd/5} {half+3*tedge/5} {2*vdd/5} {half+4*tedge/5} {vdd/5} {half+tedge} 0
++ {2*half} 0) r=0 td={delay}
+rline line out 2k
+.ends code_line
+
+xl0 l0 code_line delay={tcode} half={tcode}
+xl1 l1 code_line delay={2*tcode} half={2*tcode}
+xl2 l2 code_line delay={4*tcode} half={4*tcode}
+xl3 l3 code_line delay={8*tcode} half={8*tcode}
+xm0 m0 code_line delay={16*tcode} half={128*tcode}   ; MSB lines rise once and stay up
+xm1 m1 code_line delay={32*tcode} half={128*tcode}
+xm2 m2 code_line delay={48*tcode} half={128*tcode}
+xm3 m3 code_line delay={64*tcode} half={128*tcode}
+xm4 m4 code_line delay={80*tcode} half={128*tcode}
+xm5 m5 code_line delay={96*tcode} half={128*tcode}
+xm6 m6 code_line delay={112*tcode} half={128*tcode}
 
 * DAC AND LOAD
 xdac ref_lo ref_hi iout m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 vcc_dac 0 vcc dac7
 vprobe iout iin 0
 xload iin vtune vcc 0 vcc gm_bias
 
-* KLU stopped one fast_hot mismatch sample at a code edge (timestep too small at iout); the
-* default solver gives the same steps to 1e-4 LSB there and runs through.
+* Gear, because trap rang at the code edges.
 .option method=gear
 
 .control

@@ -299,7 +299,9 @@ dac bench: one fast_hot sample ends early with KLU
   CI run).
   Fix: the bench uses ngspice's default sparse solver. The same steps read within 1e-4 LSB on
   both solvers, and the worst step over 10 samples reads 0.889 LSB at tt, 0.890 at slow_cold and
-  0.889 at fast_hot (signoff sim of the dac bench at each corner).
+  0.889 at fast_hot (signoff sim of the dac bench at each corner). This only changed the step
+  sequence, and the stop came back under the planted fault (see dac fault: not caught at fast_hot,
+  where the code line sources were fixed).
 
 dac bench: ringing steps with trapezoidal integration
   Cause: trap rang at codes 104 and 120 with a 100 ns step limit and read 0.82 LSB.
@@ -454,10 +456,52 @@ lock bench: reference step read as an overshoot
 
 dac fault: not caught at fast_hot
   Cause: under tests/faults/dac7_short_segment.patch the dac bench's transient stopped with
-  "timestep too small" at node iout in fast_hot sample 1, which voids that run, so signoff saw no
-  item of dac_monotonic go from pass to fail (clean-clone CI run at commit 6084193). The same
-  patch read -0.071 LSB in a hand run at tt.
-  Not fixed: the item stands in signoff/pending.
+  "timestep too small" at iout in fast_hot sample 1, which voids that run, so signoff saw no item
+  of dac_monotonic go from pass to fail (clean-clone CI run at commit 6084193). The circuit is not
+  at fault. At the last accepted point (14.8015 us, l0 rising into code 37) every node has a DC
+  path and a normal value, and every unit gate is held by its pass gate or its pull-up. The stop
+  comes from the way ngspice steps a source ramp. After the breakpoint at the start of a ramp it
+  takes a tenth of the ramp and then doubles the step, so the third step carries a rising code line
+  from 1.08 to 2.52 V, across the switching point of its gate inverter, in one go. When Newton
+  fails on that step, every retry down to the minimum step fails as well, because ngspice starts
+  each retry from the failed iterate. That iterate had the internal bulk nodes of gm_bias's xmp2
+  and xm2c 8.6 and 6.6 V away from their sources. The stops we found all lie inside rising ramps,
+  most of them at 1.08 V. Whether the long step is tried and accepted depends on the step history,
+  so a small change to the deck (a 49.5 ns step limit, a 5.01 ns ramp, trap) moves the stop or
+  hides it. The earlier change from KLU to the default solver was of that kind, and with trtol 1
+  the stop moved to fast_hot sample 6 (36.0015 us, l1 rising, hand run).
+  Fix: every code line ramp is drawn as five PWL segments on the same straight line, which matches
+  the old sources within 7 nV. Each segment restarts the step, so a step inside a ramp moves the
+  line by about 0.3 V at most. We ran the failing deck (fast_hot sample 1 under the patch) with 21
+  step limits from 45 to 55 ns, also with slower ramps and a looser truncation tolerance to provoke
+  the stop (hand runs, schematic):
+
+  =======================  ==================  ====================
+  Ramp, tolerance          Stops, one segment  Stops, five segments
+  =======================  ==================  ====================
+  5 ns, trtol 7 (bench)    1 of 21             0 of 21
+  20 ns, trtol 7           5 of 21             0 of 21
+  50 ns, trtol 7           15 of 21            0 of 21
+  5 ns, trtol 30           4 of 21             0 of 21
+  50 ns, trtol 30          18 of 21            0 of 21
+  =======================  ==================  ====================
+
+  The figures do not move. Over the same 10 samples, step_min_lsb changes by 0.00025 LSB at most,
+  and code0, code56 and code127 agree to the printed 0.001 uA. With the patch applied to a scratch
+  copy, the bench now completes at every corner and every sample reads under 0.5 LSB. Worst
+  step_min_lsb from signoff sim of the dac bench, 10 samples, schematic:
+
+  ========================  ==========  ==========  ==========
+  Run                       tt          slow_cold   fast_hot
+  ========================  ==========  ==========  ==========
+  Before the fix            0.8887      0.8896      0.8886
+  After the fix             0.8888      0.8897      0.8886
+  After the fix, patched    -0.0707     -0.0731     -0.0675
+  ========================  ==========  ==========  ==========
+
+  Under the patch the best sample reads -0.0016, -0.0054 and +0.0023 LSB. A run takes 6203 time
+  points instead of 4286 (tt sample 1, 8.2 s instead of 5.8 s of CPU). The row in signoff/pending
+  stays until a clean-clone CI run shows the fault caught.
 
 held sessions: lock state not found in a folder with capitals
   Cause: ngspice folded the wrnodev line to lower case, so in a clean clone under a temporary
