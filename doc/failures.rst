@@ -500,8 +500,8 @@ dac fault: not caught at fast_hot
   ========================  ==========  ==========  ==========
 
   Under the patch the best sample reads -0.0016, -0.0054 and +0.0023 LSB. A run takes 6203 time
-  points instead of 4286 (tt sample 1, 8.2 s instead of 5.8 s of CPU). The row in signoff/pending
-  stays until a clean-clone CI run shows the fault caught.
+  points instead of 4286 (tt sample 1, 8.2 s instead of 5.8 s of CPU). The fault's row is out of
+  signoff/pending, so the clean-clone CI run is where the catch is shown.
 
 held sessions: lock state not found in a folder with capitals
   Cause: ngspice folded the wrnodev line to lower case, so in a clean clone under a temporary
