@@ -38,7 +38,7 @@ lock's end state as nodesets, and still fail at some codes, corners and samples
 
 Every figure below comes from the schematic, except master_f0, which comes from the extracted
 master_core layout. None is from the model. "CI run" is `make test` (.ci/run) in a clean clone of
-commit 6084193 with an empty HOME; tt, slow_cold and fast_hot in that order.
+commit 55e4453 with an empty HOME; tt, slow_cold and fast_hot in that order.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -51,10 +51,11 @@ commit 6084193 with an empty HOME; tt, slow_cold and fast_hot in that order.
 | tuning loop crossover and phase margin | 31.6 kHz and 71.8 deg, 23.8 and 72.9, 41.9 and 70.2 | | benches/loop_model.py (doc/tuning_loop.rst) |
 | noise.vn_1m_nv | 32.70, 27.33 nV/rtHz; fast_hot not measured | at most 45 | CI run |
 | iip3.iip3_dbvrms, -30 dBVrms a tone | +5.24, +2.36 dBVrms; fast_hot not measured | at least -10 | CI run |
-| psrr.psrr_1m_db, samples that ended | 59.4 to 65.8, 63.1 to 70.4, 58.5 to 64.8 dB | at least 40 | CI run |
+| psrr.psrr_1m_db, samples that ended | 59.4 to 65.8, 62.4 to 70.4, 58.5 to 64.8 dB | at least 40 | CI run |
 | trim rows (cutoff_error, linearity) | not measured: held operating points fail | within 6 | CI run |
 | dac.step_min_lsb, worst of 10 samples | 0.889 LSB worst over three corners | at least 0.5 | CI run |
 | startup.start_us | 0.29 to 0.32 us | at most 5 | CI run |
+| planted fault dac7_short_segment (dac_monotonic) | caught | fails its row | CI run |
 | stability.pm_cmfb_deg | 68.4, 70.2, 66.0 deg | at least 60 | CI run |
 | stability.pm_integrator_deg, pm_vi_deg | 89.9 to 90.6, 82.8 to 84.4 deg | at least 60 | CI run |
 | master_core.master_f0 (extracted) | 1.847, 1.835, 1.858 MHz | 1.815 to 1.916 | CI run, signoff/master_core.toml |
