@@ -123,5 +123,5 @@ failed attempt costs 6 to 15 minutes, and 20 of the 32 runs of the held benches 
 A clean-clone run of .ci/run at commit 55e4453 (empty HOME, shared beside it) took 91 minutes of
 wall time on 8 cores, master_core included. Its held sessions ran without ngspice's transient op,
 so a failed held operating point no longer took 6 to 15 minutes a search. Every trim run still
-failed both attempts, and the whole bench's three records ran last, at about 26 minutes of CPU
-each at slow_cold and fast_hot. The CPU total of that run was not recorded.
+failed both attempts, and the whole bench's three records ran last, each past 26 minutes of CPU
+at slow_cold and fast_hot. The CPU total of that run was not recorded.
