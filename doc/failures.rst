@@ -507,8 +507,9 @@ held sessions: lock state not found in a folder with capitals
   Cause: ngspice folded the wrnodev line to lower case, so in a clean clone under a temporary
   folder with capitals the lock state was written nowhere, and every held session fell back to
   its retry (first minutes of a clean-clone CI run, which was stopped).
-  Fix: the state is written by a bare file name into the run folder, and a test refuses a path
-  with folders or capitals.
+  Fix: the state is written by a bare file name into the run folder. The lock state, and the
+  test that refused a path with folders or capitals, went later with the lock-state nodesets;
+  the power-up state of the held sessions is written the same way, under the session's tag.
 
 lock-first benches: logic image not found in a folder with capitals
   Cause: ngspice folds a model line to lower case, quoted paths included, so the d_cosim image

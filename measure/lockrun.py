@@ -251,12 +251,13 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
             if kind == "newton":
                 options = HELD_GMIN
             else:
-                state = name + ".ic"
-                if os.path.exists(os.path.join(workdir, state)):
-                    os.remove(os.path.join(workdir, state))
+                state = os.path.join(workdir, name + ".ic")
+                if os.path.exists(state):
+                    os.remove(state)
+                # wrnodev takes a bare name, since ngspice folds the line to lower case
                 run(start + ".control\n" + POWER_UP + "op\n" + guard("i(v.xdut.vprobe_m)")
-                    + f"wrnodev {state}\n.endc\n.end\n", name + "_state", workdir)
-                options = nodesets(os.path.join(workdir, state))
+                    + f"wrnodev {name}.ic\n.endc\n.end\n", name + "_state", workdir)
+                options = nodesets(state)
             values = run(start + options + control, name, workdir)
         except MeasureError as error:
             failure = error

@@ -200,14 +200,16 @@ class Attempts(unittest.TestCase):
         def analysis(attempt):
             asked.append(attempt)
             return f"* analysis {attempt}"
-        with open(os.path.join(self.folder.name, "held_power_up.ic"), "w") as handle:
-            handle.write("* state\n.ic v(xdut.xslave.n1p) = 1.61\n.ic v(xdut.xq1#base) = 0.7\n")
-        real_remove = os.remove
-        os.remove = lambda path: None      # the fake power-up run writes no state of its own
-        try:
-            lockrun.held(self.folder.name, self.LOCKED, analysis)
-        finally:
-            os.remove = real_remove
+        fake = lockrun.run
+
+        def run(deck, name, workdir):
+            if name == "held_power_up_state":
+                with open(os.path.join(workdir, "held_power_up.ic"), "w") as handle:
+                    handle.write("* state\n.ic v(xdut.xslave.n1p) = 1.61\n"
+                                 ".ic v(xdut.xq1#base) = 0.7\n")
+            return fake(deck, name, workdir)
+        lockrun.run = run
+        lockrun.held(self.folder.name, self.LOCKED, analysis)
         names = [name for name, _ in self.decks]
         self.assertEqual(names, ["held", "held_power_up_state", "held_power_up"])
         newton, power_up, second = (deck for _, deck in self.decks)
