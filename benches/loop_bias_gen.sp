@@ -1,9 +1,8 @@
-return ratios of the bias_gen core and vcm buffer loops
+return ratio of the bias_gen core loop and the impedance of vcm
 
-* Both loops close inside the cell, so no probe can go in series with them. Each return ratio is
-* Bode's for the gate transconductance of one device in the loop (xm4 for the core, xmib for the
-* buffer): a test current across the device gives z = -vg/i, and T = gm z/(1 - gm z) with gm from
-* the same operating point. This keeps the operating point and every load, and it matched
+* The core loop closes inside the cell, so no probe can go in series with it. Its return ratio is
+* Bode's for the gate transconductance of xm4: a test current across the device gives z = -vg/i,
+* and T = gm z/(1 - gm z) with gm from the same operating point. This keeps the operating point and every load, and it matched
 * Middlebrook's double injection in a copy of the cell broken at the same gates within 0.01 dB and
 * 0.1 degree.
 
@@ -19,7 +18,7 @@ cvcm vcm 0 0.5p  $ gates and wire on the vcm spine
 
 * TEST CURRENTS
 icore vcc xbg.na dc 0 ac 0
-ibuf vcm xbg.tail dc 0 ac 0
+ivcm 0 vcm dc 0 ac 0
 
 .save v(xbg.pg) v(vcm) v(vcc)
 
@@ -34,8 +33,8 @@ set vnom = "$&vnom"
 set pm_core = 180
 set ugf_core = 0
 set peak_core = -200
-set pm_buffer = 360
-set ugf_buffer = 0
+set zvcm_dc = 0
+set zvcm_1m = 0
 set start_leak = 0
 
 * SUPPLY SWEEP, 3.0 V, the corner vdd and 3.6 V
@@ -48,13 +47,10 @@ foreach vset 3.0 $vnom 3.6
   let icore_dc = abs(@n.xbg.xm4.nsg13_hv_pmos[ids])
   let leak = abs(@n.xbg.xms.nsg13_hv_pmos[ids])*1e9
   let gm_core = @n.xbg.xm4.nsg13_hv_pmos[gm]
-  let gm_buffer = @n.xbg.xmib.nsg13_hv_nmos[gm]
   set gm_core = "$&gm_core"
-  set gm_buffer = "$&gm_buffer"
   if icore_dc < 1e-6
     echo "core did not start at vcc $vset"
     set pm_core = 0
-    set pm_buffer = 0
   end
   if leak > $start_leak
     set start_leak = "$&leak"
@@ -62,7 +58,7 @@ foreach vset 3.0 $vnom 3.6
 
   * CORE, xm4
   alter @icore[acmag] = 1
-  alter @ibuf[acmag] = 0
+  alter @ivcm[acmag] = 0
   ac dec 40 1k 10g
   let gz = $gm_core*v(xbg.pg)
   let t = gz/(1 - gz)
@@ -89,35 +85,26 @@ foreach vset 3.0 $vnom 3.6
     end
   end
 
-  * VCM BUFFER, xmib
+  * VCM, the stack's own impedance with the 2 pF and the spine's gates
   alter @icore[acmag] = 0
-  alter @ibuf[acmag] = 1
-  ac dec 40 1k 10g
-  let gz = -$gm_buffer*v(vcm)
-  let t = gz/(1 - gz)
-  let tdb = db(t)
-  let tph = cph(t)*180/pi
-  let fc = -1
-  let phc = 0
-  meas ac fc when tdb=0 cross=last > /dev/null
-  meas ac phc find tph at=fc > /dev/null
-  let phw = phc - 360*floor((phc + 180)/360)
-  let pm = 180 - abs(phw)
-  if fc < 0
-    let pm = 0
+  alter @ivcm[acmag] = 1
+  ac dec 10 1k 10meg
+  let zk = mag(v(vcm))/1e3
+  let z_dc = zk[0]
+  meas ac z_1m find zk at=1e6 > /dev/null
+  if z_dc > $zvcm_dc
+    set zvcm_dc = "$&z_dc"
   end
-  if pm < $pm_buffer
-    set pm_buffer = "$&pm"
-    let fmhz = fc/1e6
-    set ugf_buffer = "$&fmhz"
+  if z_1m > $zvcm_1m
+    set zvcm_1m = "$&z_1m"
   end
 end
 
 echo pm_bias_core_deg = $pm_core
 echo ugf_bias_core_mhz = $ugf_core
 echo peak_bias_core_db = $peak_core
-echo pm_vcm_buffer_deg = $pm_buffer
-echo ugf_vcm_buffer_mhz = $ugf_buffer
+echo zvcm_1k_kohm = $zvcm_dc
+echo zvcm_1m_kohm = $zvcm_1m
 echo startup_leak_na = $start_leak
 .endc
 

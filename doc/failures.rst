@@ -282,6 +282,23 @@ bias_gen: vcm follower did not fit at slow_cold
   Cause: an hv NMOS follower needs 1.1 to 1.2 V of Vgs with body effect, more than 3.0 V allows.
   Fix: an NMOS-input five-transistor OTA buffer.
 
+bias_gen: the vcm buffer and the held operating points
+  Cause: the five-transistor OTA that buffered vref onto vcm made the static operating point of
+  csf_top fail. On the held decks of the trim bench at tt (vint held, code 56), trims 0, 2 and 4
+  failed Newton, gmin stepping and source stepping, while trims 6, 10 and 14 converged, and the
+  fast_hot noise deck failed too. In a Newton-only run vcm reached 1.9e5 V within the iterations,
+  since every load on vcm is a gate and the OTA's tail and mirror can turn off together. With
+  the OTA replaced by an ideal follower of vref, or by a follower with 10 kohm of output
+  resistance, all seven decks converged. A four-times tail, a 10 uA load on vcm, nodesets for
+  vcm and the buffer's nodes, and the options gminsteps, srcsteps, gmin 1e-12 and itl1 500 did
+  not (hand runs of the held decks, schematic, one op each).
+  Fix: vcm is now the top of the reference stack itself, at four times the current (40 uA,
+  a quarter of the resistor, four unit emitters a diode), with a switch that opens the stack in
+  power-down so that the divider still holds vcc/2. Nothing draws DC current from vcm, and the
+  stack's own impedance (17.5 kohm at 1 kHz, 16.8 kohm at 1 MHz with the 2 pF, loop_bias_gen.sp
+  at tt) replaces the follower's. All seven held decks then converged, vcm reads 2.0935 V
+  against 2.0874 V at tt, and start-up takes 0.394 us (signoff sim of startup at tt).
+
 DAC
 ---
 
@@ -425,9 +442,7 @@ held sessions: operating points after the output node change
   had passed with gmin 1e-10 alone (signoff sim of trim at commit 2e7cec2). KLU with a 1 Gohm
   shunt on every node converges the code-0 deck at fast_hot in 14 s, but moves ictl_m by 0.29%,
   beyond the 0.1% check, and a 10 Gohm shunt does not converge (hand runs).
-  Not fixed. The whole bench, a transient, meets function at every corner on the same circuit.
-  The next step is a held measurement that needs no static operating point of csf_top, or the
-  bisection of dac7 at code 0 named above.
+  Fixed by the vcm stack (see bias_gen: the vcm buffer and the held operating points).
 
 held sessions: a transient op taken as the operating point
   Cause: when Newton, gmin stepping and source stepping all failed, ngspice went on to its

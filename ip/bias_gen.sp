@@ -38,30 +38,31 @@ xmo2 ib2 pg vcc vcc sg13_hv_pmos w=16u l=4u as=8p ad=8p ps=33u pd=33u     $ same
 xmo3 ib3 pg vcc vcc sg13_hv_pmos w=16u l=4u as=8p ad=8p ps=33u pd=33u     $ same as xm3
 
 * VCM REFERENCE STACK
-xmostk vref pg vcc vcc sg13_hv_pmos w=16u l=4u as=8p ad=8p ps=33u pd=33u  $ same as xm3
-xrstk vref sd1 gnd rppd w=0.5u l=126u                                      $ 12 times rcore, 0.65 V at 27 C
-xqd1 sd1 sd1 sd2 gnd npn13G2 Nx=1 selft=0                                  $ unit emitter, like the Gm stack
-xqd2 sd2 sd2 gnd gnd npn13G2 Nx=1 selft=0                                  $ unit emitter
-
-* VCM BUFFER
-xmla mir mir vcc vcc sg13_hv_pmos w=8u l=2u as=4p ad=4p ps=17u pd=17u     $ short to keep the mirror pole above the loop bandwidth
-xmlb vcm mir vcc vcc sg13_hv_pmos w=8u l=2u as=4p ad=4p ps=17u pd=17u     $ same as xmla
-xmia mir vref tail gnd sg13_hv_nmos w=8u l=2u as=4p ad=4p ps=17u pd=17u   $ NMOS pair fits under 2.1 V at 3.0 V supply
-xmib vcm vcm tail gnd sg13_hv_nmos w=8u l=2u as=4p ad=4p ps=17u pd=17u    $ same as xmia
-xqt tail qa gnd gnd npn13G2 Nx=1 selft=0                                   $ copies Q1, Vce stays near 1 V
-xccm vcm gnd cap_cmim w=36.5u l=36.5u                                      $ 2 pF sets the loop crossover near 3 MHz
+* vcm is taken from the stack itself, about 17 kohm at DC and the 2 pF below it at high frequency,
+* since nothing draws DC current from vcm (gates only). A follower OTA here left every held operating
+* point of csf_top to the luck of Newton's path: the stack replaced it (doc/failures.rst).
+xmostk vcm pg vcc vcc sg13_hv_pmos w=64u l=4u ng=4 as=32p ad=32p ps=132u pd=132u  $ four of xm3, 40 uA
+xrstk vcm sd1 gnd rppd w=2u l=124u                                        $ a quarter of 12 times rcore, 0.65 V at 27 C
+xqd1a sd1 sd1 sd2 gnd npn13G2 Nx=1 selft=0                                $ four unit emitters a diode, the density of the Gm stack
+xqd1b sd1 sd1 sd2 gnd npn13G2 Nx=1 selft=0
+xqd1c sd1 sd1 sd2 gnd npn13G2 Nx=1 selft=0
+xqd1d sd1 sd1 sd2 gnd npn13G2 Nx=1 selft=0
+xqd2a sd2 sd2 sw gnd npn13G2 Nx=1 selft=0
+xqd2b sd2 sd2 sw gnd npn13G2 Nx=1 selft=0
+xqd2c sd2 sd2 sw gnd npn13G2 Nx=1 selft=0
+xqd2d sd2 sd2 sw gnd npn13G2 Nx=1 selft=0
+xmsw sw pdn gnd gnd sg13_hv_nmos w=10u l=0.5u as=5p ad=5p ps=21u pd=21u   $ opens the stack in power-down, about 100 ohm, 4 mV at 40 uA
+xccm vcm gnd cap_cmim w=36.5u l=36.5u                                     $ 2 pF, holds vcm against the gates' kicks above 5 MHz
 
 * POWER-DOWN HOLDS
 xhpg pg pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u    $ switch
 xhsx sx pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u    $ switch
-xhmir mir pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u  $ switch
 xhna na pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u    $ switch
 xhqa qa pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u    $ switch
 xhqb qb pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u    $ switch
-xhref vref pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ switch
 
 * POWER-DOWN VCM DIVIDER
-* Both ends are switched, so the divider draws nothing while the buffer drives vcm.
+* Both ends are switched, so the divider draws nothing while the stack drives vcm.
 xdvp dt pdn vcc vcc sg13_hv_pmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u       $ switch, small against 180 k
 xrdt dt vcm gnd rhigh w=0.5u l=66u                                          $ 180 k, 10 uA at 3.6 V
 xrdb vcm db gnd rhigh w=0.5u l=66u                                          $ same as xrdt
@@ -72,7 +73,6 @@ cwpg pg gnd 30f      $ wire load, gate line to seven mirrors
 cwna na gnd 10f      $ wire load
 cwqa qa gnd 15f      $ wire load
 cwvcm vcm gnd 50f    $ wire load, vcm runs to every block
-cwref vref gnd 10f   $ wire load
 cwbl ibleed gnd 20f  $ wire load
 cwb1 ib1 gnd 20f     $ wire load
 cwb2 ib2 gnd 20f     $ wire load
