@@ -241,10 +241,12 @@ circuit; 28 and 29 were found while mending them.
      - The held sessions' operating point of csf_top failed at tt and fast_hot nominal and in a
        tt sample, leaving the trim, noise and iip3 rows without a figure.
      - major
-     - The held session runs Newton with gmin 1e-10 and the stepping methods, with the
-       transient op off, because its end state gave a wrong AC response. The second attempt
-       starts Newton from the end state of a power-up transient. A session stops at its first
-       failed operating point, and the next attempt takes only the runs without a record.
+     - The cause was bias_gen's vcm buffer: with only gates on vcm, the OTA's tail and mirror
+       could turn off together within Newton's iterations. vcm is now the top of the reference
+       stack at 40 uA, and every held deck that had failed converged. The held session runs
+       Newton with gmin 1e-10 and the stepping methods, with the transient op off, because its
+       end state gave a wrong AC response, and a second attempt starts Newton from the end
+       state of a power-up transient.
      - trim, noise, iip3 and psrr at every corner
    * - 32
      - The lock record summed its check times in seconds and skipped its last check (found by
