@@ -33,12 +33,18 @@ Runs
 
 Every figure below is from the schematic. Each comes from a hand run of the named bench at the
 named case with the tt netlist. The tt netlists, decks and header are the ones that
-``signoff sim signoff/csf.toml BENCH --corner tt`` writes, and each hand run replaces only the
-model sections, the seed, the temperature and the vdd and vddd parameters. The plain decks were
-run with ngspice in their own folder beside signoff's .spiceinit. The stability bench was run
+``signoff sim signoff/csf.toml BENCH --corner tt`` writes (with ``--samples 0`` for every bench
+but the DAC), and each hand run replaces only the model sections, the seed, the temperature and
+the vdd and vddd parameters. The plain decks were run with ngspice in their own folder beside
+signoff's .spiceinit. The stability bench was run
 as ``python3 benches/stability.py`` with SIGNOFF_HEADER set to the case's header, SIGNOFF_NETLIST
-to the tt cells netlist and SIGNOFF_DIR to the run folder. The tt lines of the tables are the
-signoff tt runs themselves, and the same method with the tt header gives exactly their figures.
+to the tt cells netlist, SIGNOFF_DIR to the run folder and SPICE_USERINIT_DIR to the folder of
+signoff's .spiceinit. The tt lines of the DAC, stability and start-up tables are the signoff tt
+runs themselves, and the same method with the tt header gives exactly their figures.
+
+The stability and start-up figures are from the circuit in which vcm is taken from bias_gen's
+reference stack. The DAC figures are older, but the dac bench feeds the DAC from ideal references
+and holds no bias_gen, so that change does not reach them.
 
 Note that signoff writes ``.param vdd`` and ``.param vddd`` a second time at the end of a plain
 deck, after ``.endc``, and ngspice keeps the last value. A hand run that changes only the header
@@ -70,25 +76,28 @@ Stability (benches/stability.py)
 
 The pm_cmfb, pm_integrator and pm_vi rows ask for at least 60 degrees. pm_cmfb is the worst of
 the slave and master common-mode loops at both code ends and the LO common-mode loop of
-ref_driver. The gm_bias and vcm buffer margins are printed figures with no row.
+ref_driver. The gm_bias margin and the impedance of vcm are printed figures with no row.
 
-==============  =======  ==========  =============  =====  =======  ==========  ====
-Case            pm_cmfb  slave and   pm_integrator  pm_vi  gm_bias  vcm buffer  Met
-                         master cm
-==============  =======  ==========  =============  =====  =======  ==========  ====
-tt              68.4     77.6        90.0           83.7   87.1     86.5        yes
-ss_cold_3v6     70.2     78.2        89.8           84.3   92.8     87.0        yes
-ff_hot_3v0      66.2     77.1        90.6           83.0   80.3     86.0        yes
-ff_wcs          70.0     78.3        89.8           84.1   88.5     86.6        yes
-ss_bcs          66.5     76.9        90.5           83.2   86.0     86.4        yes
-==============  =======  ==========  =============  =====  =======  ==========  ====
+==============  =======  ==========  =============  =====  =======  =========  =========  ====
+Case            pm_cmfb  slave and   pm_integrator  pm_vi  gm_bias  vcm at     vcm at     Met
+                         master cm                                  1 kHz      1 MHz
+==============  =======  ==========  =============  =====  =======  =========  =========  ====
+tt              68.4     77.2        90.0           83.7   87.4     17.5 kohm  16.8 kohm  yes
+ss_cold_3v6     70.2     77.6        89.8           84.3   92.3     19.1 kohm  18.0 kohm  yes
+ff_hot_3v0      66.2     76.7        90.6           83.0   80.6     16.0 kohm  15.5 kohm  yes
+ff_wcs          70.0     77.5        89.8           84.1   88.8     19.3 kohm  18.1 kohm  yes
+ss_bcs          66.5     76.7        90.5           83.2   86.2     15.8 kohm  15.3 kohm  yes
+==============  =======  ==========  =============  =====  =======  =========  =========  ====
 
 All margins are in degrees. pm_cmfb is set by the LO common-mode loop of ref_driver in every
 case. Its margin follows the capacitor corner rather than the MOS corner (66.2 and 66.5 degrees
 with bcs, 70.0 and 70.2 with wcs), because the 1.5 pF on sqc sets its crossover. The lowest
-gm_bias margin is that of the slave at 20 uA in ff_hot_3v0 (80.3 degrees, crossover 40 MHz).
-The bias_gen core keeps its positive-feedback return ratio at -9.6 dB or less at every supply of
-the sweep, so it has no crossover, and its start-up branch leaks 1.6 pA or less once started.
+gm_bias margin is that of the slave at 20 uA in ff_hot_3v0 (80.6 degrees, crossover 41 MHz).
+The vcm impedance is the largest over the three supplies of the loop_bias_gen.sp sweep. It
+follows the rppd corner of the stack's resistor, from 15.8 kohm with bcs to 19.3 kohm with wcs at
+1 kHz. The bias_gen core keeps its positive-feedback return ratio at -9.6 dB or less at every
+supply of the sweep, so it has no crossover, and its start-up branch leaks 1.6 pA or less once
+started.
 
 Start-up (benches/startup.sp)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -99,14 +108,14 @@ release. The final bleed current and both vcm levels are printed figures.
 ==============  ========  ==========  ========  ==================  ====
 Case            start_us  ibleed      vcm       vcm in power-down   Met
 ==============  ========  ==========  ========  ==================  ====
-tt              0.298     9.90 uA     2.087 V   1.6456 V            yes
-ss_cold_3v6     0.256     7.59 uA     2.097 V   1.7939 V            yes
-ff_hot_3v0      0.326     13.10 uA    2.076 V   1.4954 V            yes
-ff_wcs          0.290     9.00 uA     2.098 V   1.6472 V            yes
-ss_bcs          0.304     10.99 uA    2.080 V   1.6406 V            yes
+tt              0.394     9.91 uA     2.094 V   1.6456 V            yes
+ss_cold_3v6     0.351     7.60 uA     2.100 V   1.7938 V            yes
+ff_hot_3v0      0.427     13.11 uA    2.087 V   1.4954 V            yes
+ff_wcs          0.387     9.01 uA     2.103 V   1.6471 V            yes
+ss_bcs          0.398     11.00 uA    2.087 V   1.6406 V            yes
 ==============  ========  ==========  ========  ==================  ====
 
-bias_gen starts within 0.33 us in every case. In power-down, vcm sits 9.4 mV below vcc/2 in
+bias_gen starts within 0.43 us in every case. In power-down, vcm sits 9.4 mV below vcc/2 in
 ss_bcs, against 4.3 to 4.7 mV at the sign-off corners. The cause is the known mismatch of the
 divider's switches. With ss MOS the PMOS switch drops 36.7 mV and the NMOS switch 18.0 mV, and
 the lower rhigh sheet resistance of bcs (1020 against 1360 ohm/sq) makes those drops a larger
