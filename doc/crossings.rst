@@ -5,8 +5,10 @@ The three sign-off corners (tt, slow_cold and fast_hot) move the MOS, the passiv
 temperature and both supplies together. The crossings are the skewed cases that the
 specification's ranges allow and those corners leave out. We ran the short block benches once at
 each of them, outside CI: benches/dac.sp (dac7 into gm_bias), the stability bench
-(benches/stability.sp, loop_cmfb.sp, loop_gm_bias.sp and loop_bias_gen.sp) and benches/startup.sp
-(bias_gen). Every block works at every crossing, and every row that these benches feed is met.
+(benches/stability.sp, loop_cmfb.sp, loop_gm_bias.sp and loop_bias_gen.sp), benches/startup.sp
+(bias_gen), and one plain deck for each block that otherwise has only lock-first benches
+(benches/gm_cell.sp, level_shift.sp, phase_det.sp and slave_ac.sp). Every block works at every
+crossing, and every row that these benches feed is met.
 
 Cases
 -----
@@ -36,15 +38,22 @@ named case with the tt netlist. The tt netlists, decks and header are the ones t
 ``signoff sim signoff/csf.toml BENCH --corner tt`` writes (with ``--samples 0`` for every bench
 but the DAC), and each hand run replaces only the model sections, the seed, the temperature and
 the vdd and vddd parameters. The plain decks were run with ngspice in their own folder beside
-signoff's .spiceinit. The stability bench was run
-as ``python3 benches/stability.py`` with SIGNOFF_HEADER set to the case's header, SIGNOFF_NETLIST
-to the tt cells netlist, SIGNOFF_DIR to the run folder and SPICE_USERINIT_DIR to the folder of
-signoff's .spiceinit. The tt lines of the DAC, stability and start-up tables are the signoff tt
+signoff's .spiceinit. The stability bench was run as ``python3 benches/stability.py`` with
+SIGNOFF_HEADER set to the case's header, SIGNOFF_NETLIST to the tt cells netlist, SIGNOFF_DIR to
+the run folder and SPICE_USERINIT_DIR to the folder of signoff's .spiceinit. The tt lines of the DAC, stability and start-up tables are the signoff tt
 runs themselves, and the same method with the tt header gives exactly their figures.
 
 The stability and start-up figures are from the circuit in which vcm is taken from bias_gen's
 reference stack. The DAC figures are older, but the dac bench feeds the DAC from ideal references
 and holds no bias_gen, so that change does not reach them.
+
+The four block decks are not benches of signoff/csf.toml, so signoff writes no run folder for
+them. Each was run by hand as signoff runs a plain deck: its title line, the case's header, the
+tt cells netlist of the stability run (every leaf cell that the decks use except level_shift)
+and the deck's body with its includes in place. level_shift is in none of the short benches'
+netlists, so its runs took the subcircuit from ip/level_shift.sp. The tt lines of these four
+tables come from the same hand run with signoff's tt header (equal but for its comment line).
+These runs, like the stability and start-up runs, used seed 1 and no mismatch.
 
 Note that signoff writes ``.param vdd`` and ``.param vddd`` a second time at the end of a plain
 deck, after ``.endc``, and ngspice keeps the last value. A hand run that changes only the header
@@ -122,11 +131,121 @@ the lower rhigh sheet resistance of bcs (1020 against 1360 ohm/sq) makes those d
 part of the divider. The offset is 0.6% of vcc/2. It is listed here and not mended, because no
 single switch width centres vcc/2 at both MOS corners.
 
+gm_cell (benches/gm_cell.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One cell is biased by the slave's gm_bias from an ideal control current of 20 uA and 200 uA
+(about codes 0 and 126), with its outputs held at vcm and its input swept differentially about vcm.
+gm is the slope of the differential output current at zero input. The linear range is the peak
+differential input at which the output current falls 1% short of gm times the input.
+
+==============  ==========  ==========  =====  ===============  ===============  =====
+Case            gm, 20 uA   gm, 200 uA  ratio  linear, 20 uA    linear, 200 uA   Works
+==============  ==========  ==========  =====  ===============  ===============  =====
+tt              120.6 uS    1190 uS     9.87   80.2 mV          77.1 mV          yes
+ss_cold_3v6     143.9 uS    1412 uS     9.81   67.1 mV          63.1 mV          yes
+ff_hot_3v0      100.3 uS    993 uS      9.90   96.8 mV          94.2 mV          yes
+ff_wcs          120.2 uS    1185 uS     9.86   80.2 mV          76.3 mV          yes
+ss_bcs          120.9 uS    1195 uS     9.88   80.3 mV          77.8 mV          yes
+==============  ==========  ==========  =====  ===============  ===============  =====
+
+We count the cell as working when gm follows the control current (a ratio between 9 and 11 for
+the tenfold current) and the linear range differs from tt only by the temperature. Both gm over
+the tail current and the linear range of a diode-degenerated pair scale with the thermal voltage,
+and the two cases at 27 C read within 1% of tt. At -20 C gm rises by 19% and the linear range
+falls to 63 mV, close to what 253 K against 300 K predicts, and slow_cold has the same
+temperature. The tuning loop takes up the change in gm.
+
+level_shift (benches/level_shift.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shifter is driven through a kit sg13g2_buf_1 on vddd, as from the logic, with out loaded by
+0.3 pF (an estimate of the pdn tree) and outb by 20 fF. Its input steps up and back down at
+vddd 1.08 V, the case's vddd and 1.32 V, inside the deck. It switches when both outputs settle
+within 10% of vcc of their rails each way. The levels are the worst over the three supplies, and
+the delays run from the input at vddd/2 to out at vcc/2.
+
+==============  ==============  ===========  ==========  ==========  ==========  =====
+Case            vddd settings   out and      out and     delay,      delay,      Works
+                switched        outb high    outb low    rising      falling
+==============  ==============  ===========  ==========  ==========  ==========  =====
+tt              3 of 3          3.300 V      below 1 uV  1.94 ns     4.13 ns     yes
+ss_cold_3v6     3 of 3          3.600 V      below 1 uV  2.20 ns     4.51 ns     yes
+ff_hot_3v0      3 of 3          3.000 V      below 1 uV  1.90 ns     4.42 ns     yes
+ff_wcs          3 of 3          3.300 V      below 1 uV  1.60 ns     3.62 ns     yes
+ss_bcs          3 of 3          3.300 V      below 1 uV  2.41 ns     4.86 ns     yes
+==============  ==============  ===========  ==========  ==========  ==========  =====
+
+ss_cold_3v6 puts ss devices at -20 C with 1.08 V of gate drive against a PMOS latch at 3.6 V,
+and the shifter still switches there within 4.6 ns.
+
+phase_det (benches/phase_det.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bias_gen gives vcm and the detector's bias (ib2), as in the macro. The LO is an ideal 2 MHz
+square of 300 mV differential about vcm with 5 ns edges, and the signal port gets an ideal 25 mV
+peak differential sine, as from the master's low-pass output. The outputs are held at vdd - 1 V,
+the integrator's input level. The output is the DC current sunk at ioutp less that at ioutn,
+averaged over four periods after 2 us, at four phases of the signal against the LO's fundamental.
+The loop locks where the signal lags by 90 degrees. The gain is the slope between -100 and -80
+degrees, the null is where the current crosses zero, and the largest Vce is taken over every
+npn13G2 of the cell in all four runs.
+
+==============  ==========  ============  =================  ===========  ========  =====
+Case            in phase    at -90 deg    gain at -90 deg    null, from   Vce max   Works
+                                                             -90 deg
+==============  ==========  ============  =================  ===========  ========  =====
+tt              1.009 uA    -1.6 nA       1.003 uA/rad       +0.09 deg    0.853 V   yes
+ss_cold_3v6     0.921 uA    -1.8 nA       0.915 uA/rad       +0.11 deg    0.915 V   yes
+ff_hot_3v0      1.111 uA    -1.0 nA       1.105 uA/rad       +0.05 deg    0.776 V   yes
+ff_wcs          0.915 uA    -1.4 nA       0.910 uA/rad       +0.12 deg    0.859 V   yes
+ss_bcs          1.121 uA    -2.0 nA       1.114 uA/rad       +0.07 deg    0.850 V   yes
+==============  ==========  ============  =================  ===========  ========  =====
+
+We count the detector as working when its gain near quadrature has the sign of tt, its null lies
+within 1 degree of quadrature and no npn13G2 sees more than the specification's 1.5 V. The gain
+moves by -9% to +11% with the rppd corner of the 21 kohm degeneration and with the bias current
+of bias_gen, and the tuning loop's crossover moves with it.
+
+Slave (benches/slave_ac.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+lpf5 is driven from the VGA's 200 ohm per side and loaded by the ADC's 2 pF per side, with vcm
+from bias_gen and an ideal control current of 20, 100.24 and 200.5 uA (the dac bench's codes 0,
+56 and 126 at tt). Gain runs from the VGA's source to the ADC input, and the passband gain is
+read at 100 kHz.
+
+==============  ============  ============  ============  ==============  ========  =====
+Case            f3db, 20 uA   f3db,         f3db,         ratio, 200.5    gain      Works
+                              100.24 uA     200.5 uA      to 20 uA
+==============  ============  ============  ============  ==============  ========  =====
+tt              4.003 MHz     19.96 MHz     39.65 MHz     9.90            -6.41 dB  yes
+ss_cold_3v6     4.329 MHz     21.55 MHz     42.67 MHz     9.86            -6.03 dB  yes
+ff_hot_3v0      3.708 MHz     18.51 MHz     36.82 MHz     9.93            -6.86 dB  yes
+ff_wcs          3.611 MHz     18.02 MHz     35.75 MHz     9.90            -6.07 dB  yes
+ss_bcs          4.476 MHz     22.32 MHz     44.40 MHz     9.92            -6.84 dB  yes
+==============  ============  ============  ============  ==============  ========  =====
+
+In every case and at every current the gain never rises above its 100 kHz value, so the
+response has no peaking. We count the slave as working when it keeps that shape, its cutoff follows the control current
+and the cutoff at a fixed current stays inside the trim's reach of ±20% from tt. At 100.24 uA
+it moves from -9.7% (ff_wcs) to +11.8% (ss_bcs), with gm over temperature and with the
+capacitor corner. The tuning loop removes that spread, since the master is built from the same
+cells. The passband gain follows the rppd corner of the input attenuator against the VGA's
+200 ohm. In ss_bcs one Newton attempt of the operating point reported a singular matrix at the
+gm_bias compensation resistor, and the next gmin stepping converged.
+
 Not run
 -------
 
 - The lock-first benches (lock, trim, noise, iip3, psrr and whole) were not run at the crossings.
-  Each takes tens of minutes a corner, and this note covers the short block benches only.
+  Each takes tens of minutes a corner. The four block decks stand in for them at the block level,
+  so the loop's lock, the cutoff after trim, noise, IIP3 and PSRR at the crossings are not known.
+- The four block decks were run at tt and at the four crossings only. They are not benches of
+  signoff/csf.toml, so CI does not run them, and they were not run at slow_cold or fast_hot.
+- The dac bench was not rerun after the change to bias_gen, because it holds no bias_gen.
+- No mismatch sample was run at the crossings except by the dac bench. Every other run used seed 1
+  and the corner models alone.
 - The MOS skew corners sf and fs were not run, because they are not among the crossings named
   for this check.
 - The crossings are not rows. The locked limits file knows only tt, slow_cold and fast_hot, so
