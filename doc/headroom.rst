@@ -3,15 +3,18 @@ Headroom ledger
 
 The macro runs from 3.0 to 3.6 V, and its tallest stack is the Gm cell: an npn13G2 tail over
 rsil unit degeneration, a diode-connected npn13G2 and the pair, under a long-channel PMOS load
-whose common mode is held at vcm. vcm is 2 Vbe plus about 0.45 V (2.09 V at slow_cold, 2.08 V at
-fast_hot). Every other stack is shorter, but several sit on fixed Vbe or Vgs references that do
-not track vcc.
+whose common mode is held at vcm. vcm is the top of bias_gen's reference stack, two diode Vbe
+plus the PTAT drop across xrstk (2.099 V at slow_cold and 2.088 V at fast_hot). Every other stack
+is shorter, but several sit on fixed Vbe or Vgs references that do not track vcc.
 
-The figures below come from the schematic. They were taken from hand operating-point runs of
-csf_top with logic_static=1 (operating, integrator released, trim 8) at codes 0, 56 and 126, with
-the VGA and ADC of the board model attached, clk_ref held low and vint held by a voltage source.
-vint was set so that ictl_m is near 100 uA (1.30 V at slow_cold, 0.70 V at fast_hot, giving 101.9
-and 100.8 uA). Slave control currents were 21.2, 106 and 212 uA at the three codes at both corners.
+The figures below come from the schematic. Those from the Gm stack to loop_int were taken from
+hand operating-point runs of csf_top with logic_static=1 (operating, integrator released, trim 8)
+at codes 0, 56 and 126, with the VGA and ADC of the board model attached, clk_ref held low and
+vint held by a voltage source. vint was set so that ictl_m is near 100 uA (1.30 V at slow_cold,
+0.70 V at fast_hot, giving 101.9 and 100.8 uA). Slave control currents were 21.2, 106 and 212 uA
+at the three codes at both corners. Those runs still had the OTA buffer on vcm, which sat 6 mV
+lower at tt, and they have not been repeated with the reference stack. The bias_gen table and the
+power-down figures come from benches/power_down.py (see Power-down and off states).
 
 Rules
 -----
@@ -141,19 +144,31 @@ bias_gen
 --------
 
 The core holds Q2's collector near one Vbe through xmn2, so the PTAT core does not see vcc. The
-output mirrors see vcc less the pin level of the block they feed. The bias current was 7.6 uA at
-slow_cold and 13.1 uA at fast_hot. xmsen sits in triode by design once the core has started.
+output mirrors see vcc less the pin level of the block they feed. vcm is the top of the reference
+stack, where xmostk (four times xm3) drives 40 uA through xrstk and two diodes of four unit
+emitters each. Nothing draws DC current from vcm. xmostk sees vcc less vcm, so it is the tightest
+device of the block at slow_cold. xmsen sits in triode by design once the core has started.
+
+The table comes from benches/power_down.py in operation (schematic, logic_static=1, trim 8, vint
+held at 1.30 V at slow_cold and 0.70 V at fast_hot). These runs gave ictl_m of 103.8 and 102.0 uA,
+slave control currents of 21.6, 108.2 and 216.5 uA at codes 0, 56 and 126, and a bias current of
+7.59 uA at slow_cold and 13.13 uA at fast_hot. Every bias_gen figure was the same at the three
+codes.
 
 =========================  =========  ========
 Device (V)                 slow_cold  fast_hot
 =========================  =========  ========
 Core Q1, Q2 Vce, min       0.735      0.594
-xm3, xm4 margin            0.827      0.704
+xm3, xm4 margin            0.826      0.704
 xmn1, xmn2 margin          0.877      0.737
-Output mirrors margin      0.665      1.158
-vcm buffer margin          0.724      0.621
-xqt, xqd Vce, max          1.033      1.114
+Output mirrors margin      1.812      2.337
+xmostk margin              0.659      1.148
+xqd1, xqd2 Vce             0.782      0.657
+vcm                        2.099      2.088
 =========================  =========  ========
+
+The earlier table gave 0.665 and 1.158 V for the output mirrors. These runs do not reproduce that
+for xmob or xmo1 to xmo3, which all read above 1.8 V.
 
 ref_driver
 ----------
@@ -225,22 +240,73 @@ corners, and the vddd-absent stack drew 0.40 uA at slow_cold and 0.61 uA at fast
 Power-down and off states
 -------------------------
 
-The power-down operating point of the whole macro (vddd at 0 V, which forces pdn low through the
-level shifters, with the VGA still driving) still does not converge, so these figures come from
-block decks with pdn held low and from turn-on transients.
+With pd asserted the logic holds run low, the run line's level shifter drives pdn low, and every
+block switches to its power-down holds. With vddd absent the level shifters force pdn low
+whatever the logic holds. We solve the whole macro in both states with benches/power_down.py, a
+static operating point of csf_top with the board model (VGA driving from the vcm pin, ADC load,
+reference clock held low). The logic is static with its power-down lines, which are run and
+ready low, int_rst high, the code lines low and trim 8. The static branch of csf_ctrl ties run
+and ready high and int_rst low, so the script turns those three buffer inputs over in its copy of
+the deck. vint is left to the circuit.
 
-- gm_bias: vtune falls below 0.3 V within 2 ns of pdn, iin is held at 0.36 to 0.39 V, and Q2
-  sits at 1.2 V with no control current.
-- node_load: the summed nodes sit about 60 mV below vcc/2 at tt, because the standing sinks
-  now draw from hold, and the common-mode tails sit at hold (1.16 V at tt in the sequence deck).
-- vi_conv: every internal node ends within microvolts of a rail and ictl_m is released (4.7 nA
-  at fast_hot).
-- ref_driver: lop, sqp, sqn and sqc stay within 44 uV of vcm and lon within 0.64 mV, with the
-  clock running.
-- loop_int: pdn now switches off both mirrors and pulls the output, vint and the folding nodes
-  to gnd and the conveyor inputs to vcc. Its power-down state has not been run alone yet.
-- gm_cell: the tails sit at their node's hold while idle is high (see the node load table).
-- phase_det: every stack and replica node is tied to vcm in power-down. A sequence bench of the
-  block (vcc ramp in power-down, release, operation, power-down again, with bias_gen, ref_driver
-  and loop_int) reads at most 1.24 V on any of its npn13G2 at the three corners, against 2.0 to
-  2.45 V before the quad's cascode gate was taken from a replica.
+Newton from ngspice's own starting point ends in NaN at tt and slow_cold with vint free, so the
+script first solves the deck with vint held at 0 V, where the integrator's power-down switches
+put it, and then solves the free deck with that solution as nodesets. Without vddd even the held
+deck fails at slow_cold and fast_hot, so that state starts from the held power-down solution.
+The transient op is off in every step (optran 1 1 1 0 0 0) and gmin is 1e-10, as in the held
+decks. Each op is one run at nominal models, from the schematic, with the netlist of the twelve
+leaf cells taken straight from their schematics and the corner header that signoff writes. The
+script is run by hand as described in Crossings, section Runs, and prints every npn13G2 above 1.45 V.
+
+======================  =========  ======  =======  ========  ======  ======  ========
+State and corner        Converged  vcm     I(vcc)   I(vddd)   ictl_m  ictl_s  Vce, max
+                                   (V)     (uA)     (nA)      (nA)    (nA)    (V)
+======================  =========  ======  =======  ========  ======  ======  ========
+pd asserted, tt         yes        1.6453  84.2     1.8       0.075   0.20    1.137
+pd asserted, slow_cold  yes        1.4948  55.7     0.08      <0.001  <0.001  1.053
+pd asserted, fast_hot   yes        1.7954  143.8    111       4.7     13.2    1.096
+vddd absent, tt         yes        1.6453  75.5     0         0.075   0.20    1.137
+vddd absent, slow_cold  failed
+vddd absent, fast_hot   yes        1.7954  133.5    0         4.7     13.2    1.096
+======================  =========  ======  =======  ========  ======  ======  ========
+
+In every converged case the largest Vce is that of the gm_cell tails, which idle switches to
+their node's hold, and all 40 gm_cell tail nodes lie within 1.4 mV of each other. The largest is
+the master's xg2b at tt and slow_cold and the slave's xgin2 at fast_hot. No npn13G2 is above
+1.45 V in any converged case.
+
+Without vddd, vcc draws 8.7 uA less at tt and 10.3 uA less at fast_hot, the standing current of
+the level shifters' vddd-absent stacks, and every node that the script prints agrees with the
+pd-asserted case within 1 uV. The vddd-absent op failed at slow_cold, from the held power-down
+solution as well (Newton, gmin stepping and source stepping all failed on the held deck), so that
+case has no figures.
+
+The block states below are from the same runs with pd asserted unless a block deck is named.
+
+- gm_bias: vtune sits within 12 uV of gnd, iin (ictl_m and ictl_s) within 24 uV and vb at gnd,
+  and Q2 has at most 59 mV of Vce. A block deck read vtune below 0.3 V within 2 ns of pdn.
+- node_load: the summed nodes sit at the divider's mid tap, 80 mV below vcc/2 at tt, 61 mV at
+  slow_cold and 190 mV at fast_hot. The common-mode tails sit at hold, which the two npn diodes
+  clamp below 3/8 of vcc, at most 1.137 V at tt, 1.053 V at slow_cold and 1.096 V at fast_hot.
+- gm_cell: the tails sit at their node's hold while idle is high.
+- vi_conv: pc, pb and f1 sit at vcc, and og, tl, n1, n2, vbc, fb, it and ibias within 5.1 uV of
+  gnd. ictl_m is released (4.7 nA at fast_hot).
+- ref_driver: with the clock held low, lop, lon, sqp, sqn and sqc sit within 1.2 uV of vcm. A
+  block deck with the clock running read 44 uV on lop, sqp, sqn and sqc and 0.64 mV on lon.
+- loop_int: vo, vint, sum and the folding nodes sit within 1 uV of gnd, vref within 32 uV of
+  gnd, and the conveyor inputs (ipdp, ipdn) and pb at vcc. The block has not been run alone.
+- phase_det: every stack and replica node sits within 4.6 uV of vcm, and cgate and fgate at gnd.
+  A sequence bench of the block (vcc ramp in power-down, release, operation, power-down again,
+  with bias_gen, ref_driver and loop_int) reads at most 1.24 V on any of its npn13G2 at the three
+  corners, against 2.0 to 2.45 V before the quad's cascode gate was taken from a replica.
+- Logic: pdn sits within 76 nV of gnd.
+
+Not run
+~~~~~~~
+
+- Transients of the whole macro (supply ramp, release and power-down from operation). The whole
+  bench covers them and is lock-first, so it was not run for this ledger. The transient figures
+  above are from the block and slave decks named.
+- Mismatch samples. Every op here is at nominal models.
+- The operating point of csf_top at tt, which the bias_gen table does not need.
+- The crossing cases listed in Crossings.
