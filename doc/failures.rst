@@ -593,9 +593,14 @@ csf_top transient stops with "timestep too small"
 Power-down operating point of csf_top
   Cause: it does not converge at slow_cold or fast_hot. loop_int had no power-down input, so its
   nodes were undriven once its bias stopped, which was the likely cause.
-  Not fixed: loop_int now has pdn and holds, but the operating point has not been run again; the
-  power-down states are covered by block decks and by the whole bench's Vce record, and the item
-  stays in signoff/pending.
+  Fix: loop_int got pdn and holds, and the vcm buffer gave way to the reference stack (see
+  bias_gen: the vcm buffer and the held operating points). With vint free, Newton still ended in
+  NaN at tt and slow_cold, so benches/power_down.py first solves the deck with vint held at 0 V,
+  where loop_int's power-down switches put it, and then the free deck from that solution as
+  nodesets. The power-down operating point now converges at tt, slow_cold and fast_hot, with the
+  largest Vce 1.137 V at a held gm_cell tail (hand runs of that script, schematic).
+  Not fixed: with vddd absent the operating point fails at slow_cold, also from the power-down
+  solution, and the item stays in signoff/pending.
 
 master_core layout
 ------------------
