@@ -25,6 +25,9 @@ Levers
   fails, the second attempt starts it from the end state of a 4 us power-up transient. A
   session stops at its first failed operating point, and the next attempt takes only the runs
   that have no record.
+- The held operating points converge at the first attempt since vcm comes from bias_gen's
+  reference stack, so a held session no longer pays for failed searches and a power-up
+  transient.
 - The trim bench sets each code of a sweep by alterparam and checks ictl_m once a session, so
   each AC run costs one operating point.
 - The KLU solver saved 13% on a lock record, because the matrix is not where the time goes, and
@@ -97,6 +100,15 @@ Measured runs
    * - psrr lock session, slow_cold sample 1, slave and DAC out
      - 15.1 min
      - locks at the 13th check, 52 us after release; 27.1 min for the same deck run on to 96 us
+   * - lock session, trim bench at tt (room lock), vcm from the reference stack, 5 ns limit
+     - 144 s
+     - settle 4.598 us, ictl_m 102.798 uA; a 10 ns limit took 133 s and moved ictl_m to
+       103.12 uA (0.3%), and a 20 ns limit stopped the record early, so the limit stays at 5 ns
+       (hand runs of the session's deck while other jobs shared the machine)
+   * - held session, trim bench at tt, one AC point of the corner sweep
+     - 13 s
+     - alterparam, reset and a fresh operating point; the whole trim run at tt took 6.6 minutes
+       of wall time, lock included (signoff sim of trim at tt, five samples beside it)
    * - signoff run signoff/master_core.toml -j 2, after make clean and make
      - 34 s CPU, 23 s wall
      - DRC 17 s, LVS and extraction 4 s each, master_f0 at three corners 15 s; before the deck

@@ -30,9 +30,9 @@ built, with its reason; the model, the tester and the logic's bench and flow are
 
 The slave figures come from held sessions: the loop locks in a transient, then vint is held at
 its locked value and the logic lines are tied static for the AC, noise and two-tone runs. Their
-operating points of csf_top are the weak point. They start with gmin 1e-10, fall back to the
-lock's end state as nodesets, and still fail at some codes, corners and samples
-(doc/failures.rst).
+operating points of csf_top converge since vcm comes straight from bias_gen's reference stack
+rather than through an OTA follower (doc/failures.rst). The crossings of every block's short
+bench are in doc/crossings.rst, and the power-down operating point in doc/headroom.rst.
 
 ## Results
 
