@@ -376,8 +376,11 @@ iip3 bench: a figure that may depend on the time step
   Fix: the bench runs a fixed 0.25 ns step (tmax equal to the step) with gear and reltol 1e-4,
   all levels in one held session. ``benches/iip3.py --convergence`` at tt read -5.5014 dBVrms
   at 0.25 ns and -5.5011 dBVrms at 0.125 ns, a shift of 0.0003 dB (hand run with signoff's tt
-  header and netlist, schematic, 23 minutes of CPU with its lock). It was not run at slow_cold
-  or fast_hot.
+  header and netlist, schematic, 23 minutes of CPU with its lock). On the present circuit
+  (output node scaled down by 2, vcm from the reference stack) the same run read, at 0.25 and
+  0.125 ns, +5.1168 and +5.2117 dBVrms at tt (0.095 dB apart), +2.3641 and +2.3893 at slow_cold
+  (0.025 dB) and +3.0977 and +3.0586 at fast_hot (0.039 dB), with 21, 29 and 21 minutes of CPU
+  (hand runs with the headers and netlists of signoff sim at each corner, schematic).
 
 held sessions: operating points of the circuit with the tail holds
   Cause: not found yet. With the node_load and gm_cell tail holds and the idle detectors in
