@@ -137,3 +137,12 @@ wall time on 8 cores, master_core included. Its held sessions ran without ngspic
 so a failed held operating point no longer took 6 to 15 minutes a search. Every trim run still
 failed both attempts, and the whole bench's three records ran last, each past 26 minutes of CPU
 at slow_cold and fast_hot. The CPU total of that run was not recorded.
+
+A clean-clone run of .ci/run at commit f104b25 (empty HOME, shared beside it) took 90 minutes of
+wall time and 553 minutes of CPU on 8 cores (user time of the whole run, master_core included).
+Every held session converged at its first attempt, so trim ran 8 to 19 minutes a run, lock
+sessions included, and a psrr sample 5 to 21 minutes. The sign-off starts its benches in the
+order of the locked rows: trim, then the lock bench (37 to 45 minutes a record), iip3 (30 to 42),
+noise and psrr, and the whole bench only about 53 minutes in (24 to 35 minutes a record), which
+sets the end. At 553 minutes of CPU even a perfect packing would take 69 minutes on 8 cores, so
+the 60-minute aim needs less CPU in the lock, iip3 and whole records, not a better order.

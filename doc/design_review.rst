@@ -171,7 +171,9 @@ circuit; 28 and 29 were found while mending them.
      - The iip3 bench runs a fixed 0.25 ns step with gear and reltol 1e-4, and prints IIP3 and
        the slope of the IM3 product at -40, -35, -30 and -25 dBVrms at every corner, all levels
        in one held session. ``benches/iip3.py --convergence`` runs -30 dBVrms at the step and at
-       half of it, outside CI. Not done yet: 2 dB of margin at every level at slow_cold.
+       half of it, outside CI. At slow_cold IIP3 reads -2.36, -0.58 and +2.36 dBVrms at -40, -35
+       and -30 dBVrms a tone, at least 7.6 dB above the limit (clean-clone CI run at commit
+       f104b25, schematic), and halving the step moved it by 0.1 dB or less at every corner.
      - iip3 at every corner; the convergence run in doc/failures.rst
    * - 24
      - No margin shown for the common-mode loops or for the local loops of gm_bias and bias_gen.

@@ -556,6 +556,19 @@ lock record: last check skipped
   The whole bench's record summed its checks in the same way and now counts them too, with the
   same 14 checks; it has not been run since that change.
 
+lock record: slow_cold sample 1 past the last check
+  Cause: not analysed yet. On the circuit with vcm from the reference stack, the psrr bench's
+  lock session of slow_cold sample 1 still had its last two eight-period averages more than 0.1%
+  apart at the 14th check, 56 us after release, both at trtol 7 and on the trtol 1 retry (signoff
+  sim of psrr at slow_cold). On the circuit before, that sample agreed at 52 to 55 us, so the
+  margin of the last check was one chunk at most.
+  Attempt: the same session's deck with the last check at the 18th chunk, 72 us after release,
+  was stopped at 67 us without an agreeing check, to free the machine for a CI run (hand run).
+  Not fixed: psrr_1m stays in signoff/pending for that sample. A later last check costs only the
+  samples that do not lock earlier. The tuning loop's slow_cold crossover (23.8 kHz) gives a
+  time constant near 7 us, and a first-order tail needs about seven of them, near 50 us, to come
+  within 0.1%, so the slowest samples sit close to the last check.
+
 Whole macro
 -----------
 

@@ -38,33 +38,34 @@ bench are in doc/crossings.rst, and the power-down operating point in doc/headro
 
 Every figure below comes from the schematic, except master_f0, which comes from the extracted
 master_core layout. None is from the model. "CI run" is `make test` (.ci/run) in a clean clone of
-commit 55e4453 with an empty HOME; tt, slow_cold and fast_hot in that order.
+commit f104b25 with an empty HOME; tt, slow_cold and fast_hot in that order.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | whole.fc20_mhz | 21.22, 20.86, 21.62 MHz | 16.9 to 25.3 | CI run |
-| whole.supply_ma | 3.21, 2.89, 3.57 mA | at most 3.5 at tt | CI run |
-| whole.vce_max_v | 1.383, 1.348, 1.428 V | at most 1.5 | CI run |
-| lock.settle_us | 4.59, 22.50, 15.40 us | at most 30 | CI run |
-| lock.code_step_pct | 0.13, 0.23, 0.19% | at most 1 | CI run |
+| whole.supply_ma | 3.23, 2.90, 3.60 mA | at most 3.5 at tt | CI run |
+| whole.vce_max_v | 1.388, 1.350, 1.428 V | at most 1.5 | CI run |
+| lock.settle_us | 4.60, 22.50, 15.41 us | at most 30 | CI run |
+| lock.code_step_pct | 0.13, 0.12, 0.15% | at most 1 | CI run |
 | lock.ref_step_overshoot_pct, 2% reference step, 60 periods | 0.01, 0.10, 0.03% | printed | CI run |
 | tuning loop crossover and phase margin | 31.6 kHz and 71.8 deg, 23.8 and 72.9, 41.9 and 70.2 | | benches/loop_model.py (doc/tuning_loop.rst) |
-| noise.vn_1m_nv | 32.70, 27.33 nV/rtHz; fast_hot not measured | at most 45 | CI run |
-| iip3.iip3_dbvrms, -30 dBVrms a tone | +5.24, +2.36 dBVrms; fast_hot not measured | at least -10 | CI run |
-| psrr.psrr_1m_db, samples that ended | 59.4 to 65.8, 62.4 to 70.4, 58.5 to 64.8 dB | at least 40 | CI run |
-| trim rows (cutoff_error, linearity) | not measured: held operating points fail | within 6 | CI run |
+| trim.err4_pct, err20_pct, err40_pct after trim | -0.34, -0.83, -1.55% (tt); 0.65, 0.16, -0.81% (slow_cold); 1.18, 0.98, 0.49% (fast_hot) | within 6 | CI run |
+| the same, five tt samples each trimmed | -1.31 to 3.01, -1.34 to 0.71, -1.79 to -0.70% | within 6 | CI run |
+| trim.linearity_pct | 1.55, 0.81, 1.21% | at most 6 | CI run |
+| trim.atten80_db | 60.1, 58.9, 60.3 dB | at least 50, stretch | CI run |
+| noise.vn_1m_nv | 32.70, 27.33, 39.75 nV/rtHz | at most 45 | CI run |
+| iip3.iip3_dbvrms, -30 dBVrms a tone | +5.12, +2.36, +3.10 dBVrms | at least -10 | CI run |
+| psrr.psrr_1m_db, six samples a corner | 57.1 to 71.7, 57.8 to 71.1 (sample 1 did not lock), 56.3 to 72.0 dB | at least 40 | CI run |
 | dac.step_min_lsb, worst of 10 samples | 0.889 LSB worst over three corners | at least 0.5 | CI run |
-| startup.start_us | 0.29 to 0.32 us | at most 5 | CI run |
+| startup.start_us | 0.39, 0.42, 0.38 us | at most 5 | CI run |
 | planted fault dac7_short_segment (dac_monotonic) | caught | fails its row | CI run |
 | stability.pm_cmfb_deg | 68.4, 70.2, 66.0 deg | at least 60 | CI run |
-| stability.pm_integrator_deg, pm_vi_deg | 89.9 to 90.6, 82.8 to 84.4 deg | at least 60 | CI run |
+| stability.pm_integrator_deg, pm_vi_deg | 89.8 to 90.6, 82.8 to 84.4 deg | at least 60 | CI run |
 | master_core.master_f0 (extracted) | 1.847, 1.835, 1.858 MHz | 1.815 to 1.916 | CI run, signoff/master_core.toml |
 
 The slave's output node is scaled down by 2, at 6 dB less passband gain, so that the full-scale
-input no longer overdrives it (doc/failures.rst). Since that change the held operating points fail
-in every trim run, so the cutoff rows have no figure on this circuit; before it, the trim bench
-read -0.31, -0.79 and -1.51% at tt (signoff sim of trim at commit 2e7cec2). signoff/pending says
-which rows fail and why.
+input no longer overdrives it (doc/failures.rst). signoff/pending says which rows are not met
+and why.
 
 ## Sign-off
 
