@@ -563,7 +563,11 @@ lock record: slow_cold sample 1 past the last check
   sim of psrr at slow_cold). On the circuit before, that sample agreed at 52 to 55 us, so the
   margin of the last check was one chunk at most.
   Attempt: the same session's deck with the last check at the 18th chunk, 72 us after release,
-  was stopped at 67 us without an agreeing check, to free the machine for a CI run (hand run).
+  locked exactly at that check, with ictl_m 94.046 uA, vint 1.2177 V and the 1% band left for
+  the last time 52.5 us after release, against 35.5 us for this sample before the vcm change
+  (hand run at trtol 7, 10.8 minutes of CPU, schematic). The sample is therefore slow, not
+  stuck, and a last check at the 18th chunk would have no margin either. Not yet known why the
+  vcm change slows this sample's loop by about 17 us.
   Not fixed: psrr_1m stays in signoff/pending for that sample. A later last check costs only the
   samples that do not lock earlier. The tuning loop's slow_cold crossover (23.8 kHz) gives a
   time constant near 7 us, and a first-order tail needs about seven of them, near 50 us, to come
