@@ -2,9 +2,9 @@ return ratio of the bias_gen core loop and the impedance of vcm
 
 * The core loop closes inside the cell, so no probe can go in series with it. Its return ratio is
 * Bode's for the gate transconductance of xm4: a test current across the device gives z = -vg/i,
-* and T = gm z/(1 - gm z) with gm from the same operating point. This keeps the operating point and every load, and it matched
-* Middlebrook's double injection in a copy of the cell broken at the same gates within 0.01 dB and
-* 0.1 degree.
+* and T = gm z/(1 - gm z) with gm from the same operating point. This keeps the operating point
+* and every load, and it matched Middlebrook's double injection in a copy of the cell broken at
+* the same gates within 0.01 dB and 0.1 degree.
 
 * SUPPLY AND LOADS
 vcc vcc 0 {vdd}
@@ -33,7 +33,7 @@ set vnom = "$&vnom"
 set pm_core = 180
 set ugf_core = 0
 set peak_core = -200
-set zvcm_dc = 0
+set zvcm_1k = 0
 set zvcm_1m = 0
 set start_leak = 0
 
@@ -90,10 +90,10 @@ foreach vset 3.0 $vnom 3.6
   alter @ivcm[acmag] = 1
   ac dec 10 1k 10meg
   let zk = mag(v(vcm))/1e3
-  let z_dc = zk[0]
+  let z_1k = zk[0]
   meas ac z_1m find zk at=1e6 > /dev/null
-  if z_dc > $zvcm_dc
-    set zvcm_dc = "$&z_dc"
+  if z_1k > $zvcm_1k
+    set zvcm_1k = "$&z_1k"
   end
   if z_1m > $zvcm_1m
     set zvcm_1m = "$&z_1m"
@@ -103,7 +103,7 @@ end
 echo pm_bias_core_deg = $pm_core
 echo ugf_bias_core_mhz = $ugf_core
 echo peak_bias_core_db = $peak_core
-echo zvcm_1k_kohm = $zvcm_dc
+echo zvcm_1k_kohm = $zvcm_1k
 echo zvcm_1m_kohm = $zvcm_1m
 echo startup_leak_na = $start_leak
 .endc

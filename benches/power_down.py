@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 import argparse
 import os
 import re
@@ -122,18 +121,6 @@ def start_control():
             + "wrnodev start.ic\n.endc\n.end\n")
 
 
-def node_voltages(path):
-    voltages = {}
-    pattern = re.compile(r"^\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", flags=re.I)
-    for line in open(path).read().splitlines():
-        match = pattern.match(line)
-        if match:
-            voltages[match.group(1).lower()] = float(match.group(2))
-    if not voltages:
-        raise lockrun.MeasureError(f"no node voltages in {path}")
-    return voltages
-
-
 def volts(voltages, net):
     if net == "0":
         return 0.0
@@ -240,7 +227,8 @@ def measure(workdir, state, code, vint):
         print("converged = 0")
         raise lockrun.MeasureError(f"{name}: {error}") from None
     print("converged = 1")
-    return report(state, values, node_voltages(state_path), devices)
+    voltages = {node: float(value) for node, value in lockrun.node_voltages(state_path).items()}
+    return report(state, values, voltages, devices)
 
 
 def main():

@@ -40,7 +40,7 @@ xmo3 ib3 pg vcc vcc sg13_hv_pmos w=16u l=4u as=8p ad=8p ps=33u pd=33u     $ same
 * VCM REFERENCE STACK
 * vcm is taken from the stack itself, about 17 kohm at DC and the 2 pF below it at high frequency,
 * since nothing draws DC current from vcm (gates only). A follower OTA here left every held operating
-* point of csf_top to the luck of Newton's path: the stack replaced it (doc/failures.rst).
+* point of csf_top to the luck of Newton's path (Design failures, Bias and reference).
 xmostk vcm pg vcc vcc sg13_hv_pmos w=64u l=4u ng=4 as=32p ad=32p ps=132u pd=132u  $ four of xm3, 40 uA
 xrstk vcm sd1 gnd rppd w=2u l=124u                                        $ a quarter of 12 times rcore, 0.65 V at 27 C
 xqd1a sd1 sd1 sd2 gnd npn13G2 Nx=1 selft=0                                $ four unit emitters a diode, the density of the Gm stack

@@ -100,18 +100,23 @@ def lock_control(control):
     return ".control" + control + ".endc\n.end\n"
 
 
-def nodesets(state):
-    """Node voltages written by wrnodev, as .nodeset lines."""
+def node_voltages(state):
+    """Node voltages written by wrnodev, as text keyed by the lower-case node name."""
     if not os.path.isfile(state):
         raise MeasureError(f"missing operating point state {state}")
-    lines = []
+    voltages = {}
     for line in open(state).read().splitlines():
         match = re.match(r"^\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line, flags=re.I)
         if match and "#" not in match.group(1):
-            lines.append(f".nodeset v({match.group(1).lower()})={match.group(2)}")
-    if not lines:
+            voltages[match.group(1).lower()] = match.group(2)
+    if not voltages:
         raise MeasureError(f"no node voltages in the operating point state {state}")
-    return "\n".join(lines) + "\n"
+    return voltages
+
+
+def nodesets(state):
+    """Node voltages written by wrnodev, as .nodeset lines."""
+    return "".join(f".nodeset v({node})={value}\n" for node, value in node_voltages(state).items())
 
 
 def without_slave(netlist):

@@ -23,16 +23,16 @@ Every block of the plan is present as a hand-written subcircuit in ip/, the logi
 rtl/csf_ctrl.sv, and every transistor row has its bench. The whole macro runs on transistors with
 its logic from a supply ramp through lock, a multitone, a code step, a full-scale input and a
 power-down. The master biquad is drawn by layout/biquad_master.py, DRC clean, LVS matched and
-extracted, and signed off alone by signoff/master_core.toml (doc/master_core.rst); the csf
+extracted, and signed off alone by signoff/master_core.toml (master_core layout note); the csf
 benches still simulate the schematic master. The tuning loop's linear model and margins are in
-doc/tuning_loop.rst. signoff/pending lists every row, part and fault that is not met or not
+the Tuning loop note. signoff/pending lists every row, part and fault that is not met or not
 built, with its reason; the model, the tester and the logic's bench and flow are not built yet.
 
 The slave figures come from held sessions: the loop locks in a transient, then vint is held at
 its locked value and the logic lines are tied static for the AC, noise and two-tone runs. Their
 operating points of csf_top converge since vcm comes straight from bias_gen's reference stack
-rather than through an OTA follower (doc/failures.rst). The crossings of every block's short
-bench are in doc/crossings.rst, and the power-down operating point in doc/headroom.rst.
+rather than through an OTA follower (Design failures). The crossings of every block's short
+bench are in the Crossings note, and the power-down operating point in the Headroom ledger.
 
 ## Results
 
@@ -48,7 +48,7 @@ commit f104b25 with an empty HOME; tt, slow_cold and fast_hot in that order.
 | lock.settle_us | 4.60, 22.50, 15.41 us | at most 30 | CI run |
 | lock.code_step_pct | 0.13, 0.12, 0.15% | at most 1 | CI run |
 | lock.ref_step_overshoot_pct, 2% reference step, 60 periods | 0.01, 0.10, 0.03% | printed | CI run |
-| tuning loop crossover and phase margin | 31.6 kHz and 71.8 deg, 23.8 and 72.9, 41.9 and 70.2 | | benches/loop_model.py (doc/tuning_loop.rst) |
+| tuning loop crossover and phase margin | 31.6 kHz and 71.8 deg, 23.8 and 72.9, 41.9 and 70.2 | | benches/loop_model.py (Tuning loop note) |
 | trim.err4_pct, err20_pct, err40_pct after trim | -0.34, -0.83, -1.55% (tt); 0.65, 0.16, -0.81% (slow_cold); 1.18, 0.98, 0.49% (fast_hot) | within 6 | CI run |
 | the same, five tt samples each trimmed | -1.31 to 3.01, -1.34 to 0.71, -1.79 to -0.70% | within 6 | CI run |
 | trim.linearity_pct | 1.55, 0.81, 1.21% | at most 6 | CI run |
@@ -64,7 +64,7 @@ commit f104b25 with an empty HOME; tt, slow_cold and fast_hot in that order.
 | master_core.master_f0 (extracted) | 1.847, 1.835, 1.858 MHz | 1.815 to 1.916 | CI run, signoff/master_core.toml |
 
 The slave's output node is scaled down by 2, at 6 dB less passband gain, so that the full-scale
-input no longer overdrives it (doc/failures.rst). signoff/pending says which rows are not met
+input no longer overdrives it (Design failures). signoff/pending says which rows are not met
 and why.
 
 ## Sign-off
