@@ -26,7 +26,7 @@ def measure(workdir):
     if gain <= 0:
         raise lockrun.MeasureError("no signal gain at 1 MHz")
     return {"vn_1m_nv": 1e9 * onoise / gain, "gain_1m_db": lockrun.db(gain),
-            "ictl_m_ua": locked["ictl_m_ua"]}
+            "ictl_m_ua": locked["ictl_m_ua"], "settle_us": locked["settle_us"]}
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 .subckt csf_ctrl clk pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0
-+ pdn rst m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd
++ pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd
 + logic_static=0 code=56 trim=8 code_lines=1
 
 .if (logic_static == 0)
@@ -13,13 +13,14 @@
 ain [clk pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0]
 + [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d] mtodigital
 alogic [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d]
-+ [run_d int_rst_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d ready_d] mctrl
-aout [run_d int_rst_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d ready_d]
-+ [run_a int_rst_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a l3_a l2_a l1_a l0_a t3_a t2_a t1_a t0_a ready_a] mtoanalog
++ [run_d int_rst_d acq_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d ready_d] mctrl
+aout [run_d int_rst_d acq_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d ready_d]
++ [run_a int_rst_a acq_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a l3_a l2_a l1_a l0_a t3_a t2_a t1_a t0_a ready_a] mtoanalog
 
 * BUFFERS
 xbuf_run run_v run_a vddd gnd sg13g2_buf_1
 xbuf_int_rst int_rst_v int_rst_a vddd gnd sg13g2_buf_1
+xbuf_acq acq_v acq_a vddd gnd sg13g2_buf_1
 * Without the DAC (code_lines=0) its lines drive nothing, and their buffers and shifters would
 * cost a quarter of a lock session's device evaluations.
 .if (code_lines == 1)
@@ -48,6 +49,7 @@ xbuf_ready ready ready_a vddd gnd sg13g2_buf_1
 * with the macro operating and the integrator released.
 xbuf_run run_v vddd vddd gnd sg13g2_buf_1
 xbuf_int_rst int_rst_v gnd vddd gnd sg13g2_buf_1
+xbuf_acq acq_v gnd vddd gnd sg13g2_buf_1
 .if (code_lines == 1)
 .if ((floor(code/16) > 6) == 1)
 xbuf_m6 m6_v vddd vddd gnd sg13g2_buf_1
@@ -132,6 +134,7 @@ xbuf_ready ready vddd vddd gnd sg13g2_buf_1
 * LEVEL SHIFTERS
 xls_pdn run_v pdn pdn_b vddd vcc gnd level_shift
 xls_rst int_rst_v rst rst_b vddd vcc gnd level_shift
+xls_acq acq_v acq acqb vddd vcc gnd level_shift
 .if (code_lines == 1)
 xls_m6 m6_v m6 m6_b vddd vcc gnd level_shift
 xls_m5 m5_v m5 m5_b vddd vcc gnd level_shift
@@ -153,6 +156,7 @@ xls_t0 t0_v t0 t0_b vddd vcc gnd level_shift
 * WIRE LOADS, estimated
 cwrun run_v gnd 5f
 cwint_rst int_rst_v gnd 5f
+cwacq acq_v gnd 5f
 .if (code_lines == 1)
 cwm6 m6_v gnd 5f
 cwm5 m5_v gnd 5f

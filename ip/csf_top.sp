@@ -9,7 +9,7 @@ xref clk_ref sqp sqn lop lon vcm vcc vddd gnd ib1 pdn ref_driver
 * MASTER LOOP
 xmaster sqp sqn lpp lpn ictl_m vcm vcc gnd pdn biquad_master
 xpd lop lon lpp lpn ipdp ipdn vcm vcc gnd ib2 pdn phase_det
-xint ipdp ipdn vint vcc gnd ib3 rst pdn loop_int
+xint ipdp ipdn vint vcc gnd ib3 rst acq acqb pdn loop_int
 xvi vint ictl_mo ref_lo ref_hi t3 t2 t1 t0 vcc gnd ibleed pdn vi_conv
 vprobe_m ictl_mo ictl_m 0                      ; 0 V ammeter for the benches, no circuit function
 
@@ -25,7 +25,7 @@ xslave inp inn outp outn ictl_s vcm vcc gnd pdn lpf5
 
 * CONTROL LOGIC, last so that the analog mismatch draws never depend on it
 xctrl clk_ref pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0
-+ pdn rst m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd csf_ctrl
++ pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd csf_ctrl
 + logic_static={logic_static} code={code} trim={trim} code_lines={slave}
 
 * WIRE LOADS, estimated

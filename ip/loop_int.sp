@@ -1,5 +1,5 @@
 * loop integrator, current conveyor into a folded-cascode Miller integrator
-.subckt loop_int iinp iinn vint vcc gnd ibias rst pdn
+.subckt loop_int iinp iinn vint vcc gnd ibias rst acq acqb pdn
 
 * POWER-DOWN COMPLEMENT
 xmip pdb pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; logic only
@@ -51,8 +51,13 @@ xmsn3 iinn pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.6
 xmsn4 iinn pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmccp dp vcg iinp iinp sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; inputs sit 0.45 V under vcc, above the detector cascodes
 xmccn sum vcg iinn iinn sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmmd dp dp gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; turns the difference into one current
-xmmo sum dp gnd gnd sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* The mirror's offset is the loop's lock offset, about 40 nA a percent of f0. Source degeneration
+* of 0.3 V at 5 uA and twice the gate area bring its sigma to about 10 nA, and its raised output
+* resistance makes the drain levels (dp at Vgs plus 0.3 V, sum at vref) matter far less.
+xmmd dp dp dsd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; turns the difference into one current
+xmmo sum dp dso gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrmd dsd gnd gnd rppd w=1u l=230u               ; about 60 kohm, 0.3 V at 5 uA
+xrmo dso gnd gnd rppd w=1u l=230u
 
 * FOLDED-CASCODE OTA, PMOS INPUT
 xmt1 tl pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 5 uA tail
@@ -75,9 +80,24 @@ xmp8 vo vcg e2 e2 sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * OUTPUT COMPENSATION
 xccl vo gnd cap_cmim w=36.5u l=36.5u            ; 2 pF, OTA crossover near 4 MHz, below the folding poles
 
-* INTEGRATING CAPACITOR, 12 pF anti-parallel
-xcm1 vo sum cap_cmim w=63.2u l=63.2u            ; 6 pF each, sets about 40 kHz loop bandwidth with the detector gain
-xcm2 sum vo cap_cmim w=63.2u l=63.2u
+* INTEGRATING CAPACITOR, 4 pF fixed and 8 pF switched, anti-parallel
+* During acquisition (acq high) the switched part leaves sum and hangs on a follower of sum, so the
+* loop runs three times faster while that part keeps its charge. It goes back with no step in vint,
+* since its plate moves only by the follower's offset. Four times faster rang by 30% at fast_hot.
+xcm1 vo sum cap_cmim w=36.5u l=36.5u            ; 2 pF each, 4 pF in acquisition
+xcm2 sum vo cap_cmim w=36.5u l=36.5u
+xcm3 vo sw cap_cmim w=51.6u l=51.6u             ; 4 pF each, 12 pF in all once locked
+xcm4 sw vo cap_cmim w=51.6u l=51.6u
+xmsw1 sw acqb sum gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on once locked, its charge into sum moves vo by 0.1 mV
+xmsw2 sw acq sfol gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on in acquisition
+
+* FOLLOWER OF SUM, 5 uA
+xmft1 ft pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; two units of the bias
+xmft2 ft pb vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfi1 fd sum ft ft sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; large pair, its offset is the step at switch-back
+xmfi2 sfol sfol ft ft sg13_hv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmfl1 fd fd gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfl2 sfol fd gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * RESET
 xmrs vo rst sum gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; makes the OTA a follower of vref
@@ -85,6 +105,13 @@ xmrs vo rst sum gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * RIPPLE POLE, 400 kHz
 xrrp vo vint gnd rhigh w=0.5u l=310u            ; about 1 Mohm, light enough to leave the OTA its gain
 xcrp vint gnd cap_cmim w=16.3u l=16.3u          ; 0.4 pF
+* In acquisition 330 kohm joins the ripple resistor, which moves the pole to about 1.6 MHz, where
+* it costs few degrees at the faster crossover. A full short left the 4 MHz ripple on vint, and the
+* loop then locked 0.6% away from its locked-mode point. The gate is a full pair, since vint may
+* sit anywhere in 0 to 1.6 V, and during the reset it brings vint to vref within a microsecond.
+xrbp vo bp gnd rhigh w=0.5u l=103u              ; about 330 kohm
+xmbpn bp acq vint gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; switch
+xmbpp bp acqb vint vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; switch
 
 * POWER-DOWN HOLDS
 * Every mirror is turned off from both rails, the output and vint go to gnd, and the conveyor
@@ -97,11 +124,15 @@ xhip iinp pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xhin iinn pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; switch
 xhf1 f1 pdb gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; switch, folding nodes
 xhf2 f2 pdb gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; switch
+xhsf sfol pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; switch
+xhsw sw pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; switch
 
 * WIRE LOADS, estimated
 cwip iinp gnd 20f
 cwin iinn gnd 20f
 cwsum sum gnd 10f
 cwvo vo gnd 10f
+cwsw sw gnd 10f
+cwsf sfol gnd 5f
 cwvi vint gnd 30f                               ; route to vi_conv and the test pin
 .ends loop_int

@@ -203,7 +203,7 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
 
 
 def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=None,
-         tag="held", signal_ac=False, supply_ac=False, signal=None):
+         tag="held", signal_ac=False, supply_ac=False, signal=None, extra=""):
     """The same netlist with vint held at the locked value and the logic lines static.
 
     analysis is the bench's own control text, or a function of the attempt's number that
@@ -227,7 +227,7 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
     if count != 1 or count_d != 1:
         raise MeasureError("could not place the supply sources")
     netlist += f".param held_code={code} held_trim={trim}\n"
-    netlist += f"vhold vint 0 dc {locked['vint']:.9g}\n"
+    netlist += f"vhold vint 0 dc {locked['vint']:.9g}\n" + extra
     start = "held session\n" + header(temp, vdd, vddd) + cells() + netlist
 
     # OPERATING POINT ATTEMPTS

@@ -6,6 +6,7 @@ module csf_ctrl (
     input  logic [3:0] trim,
     output logic       run,         // high = operate, becomes pdn
     output logic       int_rst,     // high = loop integrator held at mid-range
+    output logic       acq,         // high = loop in its fast acquisition mode
     output logic [6:0] m,           // code[6:4] as thermometer lines, m[0] first
     output logic [3:0] l,           // code[3:0]
     output logic [3:0] t,
@@ -13,7 +14,8 @@ module csf_ctrl (
 );
 
     localparam logic [3:0] TRIM_POWER_ON = 4'd8;
-    localparam int BIAS_CYCLES = 8;
+    localparam int BIAS_CYCLES = 5;
+    localparam int ACQ_CYCLES = 30;
     localparam int SETTLE_CYCLES = 64;
 
     // RESET RELEASE
@@ -74,6 +76,7 @@ module csf_ctrl (
         if (!active) begin
             run     <= 1'b0;
             int_rst <= 1'b1;
+            acq     <= 1'b1;
             ready   <= 1'b0;
             m       <= '0;
             l       <= '0;
@@ -81,6 +84,7 @@ module csf_ctrl (
         end else begin
             run     <= 1'b1;
             int_rst <= (cycles < BIAS_CYCLES - 1);
+            acq     <= (cycles < ACQ_CYCLES - 1);
             ready   <= (cycles >= SETTLE_CYCLES - 1);
             if (code_stable) begin
                 m <= thermometer(code_sync[6:4]);

@@ -3,7 +3,7 @@
 
 module csf_ctrl_cosim (
     input  logic [12:0] pins,    // clk_ref, pd, code[6:0], trim[3:0]
-    output logic [17:0] lines    // run, int_rst, m[6:0], l[3:0], t[3:0], ready
+    output logic [18:0] lines    // run, int_rst, acq, m[6:0], l[3:0], t[3:0], ready
 );
 
     csf_ctrl core (
@@ -11,8 +11,9 @@ module csf_ctrl_cosim (
         .pd      (pins[11]),
         .code    (pins[10:4]),
         .trim    (pins[3:0]),
-        .run     (lines[17]),
-        .int_rst (lines[16]),
+        .run     (lines[18]),
+        .int_rst (lines[17]),
+        .acq     (lines[16]),
         .m       (lines[15:9]),
         .l       (lines[8:5]),
         .t       (lines[4:1]),
