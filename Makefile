@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl measure layout test test-measure signoff whole pending clean
+.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels pending clean
 
 all: rtl measure layout
 
@@ -50,6 +50,13 @@ signoff: all
 # the whole macro at the typical corner, figures printed
 whole: all
 	signoff sim signoff/csf.toml whole --corner tt
+
+# IIP3 from -40 to -25 dBVrms a tone at every corner, a recorded run outside CI
+iip3-levels: IIP3_CORNERS ?= tt,slow_cold,fast_hot
+iip3-levels: IIP3_JOBS ?= 3
+iip3-levels: all
+	IIP3_LEVELS=1 signoff sim signoff/csf.toml iip3 --corner $(IIP3_CORNERS) -j $(IIP3_JOBS) \
+	  --out $(BUILD)/iip3_levels
 
 pending:
 	@echo "signoff/pending:"

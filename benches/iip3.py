@@ -1,9 +1,10 @@
 """Passband IIP3 from two tones at 10 and 11 MHz, vint held at lock.
 
-The row gates at -30 dBVrms a tone. The fifth-order term of the doublet takes over above about
--40 dBVrms, so IIP3 and the slope of the IM3 product are printed from -40 to -25 dBVrms. With
---convergence the bench runs -30 dBVrms at the step and at half of it instead, a record too long
-for CI that is kept in the design failures.
+The row gates at -30 dBVrms a tone, and CI runs that level alone. The fifth-order term of the
+doublet takes over above about -40 dBVrms, so with IIP3_LEVELS=1 in the environment (make
+iip3-levels) the bench runs -40 to -25 dBVrms in one held session and prints IIP3 at each level,
+the slope of the IM3 product between levels and the worst IIP3. With --convergence it runs
+-30 dBVrms at the step and at half of it instead. Both records are too long for CI.
 """
 
 import math
@@ -42,7 +43,7 @@ def im3_out(level, result):
 
 
 def held_tones(workdir, runs):
-    """One held session with every (name, level, step) record; IIP3 and IM3 of each."""
+    """One lock and one held session with every (name, level, step) record."""
     locked = lockrun.lock(workdir)
     analysis = ["save outp outn"]
     records = {}
@@ -53,31 +54,48 @@ def held_tones(workdir, runs):
     signal = (f"vsig sig tone2 dc 0 sin(0 {peak(first):.6g} {F1:.6g})\n"
               f"vsig2 tone2 0 dc 0 sin(0 {peak(first):.6g} {F2:.6g})")
     lockrun.held(workdir, locked, "\n".join(analysis), signal=signal, tag="held_tones")
-    return {name: lockrun.two_tone(records[name], F1, F2, level, SETTLE, WINDOW)
-            for name, level, _ in runs}
+    results = {name: lockrun.two_tone(records[name], F1, F2, level, SETTLE, WINDOW)
+               for name, level, _ in runs}
+    return locked, results
+
+
+def gated(results):
+    return {"iip3_dbvrms": results[GATED]["iip3_dbvrms"],
+            "im3_low_dbc": results[GATED]["im3_low_dbc"],
+            "im3_high_dbc": results[GATED]["im3_high_dbc"]}
 
 
 def measure(workdir):
-    results = held_tones(workdir, [(name, level, STEP) for name, level in LEVELS.items()])
+    level = LEVELS[GATED]
+    locked, results = held_tones(workdir, [(GATED, level, STEP)])
+    return {**gated(results), "settle_us": locked["settle_us"]}
+
+
+def levels(workdir):
+    locked, results = held_tones(workdir, [(name, level, STEP) for name, level in LEVELS.items()])
     figures = {f"iip3_{name}_dbvrms": result["iip3_dbvrms"] for name, result in results.items()}
     names = list(LEVELS)
     for lower, upper in zip(names, names[1:]):
         rise = im3_out(LEVELS[upper], results[upper]) - im3_out(LEVELS[lower], results[lower])
         figures[f"im3_slope_{lower}_{upper}"] = rise / (LEVELS[upper] - LEVELS[lower])
-    figures["iip3_dbvrms"] = results[GATED]["iip3_dbvrms"]
-    figures["im3_low_dbc"] = results[GATED]["im3_low_dbc"]
-    figures["im3_high_dbc"] = results[GATED]["im3_high_dbc"]
-    return figures
+    figures["iip3_worst_dbvrms"] = min(result["iip3_dbvrms"] for result in results.values())
+    return {**figures, **gated(results), "settle_us": locked["settle_us"]}
 
 
 def convergence(workdir):
     level = LEVELS[GATED]
-    results = held_tones(workdir, [("step", level, STEP), ("half_step", level, STEP / 2)])
+    locked, results = held_tones(workdir, [("step", level, STEP), ("half_step", level, STEP / 2)])
     return {"iip3_step_dbvrms": results["step"]["iip3_dbvrms"],
             "iip3_half_step_dbvrms": results["half_step"]["iip3_dbvrms"],
             "iip3_step_shift_db": abs(results["half_step"]["iip3_dbvrms"]
-                                      - results["step"]["iip3_dbvrms"])}
+                                      - results["step"]["iip3_dbvrms"]),
+            "settle_us": locked["settle_us"]}
 
 
 if __name__ == "__main__":
-    lockrun.main(convergence if "--convergence" in sys.argv[1:] else measure)
+    if "--convergence" in sys.argv[1:]:
+        lockrun.main(convergence)
+    elif os.environ.get("IIP3_LEVELS") == "1":
+        lockrun.main(levels)
+    else:
+        lockrun.main(measure)
