@@ -2,6 +2,10 @@
 
 The trim code is found on transistors: one AC run at the power-on code 8 gives the estimate,
 since cutoff scales with (30 + T), and the estimate and its neighbours are measured.
+
+The linearity codes take each binary bit of dac7 alone (1, 2 and 4, and 8 within the trim code
+56) and both sides of every segment boundary. A mismatch sample run, whose rows read only the
+4, 20 and 40 MHz codes, measures those three.
 """
 
 import os
@@ -12,7 +16,9 @@ import lockrun
 
 F_REF = 2e6
 TRIM_CODE = 56
-LINEARITY_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 126]
+LINEARITY_CODES = [0, 1, 2, 4, 15, 16, 31, 32, 47, 48, TRIM_CODE, 63, 64, 79, 80, 95, 96, 111,
+                   112, 126]
+SAMPLE_CODES = [0, TRIM_CODE, 126]
 ROOM = {"temp": 27, "vdd": 3.3, "vddd": 1.2}
 
 
@@ -47,47 +53,69 @@ def sweep(workdir, locked, runs, conditions, tag):
 
     lockrun.held(workdir, locked, analysis, code=TRIM_CODE, trim=8, signal_ac=True, tag=tag,
                  **conditions)
-    return [lockrun.response(record, at=[80e6]) for record in records]
+    return dict(zip(runs, (lockrun.response(record, at=[80e6]) for record in records)))
 
 
 def error_pct(code, f3db):
     return 100 * (f3db - ideal(code)) / ideal(code)
 
 
+def mismatch_sample():
+    """True when the corner's header draws mismatch, as in a sample run."""
+    header = lockrun.header().lower()
+    return any(line.startswith(".lib") and line.endswith("_mismatch")
+               for line in (raw.strip() for raw in header.splitlines()))
+
+
 def measure(workdir):
     corner = {"temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
               "vddd": float(os.environ["SIGNOFF_VDDD"])}
+    sample = mismatch_sample()
 
     # TRIM AT ROOM CONDITIONS
     room_lock = lockrun.lock(workdir, code=TRIM_CODE, tag="lock_room", **ROOM)
-    (first,) = sweep(workdir, room_lock, [(TRIM_CODE, 8)], ROOM, "room_t8")
-    err_t8 = error_pct(TRIM_CODE, first["f3db"])
-    estimate = round((30 + 8) * ideal(TRIM_CODE) / first["f3db"] - 30)
+    room = sweep(workdir, room_lock, [(TRIM_CODE, 8)], ROOM, "room_t8")
+    err_t8 = error_pct(TRIM_CODE, room[(TRIM_CODE, 8)]["f3db"])
+    estimate = round((30 + 8) * ideal(TRIM_CODE) / room[(TRIM_CODE, 8)]["f3db"] - 30)
     candidates = sorted({min(15, max(0, estimate + step)) for step in (-1, 0, 1)})
-    results = sweep(workdir, room_lock, [(TRIM_CODE, t) for t in candidates], ROOM, "room_search")
-    errors = {t: error_pct(TRIM_CODE, r["f3db"]) for t, r in zip(candidates, results)}
+    search = [(TRIM_CODE, t) for t in candidates if (TRIM_CODE, t) not in room]
+    if search:
+        room.update(sweep(workdir, room_lock, search, ROOM, "room_search"))
+    errors = {t: error_pct(TRIM_CODE, room[(TRIM_CODE, t)]["f3db"]) for t in candidates}
     best = min(errors, key=lambda t: abs(errors[t]))
 
     # CUTOFF OVER CODES AT THE CORNER
+    # At room conditions the corner is the room lock's, so its records stand for the corner.
     if corner == ROOM:
         corner_lock = room_lock
+        by_code = {code: result for (code, trim), result in room.items() if trim == best}
     else:
         corner_lock = lockrun.lock(workdir, code=TRIM_CODE, tag="lock_corner", **corner)
-    codes = [TRIM_CODE] + LINEARITY_CODES
-    results = sweep(workdir, corner_lock, [(c, best) for c in codes], corner, "corner")
-    by_code = dict(zip(codes, results))
-    linearity = max(abs(error_pct(c, by_code[c]["f3db"])) for c in LINEARITY_CODES)
+        by_code = {}
+    codes = SAMPLE_CODES if sample else LINEARITY_CODES
+    runs = [(code, best) for code in codes if code not in by_code]
+    if runs:
+        measured = sweep(workdir, corner_lock, runs, corner, "corner")
+        by_code.update({code: result for (code, _), result in measured.items()})
+
     passband = by_code[TRIM_CODE]
-    return {
+    figures = {
         "err4_pct": error_pct(0, by_code[0]["f3db"]),
         "err20_pct": error_pct(TRIM_CODE, passband["f3db"]),
         "err40_pct": error_pct(126, by_code[126]["f3db"]),
-        "linearity_pct": linearity,
+    }
+    if not sample:
+        figures["linearity_pct"] = max(abs(error_pct(code, by_code[code]["f3db"]))
+                                       for code in LINEARITY_CODES)
+    figures.update({
         "atten80_db": passband["reference_db"] - passband["at"][0],
         "err20_before_trim_pct": err_t8,
         "trim_code": best,
         "fc20_mhz": passband["f3db"] / 1e6,
-    }
+        "settle_us": corner_lock["settle_us"],
+        "settle_room_us": room_lock["settle_us"],
+    })
+    return figures
 
 
 if __name__ == "__main__":
