@@ -1,0 +1,94 @@
+"""Largest npn13G2 Vce of csf_top over the states that set it.
+
+The record starts from the operating point with vint held and the logic lines static at code 126,
+runs the full-scale input, powers down with the VGA still driving and releases again.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.getcwd(), "measure"))
+import lockrun
+
+CODE, TRIM = 126, 8
+VINT = {"tt": 1.03, "slow_cold": 1.30, "fast_hot": 0.70}      # ictl_m near 100 uA
+FULL_PEAK, FULL_FREQ = 0.25, 5e6                              # full-scale input, as in whole
+T_PD, T_RELEASE, T_END = 1.0e-6, 2.0e-6, 3.0e-6              # pd at a zero crossing of the input
+EDGE = 10e-9
+
+
+def netlist():
+    text, _ = lockrun.lock_netlist(CODE, TRIM)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in VINT:
+        raise lockrun.MeasureError(f"no held vint known for corner '{corner}'")
+
+    # The static logic follows the pd pin through kit cells: run is its inverse and the
+    # integrator reset its copy, as the logic sets them in power-down.
+    static = [
+        ("xbuf_run run_v vddd vddd gnd sg13g2_buf_1", "xbuf_run run_v pd vddd gnd sg13g2_inv_1"),
+        ("xbuf_int_rst int_rst_v gnd vddd gnd sg13g2_buf_1",
+         "xbuf_int_rst int_rst_v pd vddd gnd sg13g2_buf_1"),
+    ]
+    for old, new in static:
+        if text.count(old) != 1:
+            raise lockrun.MeasureError(f"vce_peak: no static line '{old}'")
+        text = text.replace(old, new)
+
+    pd = (f"pwl(0 0 {T_PD:.6g} 0 {T_PD + EDGE:.6g} {{vddd}} {T_RELEASE:.6g} {{vddd}} "
+          f"{T_RELEASE + EDGE:.6g} 0)")
+    signal = f"sin(0 {FULL_PEAK} {FULL_FREQ:.6g})"
+    replacements = [
+        (r"^vcc vcc 0 .*$", "vcc vcc 0 dc {vdd}"),
+        (r"^vdd_d vddd 0 .*$", "vdd_d vddd 0 dc {vddd}"),
+        (r"^vpd pd 0 .*$", f"vpd pd 0 {pd}"),
+        (r"^vsig sig 0 0\s*$", f"vsig sig 0 {signal}"),
+        (r"(\+ trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top)",
+         rf"\1 logic_static=1 code={CODE} trim={TRIM}"),
+    ]
+    for pattern, line in replacements:
+        text, count = re.subn(pattern, lambda match: match.expand(line), text, flags=re.M)
+        if count != 1:
+            raise lockrun.MeasureError(f"vce_peak: no line for {pattern}")
+    return text + f"vhold vint 0 dc {VINT[corner]}\n"
+
+
+def probes(workdir, files):
+    control = os.path.join(workdir, "vce_control.sp")
+    save = os.path.join(workdir, "vce_save.sp")
+    command = [sys.executable, os.path.join(lockrun.ROOT, "measure", "vce_probes.py"),
+               "--top", "xdut", "--control", control, "--save", save] + files
+    proc = subprocess.run(command, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise lockrun.MeasureError("vce probe writer failed: " + proc.stderr.strip())
+    return open(save).read(), open(control).read()
+
+
+def measure(workdir):
+    base = "csf_top power-down from operation\n" + lockrun.header() + lockrun.cells() + netlist()
+    base_path = os.path.join(workdir, "vce_peak_base.sp")
+    with open(base_path, "w") as handle:
+        handle.write(base + ".end\n")
+    save, vce = probes(workdir, [base_path, os.environ["SIGNOFF_NETLIST"]])
+
+    control = "\n".join([
+        save,
+        ".option method=gear reltol=1e-4",
+        lockrun.HELD_GMIN.rstrip(),
+        ".control",
+        lockrun.NO_TRANSIENT_OP.rstrip(),
+        f"tran 2n {T_END:.6g} 0 2n",
+        lockrun.guard("time").rstrip(),
+        vce,
+        ".endc",
+        ".end",
+    ])
+    values = lockrun.run(base + control + "\n", "vce_peak", workdir)
+    (vce_max,) = lockrun.need(values, "vce_max_v")
+    return {"vce_max_v": vce_max}
+
+
+if __name__ == "__main__":
+    lockrun.main(measure)
