@@ -11,8 +11,8 @@ xma1 vcc p sa gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u    
 xma2 g vcm sa gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmb1 vcc n sb gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmb2 g vcm sb gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmca sa cg ta gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; the pair's density at the full tail, keeps an idle tail under 1.3 V
-xmcb sb cg tb gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmca sa vcm ta gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; the pair's density at the full tail, keeps an idle tail under 1.3 V
+xmcb sb vcm tb gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xqta ta vtune ea gnd npn13G2 Nx=1 selft=0      ; one tail unit a pair, so the pairs balance at every code
 xqtb tb vtune eb gnd npn13G2 Nx=1 selft=0      ; and the loop bandwidth tracks the cells' own
 xrea ea gnd gnd rsil w=1u l=200u
@@ -53,12 +53,9 @@ xmhn n pdb mid gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * TAIL HOLD
 * In the supply ramp vcm stays under a threshold up to about 2.5 V of vcc, nothing holds ta, and the
 * channel charge of xmka pumps it to 1.7 V, so ta and tb are switched to hold in power-down. hold
-* sits near 1.0 V whatever vcc is, below vcm less a threshold, so the cascode gates are switched from
-* vcm to gnd in power-down to keep the pairs from drawing through the hold. vcm also lags pd by a
-* microsecond. The gm_cell tails of this node are held there too, from idle, which also covers the
-* gap between release and the control current.
-xmcgp cg pdb vcm vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; cascode gates at vcm in operation
-xmcgn cg pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sits near 1.0 V whatever vcc is. At 3.6 V and 85 C that is a threshold below vcm, so the pairs
+* draw a few uA through the hold. The gm_cell tails of this node are held there too, from idle,
+* which also covers the gap between release and the control current.
 xmta ta pdb hold gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtb tb pdb hold gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqh1 hold hold hm gnd npn13G2 Nx=8 selft=0     ; two Vbe clamp, sinks the cells' current while the nodes overshoot at power-down
@@ -69,5 +66,4 @@ cwp p gnd {4f+3f*cells}                        ; node bus to each cell
 cwn n gnd {4f+3f*cells}
 cwg g gnd 5f
 cwgd gd gnd 5f
-cwcg cg gnd 3f
 .ends node_load

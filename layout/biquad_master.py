@@ -417,7 +417,7 @@ def gm_cell_row(prefix):
 def node_load_row(prefix):
     names = ["xccp", "xrea", "tap", "xqta", "xmca", "xma1", "xma2", "tap", "xmlp", "xmd", "xmgd", "xmgoff", "xmln",
              "tap", "xmb2", "xmb1", "xmcb", "xqtb", "tap", "xreb", "xccn", "tap", "xmhp", "xmhn", "xmta", "xmtb",
-             "xmhb", "xmhr", "tap", "xmcgn", "xmni", "tap", "xmpi", "xmcgp", "xmgup", "tap", "xqh1", "xqh2",
+             "xmhb", "xmhr", "tap", "xmni", "tap", "xmpi", "xmgup", "tap", "xqh1", "xqh2",
              "xrh1", "xrh2", "xcgd", ["xmka", "xmkb", "xmsp", "xmsn"]]
     return [n if n == "tap" else [prefix + m for m in n] if isinstance(n, list) else prefix + n for n in names]
 
