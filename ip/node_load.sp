@@ -42,7 +42,7 @@ xmgd gd gd vcc vcc sg13_hv_pmos w=48u l=0.6u ng=8 as=5.2p ad=5.2p ps=64u pd=64u 
 * the load current overshot the summed nodes by 0.5 V into the next cells' bases and tails. gd is
 * kept at vcc in operation on its own capacitor, which lifts g above the loads' threshold at once.
 xmgup gd pdb vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcgd vcc gd cap_cmim w=26u l=26u               ; 1 pF against the load gate's 0.6 pF
+xcgd vcc gd cap_cmim w=26u l=26u               ; 1 pF, about twice the load gate's own
 xrh1 vcc mid gnd rhigh w=0.5u l=31u            ; 84 kohm, mid at a quarter of vcc plus 0.76 V
 xrh2 mid hb gnd rhigh w=0.5u l=10u             ; 27 kohm, 18 to 23 uA only while idle is high
 xmhb hb idle hold gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on from idle, wide because its source sits at hold
@@ -53,8 +53,8 @@ xmhn n pdb mid gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * TAIL HOLD
 * In the supply ramp vcm stays under a threshold up to about 2.5 V of vcc, nothing holds ta, and the
 * channel charge of xmka pumps it to 1.7 V, so ta and tb are switched to hold in power-down. hold
-* sits near 1.0 V whatever vcc is. At 3.6 V and 85 C that is a threshold below vcm, so the pairs
-* draw a few uA through the hold. The gm_cell tails of this node are held there too, from idle,
+* sits near 1.0 V whatever vcc is. vcm falls to vcc/2 in power-down, so at 3.6 V the cascodes can
+* pass a small current from the pairs into the hold. The gm_cell tails of this node are held there too, from idle,
 * which also covers the gap between release and the control current.
 xmta ta pdb hold gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtb tb pdb hold gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
