@@ -43,8 +43,8 @@ xmtn1 en ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xmtn2 en ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LOWER PAIR CLAMPS
-* A pair takes over its tail once its base falls 0.2 V or more below the normal level, which
-* holds the lower pair Vce near 1.2 V while sp and sn are still low after release.
+* A pair takes over its tail once its base falls about 0.5 V below the normal level, which
+* holds the lower pair Vce near 1.25 V while sp and sn are still low after release.
 xqcp cpa clamp ep gnd npn13G2 Nx=2 selft=0      ; same as xq1, its Vbe 0.2 V or more short of xq1's in operation
 xqcn cna clamp en gnd npn13G2 Nx=2 selft=0
 
@@ -72,7 +72,7 @@ xq6 qp lsn cna gnd npn13G2 Nx=1 selft=0
 * QUAD CASCODES
 * cgate is the replica's Vbe plus Vgs above the quad emitters, or vcc where that is higher, so the
 * quad Vce follows the LO through the vcm dip and the LO start-up after release.
-xmcp ioutp cgate qp gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; quad Vce 0.32 V at slow_cold, 0.62 V at fast_hot
+xmcp ioutp cgate qp gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; quad Vce 0.61 V at slow_cold, 0.63 V at fast_hot
 xmcn ioutn cgate qn gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * QUAD REPLICA
