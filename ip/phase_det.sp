@@ -54,7 +54,7 @@ xqcn cna clamp en gnd npn13G2 Nx=2 selft=0
 * sink keeps the drop within 0.22 to 0.28 V over the corners. The capacitor passes the LO edges
 * past the resistor, so the switching instant does not move. Its series resistor damps the edge;
 * without it the fast_hot transient stopped with a timestep too small at the first LO edge.
-xrsp lop lsp gnd rhigh w=0.5u l=128u            ; about 0.45 Mohm
+xrsp lop lsp gnd rhigh w=0.5u l=128u            ; about 0.4 Mohm
 xrsn lon lsn gnd rhigh w=0.5u l=128u
 xrcp lop csp gnd rppd w=1u l=20u                ; about 5 kohm
 xrcn lon csn gnd rppd w=1u l=20u
