@@ -45,7 +45,7 @@ xmtn2 en ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * LOWER PAIR CLAMPS
 * A pair takes over its tail once its base falls about 0.5 V below the normal level, which
 * holds the lower pair Vce near 1.25 V while sp and sn are still low after release.
-xqcp cpa clamp ep gnd npn13G2 Nx=2 selft=0      ; same as xq1, its Vbe 0.2 V or more short of xq1's in operation
+xqcp cpa clamp ep gnd npn13G2 Nx=2 selft=0      ; same as xq1, its Vbe about 0.5 V short of xq1's in operation
 xqcn cna clamp en gnd npn13G2 Nx=2 selft=0
 
 * LO LEVEL SHIFT
