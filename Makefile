@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels pending clean
+.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels lock-ref-step pending clean
 
 all: rtl measure layout
 
@@ -57,6 +57,13 @@ iip3-levels: IIP3_JOBS ?= 3
 iip3-levels: all
 	IIP3_LEVELS=1 signoff sim signoff/csf.toml iip3 --corner $(IIP3_CORNERS) -j $(IIP3_JOBS) \
 	  --out $(BUILD)/iip3_levels
+
+# the lock bench with its 2% reference step of 60 periods, a recorded run outside CI
+lock-ref-step: REF_CORNERS ?= tt,slow_cold,fast_hot
+lock-ref-step: REF_JOBS ?= 3
+lock-ref-step: all
+	LOCK_REF_STEP=1 signoff sim signoff/csf.toml lock --corner $(REF_CORNERS) -j $(REF_JOBS) \
+	  --out $(BUILD)/lock_ref_step
 
 pending:
 	@echo "signoff/pending:"

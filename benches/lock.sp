@@ -31,6 +31,7 @@ xdut inp inn outp outn vcm clk_ref code6 code5 code4 code3 code2 code1 code0
 .option method=gear reltol=1e-4
 .control
 save i(v.xdut.vprobe_m) v(vint) v(xdut.lpp) v(xdut.lpn) v(vddd)
+save v(xdut.xpd.qp) v(xdut.xpd.qn) v(xdut.xpd.cpa) v(xdut.xpd.cna)
 let release = 3u
 let period8 = 4u
 
@@ -102,6 +103,18 @@ echo "ictl_m_ua = $&ictl_m_ua"
 echo "vint_v = $&vint_final"
 echo "t_lock_us = $&t_lock_us"
 
+* QUAD HEADROOM AT LOCK, smallest Vce of the four quad npn13G2 over the last eight periods
+let quad_a = v(xdut.xpd.qp) - v(xdut.xpd.cpa)
+let quad_b = v(xdut.xpd.qn) - v(xdut.xpd.cpa)
+let quad_c = v(xdut.xpd.qn) - v(xdut.xpd.cna)
+let quad_d = v(xdut.xpd.qp) - v(xdut.xpd.cna)
+let quad_ab = 0.5*(quad_a + quad_b - abs(quad_a - quad_b))
+let quad_cd = 0.5*(quad_c + quad_d - abs(quad_c - quad_d))
+let quad_vce = 0.5*(quad_ab + quad_cd - abs(quad_ab - quad_cd))
+let quad_vce_min = -1
+meas tran quad_vce_min min quad_vce from=$&tb to=$&t_hold
+echo "quad_vce_min_v = $&quad_vce_min"
+
 * MASTER AMPLITUDE AT LOCK
 let lp_diff = v(xdut.lpp)-v(xdut.lpn)
 let lp_peak = -1
@@ -109,15 +122,51 @@ meas tran lp_peak max lp_diff from=$&tb to=$&t_hold
 let lp_peak_mv = lp_peak*1e3
 echo "master_lp_peak_mv = $&lp_peak_mv"
 
+* FULL-SCALE CODE STEP, 0 to 127 once locked
+let vlogic = v(vddd)[length(time)-1]
+alter vc6 = $&vlogic
+alter vc5 = $&vlogic
+alter vc4 = $&vlogic
+alter vc3 = $&vlogic
+alter vc2 = $&vlogic
+alter vc1 = $&vlogic
+alter vc0 = $&vlogic
+let tstep = t_hold
+let tend = t_hold + 3*period8
+delete all
+stop when time > $&tend
+resume
+let t_end = time[length(time)-1]
+if t_end lt tend - 1n
+  echo "code step record stopped early"
+  quit 1
+end
+let dev_max = -1
+let dev_min = -1
+meas tran dev_max max i(v.xdut.vprobe_m) from=$&tstep to=$&tend
+meas tran dev_min min i(v.xdut.vprobe_m) from=$&tstep to=$&tend
+let step_up = abs(dev_max - final)
+let step_dn = abs(final - dev_min)
+let code_step_pct = 100*step_up/abs(final)
+if step_dn gt step_up
+  let code_step_pct = 100*step_dn/abs(final)
+end
+echo "code_step_pct = $&code_step_pct"
+let t_code_end = tend
+
 * REFERENCE STEP, 2% up once locked
 * The clock source is altered 0.1 us into a low half period, and its next rising edge stays where
 * it was, so only the frequency steps. ictl_m is averaged over each reference period, since its
 * ripple is a sixth of the step. The response is monotonic and reaches only 87% of its final
 * value in 24 periods at slow_cold, so the record runs 60 periods and takes the last eight as
 * the final value.
-let vlogic = v(vddd)[length(time)-1]
-let t_ref = t_hold + 0.25u
-let t_alter = t_hold + 0.1u
+* It runs outside CI (make lock-ref-step), since it gates no row and is the longest record.
+let final_pre = -1
+let t_pre = t_code_end - period8
+meas tran final_pre avg i(v.xdut.vprobe_m) from=$&t_pre to=$&t_code_end
+let final = final_pre
+let t_ref = t_code_end + 0.25u
+let t_alter = t_code_end + 0.1u
 delete all
 stop when time > $&t_alter
 resume
@@ -165,36 +214,5 @@ echo "ref_step_pct = $&ref_step_pct"
 echo "ref_step_overshoot_pct = $&ref_step_overshoot_pct"
 echo "ref_step_settle_us = $&ref_step_settle_us"
 
-* FULL-SCALE CODE STEP, 0 to 127 once locked again
-let final = final_ref
-let t_hold = t_ref_end
-alter vc6 = $&vlogic
-alter vc5 = $&vlogic
-alter vc4 = $&vlogic
-alter vc3 = $&vlogic
-alter vc2 = $&vlogic
-alter vc1 = $&vlogic
-alter vc0 = $&vlogic
-let tstep = t_hold
-let tend = t_hold + 3*period8
-delete all
-stop when time > $&tend
-resume
-let t_end = time[length(time)-1]
-if t_end lt tend - 1n
-  echo "code step record stopped early"
-  quit 1
-end
-let dev_max = -1
-let dev_min = -1
-meas tran dev_max max i(v.xdut.vprobe_m) from=$&tstep to=$&tend
-meas tran dev_min min i(v.xdut.vprobe_m) from=$&tstep to=$&tend
-let step_up = abs(dev_max - final)
-let step_dn = abs(final - dev_min)
-let code_step_pct = 100*step_up/abs(final)
-if step_dn gt step_up
-  let code_step_pct = 100*step_dn/abs(final)
-end
-echo "code_step_pct = $&code_step_pct"
 .endc
 .end
