@@ -275,3 +275,50 @@ circuit; 28 and 29 were found while mending them.
        it up; the master_core row allows 2% for it. A plate estimate in cap_unit would let master
        and slave schematics carry the same capacitance.
      - signoff/master_core.toml, master_f0 at three corners on the extracted layout
+   * - 35
+     - Lock acquisition depended on where the integrator's reset landed: 16.6% below lock at
+       slow_cold, where the detector gives about half its linear current, 22.4% above at
+       fast_hot, and slow_cold sample 1 took 52.5 us.
+     - blocker
+     - loop_int has 4 pF fixed and 8 pF switched integrating capacitance. For 30 reference
+       periods after release (acq) the switched part hangs on a follower of sum and 330 kohm
+       joins the ripple resistor, so the loop runs three times faster and returns without a
+       step. int_rst ends after 5 periods. Hand lock sessions read 6.2, 10.9 and 11.2 us
+       (nominal) and 17.5 us for slow_cold sample 1.
+     - lock.settle_us at every corner; psrr.settle_us over six samples a corner (project row
+       psrr_settle); the 15 us aim is listed in signoff/pending
+   * - 36
+     - ready rises on a count of 64 periods, and the logic's reset has no vcc-present term.
+     - major
+     - Not built yet, listed in signoff/pending.
+     - none yet
+   * - 37
+     - loop_int's conveyor mirror was one 8u/4u NMOS a side, 24 to 60 nA of systematic offset
+       and about 75 to 100 nA sigma, against 34 to 48 nA a percent of f0.
+     - major
+     - Twice the gate area and 0.3 V of rppd degeneration. Sample 1 at slow_cold moved its lock
+       point by 1.7% with it.
+     - psrr.master_err_pct per sample; the cutoff rows over samples at the extreme corners are
+       not run yet
+   * - 38
+     - The phase detector's quad sat at 0.27 V Vce at slow_cold (0.19 V with vcm 3 sigma high).
+     - major
+     - The quad and replica bases sit 0.23 to 0.28 V below the LO, across rhigh into a PTAT
+       quarter-unit sink bypassed by 0.5 pF and 5 kohm. The quad reads 0.570 and 0.592 V in the
+       lock bench at slow_cold and fast_hot, 0.494 V with vcm 80 mV high, gain within 0.2%.
+     - lock.quad_vce_min_v at every corner; benches/phase_det.sp
+   * - 39
+     - Powered down from code 126 with the full-scale input, a gm_cell tail reached 1.480 V at
+       ff, 85 C, 3.0 V and 1.455 V at ss, -20 C, 3.6 V, since the hold followed vcc and the load
+       gate lagged the tails.
+     - major
+     - The load gate is lifted at pd from a precharged 1 pF, and the hold is a zero-tc NMOS
+       diode near 1.0 V. whole at ff, 85 C, 3.0 V reads 1.261 V. whole at ss, -20 C, 3.6 V is
+       not rerun.
+     - vce_peak.vce_max_v at every corner at 3.0 and 3.6 V (project row npn_vce_supply_ends)
+   * - 40
+     - The cutoff linearity figure took codes whose four binary bits were zero except at 126.
+     - minor
+     - Linearity over 20 codes: 1, 2 and 4 alone, 56 against 48, and both sides of every segment
+       boundary. At tt the worst is still code 126 (-1.55%).
+     - trim.linearity_pct at every corner

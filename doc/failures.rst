@@ -645,3 +645,36 @@ master_f0 bench: no operating point
   Fix: the LO is held at vcm, which moves the tt peak by under 0.01%, and the deck uses KLU with a
   1 Gohm shunt on every node. That shunt moves the schematic peak by 0.01 to 0.02% at the three
   corners (hand runs with and without it), and the extracted run takes seconds.
+
+Tuning loop acquisition
+-----------------------
+
+Acquisition mode four times faster
+  Cause: with 3 of 12 pF left in the integrator the crossover reached about 170 kHz at
+  fast_hot, near the master's envelope pole, and the lock rang by 30% (hand lock session).
+  Fix: three times faster, 4 pF fixed and 8 pF switched. fast_hot settles at 11.2 us.
+
+Ripple resistor shorted in acquisition
+  Cause: the 4 MHz ripple reached vint in full, and the loop locked about 0.6% away from its
+  locked-mode point, so switching back kicked ictl_m past the 1% band at fast_hot.
+  Fix: 330 kohm in parallel instead of a short, a pole near 1.6 MHz.
+
+Ripple resistor left alone in acquisition
+  Cause: vint reached the reset level through 1 Mohm only, and slow_cold sample 1 started 51%
+  below lock.
+  Fix: the 330 kohm path is on during the reset too.
+
+Tail hold overrun at power-down from full scale
+  Cause: at ff, 85 C, 3.0 V the gm_cell tails stop within 2 ns of pd while the load gate rose
+  only through its diode, so the summed nodes rose 0.5 V and drove the next cells' tails into a
+  hold that followed vcc, up to 1.480 V.
+  Fix: the load gate is lifted at once from a precharged 1 pF, and the hold is a zero-tc NMOS
+  diode near 1.0 V. A power-down switch on the common-mode cascode gates, tried first, stopped
+  the extracted master's operating point at fast_hot and was removed.
+
+phase_det: quad near saturation at slow_cold
+  Cause: the quad emitters follow the LO at vcm less one Vbe, and the cascode gate cannot rise
+  above vcc. The quad sat at 0.27 V Vce.
+  Fix: the quad bases sit a resistor drop below the LO. A first try with a full 2.5 uA sink
+  pulled ref_driver's LO common mode down by 65 mV, and a capacitor alone across the resistor
+  stopped the fast_hot transient at the first LO edge; 5 kohm in series got through.
