@@ -34,6 +34,13 @@ operating points of csf_top converge since vcm comes straight from bias_gen's re
 rather than through an OTA follower (Design failures). The crossings of every block's short
 bench are in the Crossings note, and the power-down operating point in the Headroom ledger.
 
+The tuning loop acquires in a fast mode: for 30 reference periods after release the logic's acq
+line takes two thirds of the integrating capacitance out of the loop and shortens the ripple
+pole, so the loop runs three times faster, then puts it back without a step. Hand lock sessions
+on the schematic read 6.2, 10.9 and 11.2 us from release at tt, slow_cold and fast_hot, and
+17.5 us for the slowest slow_cold psrr sample, against the 15 us aim and the 30 us limit. The
+table below predates this change and is to be refreshed from its CI run.
+
 ## Results
 
 Every figure below comes from the schematic, except master_f0, which comes from the extracted
@@ -54,7 +61,7 @@ commit f104b25 with an empty HOME; tt, slow_cold and fast_hot in that order.
 | trim.linearity_pct | 1.55, 0.81, 1.21% | at most 6 | CI run |
 | trim.atten80_db | 60.1, 58.9, 60.3 dB | at least 50, stretch | CI run |
 | noise.vn_1m_nv | 32.70, 27.33, 39.75 nV/rtHz | at most 45 | CI run |
-| iip3.iip3_dbvrms, -30 dBVrms a tone | +5.12, +2.36, +3.10 dBVrms | at least -10 | CI run |
+| iip3.iip3_dbvrms, -30 dBVrms a tone (other levels by `make iip3-levels`: worst -2.19, -6.68, +0.62 dBVrms) | +5.12, +2.36, +3.10 dBVrms | at least -10 | CI run |
 | psrr.psrr_1m_db, six samples a corner | 57.1 to 71.7, 57.8 to 71.1 (sample 1 did not lock), 56.3 to 72.0 dB | at least 40 | CI run |
 | dac.step_min_lsb, worst of 10 samples | 0.889 LSB worst over three corners | at least 0.5 | CI run |
 | startup.start_us | 0.39, 0.42, 0.38 us | at most 5 | CI run |
