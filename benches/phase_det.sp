@@ -1,14 +1,10 @@
 phase_det DC output current against the phase of its inputs, and its largest Vce
 
 * SUPPLY AND BIAS
-* bias_gen gives vcm and the detector's bias (ib2) as in the macro. dvcm moves vcm for the
-* mismatch cases, and vdet carries the detector's own supply current.
-.param dvcm=0
+* bias_gen gives vcm and the detector's bias (ib2) as in the macro.
 vcc vcc 0 {vdd}
 vpdn pdn 0 {vdd}
-xbias pdn ibleed ib1 ib2 ib3 vcmb vcc 0 bias_gen
-vdvcm vcm vcmb {dvcm}
-vdet vccd vcc 0
+xbias pdn ibleed ib1 ib2 ib3 vcm vcc 0 bias_gen
 xqbl ibleed ibleed 0 0 npn13G2 Nx=1 selft=0
 xqb1 ib1 ib1 0 0 npn13G2 Nx=1 selft=0
 xqb3 ib3 ib3 0 0 npn13G2 Nx=1 selft=0
@@ -25,14 +21,14 @@ blon lon 0 v=v(vcm)-0.15*v(lo)
 bsp sp 0 v=v(vcm)+0.5*{peak}*sin(6.283185307*{fref}*time+{phase}*3.141592654/180)
 bsn sn 0 v=v(vcm)-0.5*{peak}*sin(6.283185307*{fref}*time+{phase}*3.141592654/180)
 
-* OUTPUTS at the conveyor's input level
-vop ioutp 0 {vdd-0.45}
-von ioutn 0 {vdd-0.45}
+* OUTPUTS at the integrator's input level
+vop ioutp 0 {vdd-1}
+von ioutn 0 {vdd-1}
 
-xdut lop lon sp sn ioutp ioutn vcm vccd 0 ib2 pdn phase_det
+xdut lop lon sp sn ioutp ioutn vcm vcc 0 ib2 pdn phase_det
 
 .option method=gear reltol=1e-4
-.save i(vop) i(von) i(vdet) v(vcm)
+.save i(vop) i(von) v(vcm)
 .save v(xdut.fc) v(xdut.fp) v(xdut.fn) v(xdut.cpa) v(xdut.cna) v(xdut.ep) v(xdut.en)
 .save v(xdut.qp) v(xdut.qn) v(xdut.rc) v(xdut.rd) v(xdut.re)
 
@@ -45,7 +41,6 @@ set labels = ( 0 m100 m90 m80 )
 set collectors = ( fc fc cpa cna qp qn qn qp rc rd )
 set emitters = ( fp fn ep en cpa cpa cna cna re re )
 set vce_max = 0
-set quad_min = 10
 let k = 1
 while k le 4
   set label = $labels[$&k]
@@ -59,15 +54,6 @@ while k le 4
   let iavg_ua = iavg*1e6
   set iout_{$label} = "$&iavg_ua"
 
-  * STANDING CURRENT, drawn from vcc and sunk at each output
-  meas tran idet avg i(vdet) from=2u to=4u > /dev/null
-  meas tran iop avg i(vop) from=2u to=4u > /dev/null
-  meas tran ion avg i(von) from=2u to=4u > /dev/null
-  let idet_ua = -idet*1e6
-  let iout_dc_ua = -(iop + ion)*0.5e6
-  set idet_{$label} = "$&idet_ua"
-  set idc_{$label} = "$&iout_dc_ua"
-
   * LARGEST VCE of every npn13G2 in the cell
   let j = 1
   while j le 10
@@ -76,19 +62,6 @@ while k le 4
     let vce = vecmax(v(xdut.{$c}) - v(xdut.{$e}))
     if vce > $vce_max
       set vce_max = "$&vce"
-    end
-    let j = j + 1
-  end
-
-  * SMALLEST QUAD VCE, over the last four periods
-  let j = 5
-  while j le 8
-    set c = $collectors[$&j]
-    set e = $emitters[$&j]
-    let vq = v(xdut.{$c}) - v(xdut.{$e})
-    meas tran vce_low min vq from=2u to=4u > /dev/null
-    if vce_low < $quad_min
-      set quad_min = "$&vce_low"
     end
     let j = j + 1
   end
@@ -103,9 +76,6 @@ echo inull_ua = $iout_m90
 echo gain_ua_rad = $&gain_ua_rad
 echo null_deg = $&null_deg
 echo vce_max_v = $vce_max
-echo quad_vce_min_v = $quad_min
-echo supply_ua = $idet_m90
-echo iout_dc_ua = $idc_m90
 .endc
 
 .end

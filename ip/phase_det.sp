@@ -43,41 +43,26 @@ xmtn1 en ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xmtn2 en ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LOWER PAIR CLAMPS
-* A pair takes over its tail once its base falls about 0.5 V below the normal level, which
-* holds the lower pair Vce near 1.25 V while sp and sn are still low after release.
-xqcp cpa clamp ep gnd npn13G2 Nx=2 selft=0      ; same as xq1, its Vbe about 0.5 V short of xq1's in operation
+* A pair takes over its tail once its base falls 0.2 V or more below the normal level, which
+* holds the lower pair Vce near 1.2 V while sp and sn are still low after release.
+xqcp cpa clamp ep gnd npn13G2 Nx=2 selft=0      ; same as xq1, its Vbe 0.2 V or more short of xq1's in operation
 xqcn cna clamp en gnd npn13G2 Nx=2 selft=0
 
-* LO LEVEL SHIFT
-* The quad's bases sit a resistor drop below the LO, so the quad takes about 0.25 V of the lower
-* pair's Vce and no longer needs a cascode gate above vcc at slow_cold. rhigh against the PTAT
-* sink keeps the drop within 0.22 to 0.28 V over the corners. The capacitor passes the LO edges
-* past the resistor, so the switching instant does not move. Its series resistor damps the edge;
-* without it the fast_hot transient stopped with a timestep too small at the first LO edge.
-xrsp lop lsp gnd rhigh w=0.5u l=128u            ; about 0.4 Mohm
-xrsn lon lsn gnd rhigh w=0.5u l=128u
-xrcp lop csp gnd rppd w=1u l=20u                ; about 5 kohm
-xrcn lon csn gnd rppd w=1u l=20u
-xccp csp lsp cap_cmim w=18.3u l=18.3u           ; 0.5 pF, ten times the bases on lsp
-xccn csn lsn cap_cmim w=18.3u l=18.3u
-xmsp lsp ibias gnd gnd sg13_hv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; a quarter unit, so ref_driver's LO moves by 20 mV at most
-xmsn lsn ibias gnd gnd sg13_hv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* SWITCHING QUAD, on the shifted LO
-xq3 qp lsp cpa gnd npn13G2 Nx=1 selft=0         ; unit emitters, hard switched by 300 mV of LO
-xq4 qn lsn cpa gnd npn13G2 Nx=1 selft=0
-xq5 qn lsp cna gnd npn13G2 Nx=1 selft=0
-xq6 qp lsn cna gnd npn13G2 Nx=1 selft=0
+* SWITCHING QUAD, LO at vcm
+xq3 qp lop cpa gnd npn13G2 Nx=1 selft=0         ; unit emitters, hard switched by 300 mV of LO
+xq4 qn lon cpa gnd npn13G2 Nx=1 selft=0
+xq5 qn lop cna gnd npn13G2 Nx=1 selft=0
+xq6 qp lon cna gnd npn13G2 Nx=1 selft=0
 
 * QUAD CASCODES
 * cgate is the replica's Vbe plus Vgs above the quad emitters, or vcc where that is higher, so the
 * quad Vce follows the LO through the vcm dip and the LO start-up after release.
-xmcp ioutp cgate qp gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; quad Vce 0.61 V at slow_cold, 0.63 V at fast_hot
+xmcp ioutp cgate qp gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; quad Vce 0.32 V at slow_cold, 0.62 V at fast_hot
 xmcn ioutn cgate qn gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * QUAD REPLICA
-xqrp rc lsp re gnd npn13G2 Nx=1 selft=0         ; max of lsp and lsn less one Vbe, as at cpa and cna
-xqrn rc lsn re gnd npn13G2 Nx=1 selft=0
+xqrp rc lop re gnd npn13G2 Nx=1 selft=0         ; max of lop and lon less one Vbe, as at cpa and cna
+xqrn rc lon re gnd npn13G2 Nx=1 selft=0
 xmrc vcc cgate rc gnd sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; half of xmcp at half its current
 xqrd rd rd re gnd npn13G2 Nx=1 selft=0          ; unit diode, sets the quad Vce near one Vbe
 xmrd cgate cgate rd gnd sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; half of xmcp at half its current
@@ -118,8 +103,6 @@ cwep ep gnd 5f
 cwen en gnd 5f
 cwqp qp gnd 5f
 cwqn qn gnd 5f
-cwsp lsp gnd 5f
-cwsn lsn gnd 5f
 cwre re gnd 5f
 cwcl clamp gnd 5f
 cwop ioutp gnd 20f                              ; route to loop_int
