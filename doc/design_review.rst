@@ -301,12 +301,13 @@ circuit; 28 and 29 were found while mending them.
      - psrr.master_err_pct per sample; the cutoff rows over samples at the extreme corners are
        not run yet
    * - 38
-     - The phase detector's quad sat at 0.27 V Vce at slow_cold (0.19 V with vcm 3 sigma high).
+     - The phase detector's quad sits at 0.27 V Vce at slow_cold (0.19 V with vcm 3 sigma high).
      - major
-     - The quad and replica bases sit 0.23 to 0.28 V below the LO, across rhigh into a PTAT
-       quarter-unit sink bypassed by 0.5 pF and 5 kohm. The quad reads 0.570 and 0.592 V in the
-       lock bench at slow_cold and fast_hot, 0.494 V with vcm 80 mV high, gain within 0.2%.
-     - lock.quad_vce_min_v at every corner; benches/phase_det.sp
+     - Not fixed. Quad bases a resistor drop below the LO (rhigh into a PTAT sink, bypassed by
+       0.5 pF and 5 kohm) raised the quad to 0.570 V in the lock bench at slow_cold with the gain
+       unchanged, but the operating points of the held sessions and of master_core's f0 deck
+       then failed at slow_cold (clean-clone CI run), so the change was taken back.
+     - lock.quad_vce_min_v printed at every corner; listed in signoff/pending
    * - 39
      - Powered down from code 126 with the full-scale input, a gm_cell tail reached 1.480 V at
        ff, 85 C, 3.0 V and 1.455 V at ss, -20 C, 3.6 V, since the hold followed vcc and the load

@@ -674,7 +674,10 @@ Tail hold overrun at power-down from full scale
 
 phase_det: quad near saturation at slow_cold
   Cause: the quad emitters follow the LO at vcm less one Vbe, and the cascode gate cannot rise
-  above vcc. The quad sat at 0.27 V Vce.
-  Fix: the quad bases sit a resistor drop below the LO. A first try with a full 2.5 uA sink
-  pulled ref_driver's LO common mode down by 65 mV, and a capacitor alone across the resistor
-  stopped the fast_hot transient at the first LO edge; 5 kohm in series got through.
+  above vcc. The quad sits at 0.27 V Vce.
+  First attempt: the quad bases a resistor drop below the LO. A full 2.5 uA sink pulled
+  ref_driver's LO common mode down by 65 mV, and a capacitor alone across the resistor stopped
+  the fast_hot transient at the first LO edge; with a quarter-unit sink and 5 kohm in series the
+  lock bench read 0.570 V at slow_cold. The operating points of every held session and of
+  master_core's f0 deck (which loads the master with phase_det) then failed at slow_cold in a
+  clean-clone CI run, so the change was taken back. The quad stays open.

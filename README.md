@@ -40,7 +40,7 @@ pole, so the loop runs three times faster, then puts it back without a step. Han
 on the schematic read 6.2, 10.9 and 11.2 us from release at tt, slow_cold and fast_hot, and
 17.5 us for the slowest slow_cold psrr sample, against the 15 us aim and the 30 us limit. The
 lock bench (signoff sim of lock at three corners, schematic) reads settle 6.21, 11.16 and 11.40
-us, code_step_pct 0.10, 0.33 and 0.37%, and a smallest quad Vce of 0.657, 0.570 and 0.592 V, in
+us, code_step_pct 0.10, 0.33 and 0.37%, with the phase detector's quad bases shifted below the LO (since taken back, Design failures), in
 60 minutes of CPU for the three records against about 141 before. The table below predates these
 changes and is to be refreshed from a CI run.
 
