@@ -25,12 +25,11 @@ def netlist():
     if corner not in VINT:
         raise lockrun.MeasureError(f"no held vint known for corner '{corner}'")
 
-    # The static logic follows the pd pin through kit cells: run is its inverse, and the
-    # integrator reset and the acquisition line are its copies, as the logic sets them in power-down.
+    # The static logic follows the pd pin through kit cells: run is its inverse and the
+    # acquisition line its copy, as the logic sets them in power-down. The integrator stays in
+    # reset, since vint is held.
     static = [
         ("xbuf_run run_v vddd vddd gnd sg13g2_buf_1", "xbuf_run run_v pd vddd gnd sg13g2_inv_1"),
-        ("xbuf_int_rst int_rst_v gnd vddd gnd sg13g2_buf_1",
-         "xbuf_int_rst int_rst_v pd vddd gnd sg13g2_buf_1"),
         ("xbuf_acq acq_v gnd vddd gnd sg13g2_buf_1", "xbuf_acq acq_v pd vddd gnd sg13g2_buf_1"),
     ]
     for old, new in static:

@@ -46,9 +46,10 @@ xbuf_ready ready ready_a vddd gnd sg13g2_buf_1
 
 * STATIC LINES
 * For operating-point sessions the buffers are tied to the rails by the code and trim parameters,
-* with the macro operating and the integrator released.
+* with the macro operating and the integrator held in reset. vint is held by the bench there, and
+* an open integrator left its summing node without a DC level, which stopped Newton at slow_cold.
 xbuf_run run_v vddd vddd gnd sg13g2_buf_1
-xbuf_int_rst int_rst_v gnd vddd gnd sg13g2_buf_1
+xbuf_int_rst int_rst_v vddd vddd gnd sg13g2_buf_1
 xbuf_acq acq_v gnd vddd gnd sg13g2_buf_1
 .if (code_lines == 1)
 .if ((floor(code/16) > 6) == 1)
