@@ -305,8 +305,8 @@ circuit; 28 and 29 were found while mending them.
      - major
      - Not fixed. Quad bases a resistor drop below the LO (rhigh into a PTAT sink, bypassed by
        0.5 pF and 5 kohm) raised the quad to 0.570 V in the lock bench at slow_cold with the gain
-       unchanged, but the operating points of the held sessions and of master_core's f0 deck
-       then failed at slow_cold (clean-clone CI run), so the change was taken back.
+       unchanged, but master_core's f0 deck, which loads the master with phase_det, then failed
+       its operating point at slow_cold (clean-clone CI run), so the change was taken back.
      - lock.quad_vce_min_v printed at every corner; listed in signoff/pending
    * - 39
      - Powered down from code 126 with the full-scale input, a gm_cell tail reached 1.480 V at

@@ -678,6 +678,14 @@ phase_det: quad near saturation at slow_cold
   First attempt: the quad bases a resistor drop below the LO. A full 2.5 uA sink pulled
   ref_driver's LO common mode down by 65 mV, and a capacitor alone across the resistor stopped
   the fast_hot transient at the first LO edge; with a quarter-unit sink and 5 kohm in series the
-  lock bench read 0.570 V at slow_cold. The operating points of every held session and of
-  master_core's f0 deck (which loads the master with phase_det) then failed at slow_cold in a
-  clean-clone CI run, so the change was taken back. The quad stays open.
+  lock bench read 0.570 V at slow_cold. master_core's f0 deck, which loads the master with
+  phase_det, then failed its operating point at slow_cold in a clean-clone CI run, and passed
+  again with the old phase_det, so the change was taken back. The quad stays open.
+
+Held sessions at slow_cold with the acquisition mode
+  Cause: with vint held by the bench and the integrator released, loop_int's summing node has
+  no DC level, and with the follower and switches added Newton, gmin and source stepping all
+  failed at slow_cold (noise, psrr, trim, iip3 and vce_peak in a clean-clone CI run).
+  Fix: the static logic of the held sessions keeps int_rst high, so the integrator is a follower
+  of vref and vint stays held by the bench. noise at slow_cold reads 27.35 nV/rtHz against 27.33
+  with the old loop, and vce_peak at slow_cold reads 1.221 and 1.261 V at 3.0 and 3.6 V.
