@@ -73,21 +73,31 @@ def measure(workdir):
         handle.write(base + ".end\n")
     save, vce = probes(workdir, [base_path, os.environ["SIGNOFF_NETLIST"]])
 
-    control = "\n".join([
-        save,
-        ".option method=gear reltol=1e-4",
-        lockrun.HELD_GMIN.rstrip(),
-        ".control",
-        lockrun.NO_TRANSIENT_OP.rstrip(),
-        f"tran 2n {T_END:.6g} 0 2n",
-        lockrun.guard("time").rstrip(),
-        vce,
-        ".endc",
-        ".end",
-    ])
-    values = lockrun.run(base + control + "\n", "vce_peak", workdir)
+    def control(step):
+        return "\n".join([
+            save,
+            ".option method=gear reltol=1e-4",
+            lockrun.HELD_GMIN.rstrip(),
+            ".control",
+            lockrun.NO_TRANSIENT_OP.rstrip(),
+            f"tran {step} {T_END:.6g} 0 {step}",
+            lockrun.guard("time").rstrip(),
+            vce,
+            ".endc",
+            ".end",
+        ])
+
+    # At fast_hot and 3.6 V the 2 ns record stopped with "timestep too small" at the first clock
+    # edge after the release (2.75 us), so a stopped record is run again at 1 ns. The 1 ns step
+    # moved the figure by 0.2 mV at fast_hot, 3.0 V and by 1.5 mV at tt, 3.6 V.
+    try:
+        values = lockrun.run(base + control("2n") + "\n", "vce_peak", workdir)
+        step_ns = 2.0
+    except lockrun.MeasureError:
+        values = lockrun.run(base + control("1n") + "\n", "vce_peak_1n", workdir)
+        step_ns = 1.0
     (vce_max,) = lockrun.need(values, "vce_max_v")
-    return {"vce_max_v": vce_max}
+    return {"vce_max_v": vce_max, "vce_step_ns": step_ns}
 
 
 if __name__ == "__main__":
