@@ -21,8 +21,11 @@ vmp ipdp ioutp 0
 vmn ipdn ioutn 0
 
 * INTEGRATOR WITH VINT LOADED AS IN CSF_TOP
+* acq_mode 1 gives the acquisition mode, 0 the locked loop.
 vrst rst 0 0
-xint ipdp ipdn vint vcc 0 ib3 rst pdn loop_int
+vacq acq 0 {acq_mode*vdd}
+vacqb acqb 0 {vdd - acq_mode*vdd}
+xint ipdp ipdn vint vcc 0 ib3 rst acq acqb pdn loop_int
 cwvint vint 0 50f
 vt3 t3 0 {vdd}
 vt2 t2 0 0

@@ -19,19 +19,24 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 F_REF = 2e6
 PARALLEL = 2        # ngspice runs at once, one thread each
 
-# Locked ictl_m and vint of the lock bench (clean-clone CI run, nominal sample)
+# Locked ictl_m and vint of the lock bench (clean-clone CI run of commit 8d9aeda, nominal sample)
 LOCKED = {
-    "tt": {"ictl_lock": 102.79e-6, "vint_lock": 1.010},
-    "slow_cold": {"ictl_lock": 94.15e-6, "vint_lock": 1.126},
-    "fast_hot": {"ictl_lock": 111.98e-6, "vint_lock": 0.850},
+    "tt": {"ictl_lock": 101.983e-6, "vint_lock": 0.9964},
+    "slow_cold": {"ictl_lock": 94.0095e-6, "vint_lock": 1.12345},
+    "fast_hot": {"ictl_lock": 110.343e-6, "vint_lock": 0.825471},
 }
 
-# Figures of the same run after the 2% reference step and from power-down release
+# Settle from power-down release in the same run
 BENCH = {
-    "tt": {"overshoot_pct": 4.73, "settle_us": 7.35, "lock_settle_us": 4.59},
-    "slow_cold": {"overshoot_pct": 8.72, "settle_us": 8.33, "lock_settle_us": 22.5},
-    "fast_hot": {"overshoot_pct": 1.67, "settle_us": 6.37, "lock_settle_us": 15.4},
+    "tt": {"lock_settle_us": 6.21},
+    "slow_cold": {"lock_settle_us": 11.16},
+    "fast_hot": {"lock_settle_us": 11.40},
 }
+
+# Logic timing after release, in the lock bench's clock phase: int_rst ends 3.25 us and acq
+# 15.75 us after release (two synchronizer periods, then 5 and 30 counted periods).
+T_RESET = 3.25e-6
+T_ACQ = 15.75e-6
 
 
 # DECKS
@@ -347,11 +352,14 @@ def detector_curve(master, detector, ictl_lock):
     return currents, [scale * r for r in raw]
 
 
-def simulate(fit, curve, vi, sens, t_reset, vint_start, ictl_lock, check, step_at=None, t_stop=None):
+def simulate(fit, curve, vi, sens, t_reset, vint_start, ictl_lock, check, step_at=None, t_stop=None,
+             acquisition=None, t_acq=0.0):
     """The loop from the end of the reset, with a 2% reference step at step_at.
 
     With check set, the record follows the lock bench: checks every eight reference periods from
-    12 us after release, then the step 0.25 us after the check that found it locked.
+    12 us after release, then the step 0.25 us after the check that found it locked. Before t_acq
+    the integrator takes the figures of acquisition (c_eff, r_ota, tau_ripple), and the integrator
+    output keeps its value at the change, as the switched capacitor does.
     """
     dt = 5e-9
     currents, currents_id = curve
@@ -366,8 +374,14 @@ def simulate(fit, curve, vi, sens, t_reset, vint_start, ictl_lock, check, step_a
     t_hold = None
     n_check = 3
     period8 = 4e-6
+    locked_fit = fit
+    if acquisition is not None and t < t_acq:
+        fit = dict(locked_fit, **acquisition)
     decay = {name: math.exp(-dt / fit[name]) for name in ("tau_env", "tau_ripple", "tau_vi")}
     while True:
+        if fit is not locked_fit and t >= t_acq:
+            fit = locked_fit
+            decay = {name: math.exp(-dt / fit[name]) for name in ("tau_env", "tau_ripple", "tau_vi")}
         if check and t_hold is None and t >= n_check * period8:
             avg_a = average(times, trace, t - 2 * period8, t - period8)
             avg_b = average(times, trace, t - period8, t)
@@ -426,11 +440,12 @@ def inverse(xs, ys, y):
     raise lockrun.MeasureError(f"{y:.4g} is outside the curve")
 
 
-def corner_model(corner, workdir, stage1):
+def corner_model(corner, workdir, stage1, acq_workdir, acq_values):
     lock = LOCKED[corner]
     ictl_lock = lock["ictl_lock"]
     vi = vi_figures(workdir, stage1[("loop_vi", corner)])
     integ = integrator_figures(workdir, stage1[("loop_integrator", corner)])
+    integ_acq = integrator_figures(acq_workdir, acq_values)
     master = master_figures(workdir, os.path.join(workdir, "loop_master.log"), ictl_lock)
     detector = detector_figures(workdir, ictl_lock)
 
@@ -445,6 +460,13 @@ def corner_model(corner, workdir, stage1):
         "tau_vi": 1 / (2 * math.pi * vi["pole_hz"]),
     }
     fit_c, fit_pm = crossover(freq, [fitted_gain(f, fit) for f in freq])
+    freq_acq, gain_acq = loop_gain(vi, integ_acq, detector, ictl_lock)
+    acq_c, acq_pm = crossover(freq_acq, gain_acq)
+    acquisition = {
+        "c_eff": integ_acq["c_eff"],
+        "r_ota": integ_acq["r_ota"],
+        "tau_ripple": 1 / (2 * math.pi * integ_acq["ripple_hz"]),
+    }
 
     curve = detector_curve(master, detector, ictl_lock)
     vint_locked = inverse(vi["vint"], vi["ictl"], ictl_lock)
@@ -460,8 +482,9 @@ def corner_model(corner, workdir, stage1):
     true_settle_1 = (max(late) - 1e-6) * 1e6
     reached = 100 * (average(times, trace, 1e-6 + 23 * 0.5e-6 / 1.02, 1e-6 + 24 * 0.5e-6 / 1.02)
                      - trace[0]) / rise
-    times, trace, t_hold, step_at = simulate(fit, curve, vi, master["sens"], 4.75e-6, integ["vref"],
-                                             ictl_lock, check=True)
+    times, trace, t_hold, step_at = simulate(fit, curve, vi, master["sens"], T_RESET, integ["vref"],
+                                             ictl_lock, check=True, acquisition=acquisition,
+                                             t_acq=T_ACQ)
     procedure = bench_figures(times, trace, t_hold, step_at)
     reset_ictl = interpolate(vi["vint"], vi["ictl"], integ["vref"])
 
@@ -496,6 +519,11 @@ def corner_model(corner, workdir, stage1):
         "k_khz": fit["k"] / (2 * math.pi) / 1e3,
         "crossover_khz": f_c / 1e3,
         "pm_deg": pm,
+        "acq_c_eff_pf": integ_acq["c_eff"] * 1e12,
+        "acq_r_ota_kohm": integ_acq["r_ota"] / 1e3,
+        "acq_ripple_pole_khz": integ_acq["ripple_hz"] / 1e3,
+        "acq_crossover_khz": acq_c / 1e3,
+        "acq_pm_deg": acq_pm,
         "fit_crossover_khz": fit_c / 1e3,
         "fit_pm_deg": fit_pm,
         "step_overshoot_pct": step["overshoot_pct"],
@@ -522,12 +550,17 @@ def main():
     base = os.path.abspath(args.out)
 
     try:
-        todo = {corner: dict(LOCKED[corner]) for corner in chosen}
+        todo = {corner: dict(LOCKED[corner], acq_mode=0) for corner in chosen}
         stage1 = run_corner_decks(["loop_vi", "loop_integrator"], todo, base)
+        acq_base = os.path.join(base, "acquisition")
+        acq_todo = {corner: dict(LOCKED[corner], acq_mode=1) for corner in chosen}
+        acq_stage = run_corner_decks(["loop_integrator"], acq_todo, acq_base)
         for corner in chosen:
             todo[corner]["vconv"] = stage1[("loop_integrator", corner)]["int_conveyor_in_v"]
         run_corner_decks(["loop_master", "loop_detector"], todo, base)
-        results = {corner: corner_model(corner, os.path.join(base, corner), stage1)
+        results = {corner: corner_model(corner, os.path.join(base, corner), stage1,
+                                        os.path.join(acq_base, corner),
+                                        acq_stage[("loop_integrator", corner)])
                    for corner in chosen}
     except lockrun.MeasureError as error:
         print(f"loop model failed: {error}")
@@ -539,9 +572,7 @@ def main():
         lines.append(f"{key:22s} {row}")
     lines.append("")
     for corner in chosen:
-        bench = BENCH[corner]
-        lines.append(f"{corner}: bench overshoot {bench['overshoot_pct']} %, 10% settling "
-                     f"{bench['settle_us']} us, lock settle {bench['lock_settle_us']} us")
+        lines.append(f"{corner}: bench lock settle {BENCH[corner]['lock_settle_us']} us")
     text = f"{'':22s} " + "  ".join(f"{corner:>10s}" for corner in chosen) + "\n" + "\n".join(lines)
     print(text)
     with open(os.path.join(base, "summary.txt"), "w") as handle:

@@ -78,14 +78,18 @@ xmp7 d1 vcg e1 e1 sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmp8 vo vcg e2 e2 sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * OUTPUT COMPENSATION
-xccl vo gnd cap_cmim w=36.5u l=36.5u            ; 2 pF, OTA crossover near 4 MHz, below the folding poles
+xccl vo gnd cap_cmim w=36.5u l=36.5u            ; 2 pF, keeps the OTA's crossover below its folding poles
 
 * INTEGRATING CAPACITOR, 4 pF fixed and 8 pF switched, anti-parallel
 * During acquisition (acq high) the switched part leaves sum and hangs on a follower of sum, so the
 * loop runs three times faster while that part keeps its charge. It goes back with no step in vint,
 * since its plate moves only by the follower's offset. Four times faster rang by 30% at fast_hot.
-xcm1 vo sum cap_cmim w=36.5u l=36.5u            ; 2 pF each, 4 pF in acquisition
-xcm2 sum vo cap_cmim w=36.5u l=36.5u
+xcm1 vo sfx cap_cmim w=36.5u l=36.5u            ; 2 pF each, 4 pF in acquisition
+xcm2 sfx vo cap_cmim w=36.5u l=36.5u
+* The OTA's 20 uS into its 14 pF load puts a right-half-plane zero near 230 kHz whatever part of
+* the capacitance is switched, so in acquisition it cost the tuning loop 22 to 32 degrees of
+* margin. The resistor in series with the fixed part nulls it there.
+xrnl sfx sum gnd rhigh w=0.5u l=72u             ; about 230 kohm, 1/gm scaled by the load over 4 pF
 xcm3 vo sw cap_cmim w=51.6u l=51.6u             ; 4 pF each, 12 pF in all once locked
 xcm4 sw vo cap_cmim w=51.6u l=51.6u
 xmsw1 sw acqb sum gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on once locked, its charge into sum moves vo by 0.1 mV
@@ -131,6 +135,7 @@ xhsw sw pdb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cwip iinp gnd 20f
 cwin iinn gnd 20f
 cwsum sum gnd 10f
+cwsfx sfx gnd 5f
 cwvo vo gnd 10f
 cwsw sw gnd 10f
 cwsf sfol gnd 5f
