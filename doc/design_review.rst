@@ -284,9 +284,12 @@ circuit; 28 and 29 were found while mending them.
        periods after release (acq) the switched part hangs on a follower of sum and 330 kohm
        joins the ripple resistor, so the loop runs three times faster and returns without a
        step. int_rst ends after 5 periods. Hand lock sessions read 6.2, 10.9 and 11.2 us
-       (nominal) and 17.5 us for slow_cold sample 1.
+       (nominal) and 17.5 us for slow_cold sample 1. The loop model then gave 42 to 53 degrees
+       of margin in acquisition, from the OTA's feedforward zero near 230 kHz, so 230 kohm in
+       series with the fixed 4 pF nulls it: 75.9, 84.4 and 63.8 degrees in acquisition and
+       75.2, 76.7 and 72.9 locked (Tuning loop note).
      - lock.settle_us at every corner; psrr.settle_us over six samples a corner (project row
-       psrr_settle); the 15 us aim is listed in signoff/pending
+       psrr_settle); the margins from python3 benches/loop_model.py, outside CI
    * - 36
      - ready rises on a count of 64 periods, and the logic's reset has no vcc-present term.
      - major

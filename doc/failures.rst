@@ -573,6 +573,16 @@ lock record: slow_cold sample 1 past the last check
   time constant near 7 us, and a first-order tail needs about seven of them, near 50 us, to come
   within 0.1%, so the slowest samples sit close to the last check.
 
+vce_peak stopped at fast_hot, 3.6 V
+  Cause: the record at a 2 ns step limit stopped with "timestep too small" at 2.75 us, the first
+  rising clk_ref edge after the release from power-down, with the bias core already settled
+  (the device named is bias_gen's Q1). With int_rst following pd, as before the held-session
+  change, it stopped at the same instant. The circuit cause is not found.
+  Fix: a stopped record is run again at a 1 ns step limit, as the lock sessions are run again at
+  trtol 1. The 1 ns record reads 1.262 V there. At fast_hot, 3.0 V it reads 1.2390 V against
+  1.2388 V at 2 ns, and at tt, 3.6 V 1.2614 V against 1.2599 V (hand runs of the bench's decks).
+  The bench prints the step it used (vce_step_ns).
+
 Whole macro
 -----------
 
@@ -663,6 +673,17 @@ Ripple resistor left alone in acquisition
   Cause: vint reached the reset level through 1 Mohm only, and slow_cold sample 1 started 51%
   below lock.
   Fix: the 330 kohm path is on during the reset too.
+
+Tuning loop margin in acquisition
+  Cause: the integrator's right-half-plane zero is the OTA's transconductance (about 20 uS) over
+  its whole output load (2 pF and the 12 pF integrating capacitance, since the switched 8 pF
+  hangs on the follower in acquisition), so it stays near 230 kHz while the crossover triples.
+  The loop model read 48.3, 52.8 and 42.0 degrees of margin in acquisition at tt, slow_cold and
+  fast_hot (python3 benches/loop_model.py, commit 4797d30 with the model in both modes).
+  Fix: 230 kohm of rhigh in series with the fixed 4 pF, which cancels the zero in acquisition
+  and halves its lag once locked. The model reads 75.9, 84.4 and 63.8 degrees in acquisition and
+  75.2, 76.7 and 72.9 locked, and the fast_hot lock session of noise settles in 6.22 us instead
+  of 11.40 (signoff sim of noise at fast_hot, commit c70b518).
 
 Tail hold overrun at power-down from full scale
   Cause: at ff, 85 C, 3.0 V the gm_cell tails stop within 2 ns of pd while the load gate rose

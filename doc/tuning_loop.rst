@@ -6,7 +6,9 @@ turns the 2 MHz clk_ref into a 20 mV square for the master and a large LO referr
 phase_det multiplies the LO by the master's low-pass output, whose phase at f_ref is -90 degrees
 when the master's f0 equals f_ref, so the average differential output current is zero there.
 loop_int takes the difference of the two output currents through its current conveyor, integrates
-it on 12 pF and filters it with the 1 Mohm and 0.4 pF ripple pole. vi_conv turns vint into
+it on 12 pF and filters it with the 1 Mohm and 0.4 pF ripple pole. For 30 reference periods after
+release (acq) 8 pF of the 12 hang on a follower of the summing node and 330 kohm joins the ripple
+resistor, so the loop acquires three times faster, and the capacitance goes back with no step. vi_conv turns vint into
 ictl_m, and the master's gm_bias sets the master's Gm, and so its f0, from ictl_m.
 
 We model the loop from measurements of the blocks, each taken from a small ngspice deck of the
@@ -29,8 +31,11 @@ With x the relative change of ictl_m, the return ratio is
 - tau_e is the lag of the master's phase behind a change of its Gm, the envelope time constant
   of a resonator of Q 2.
 - C is the effective integrating capacitance. R_z is the real part of the integrator's
-  transimpedance at its output. The OTA's finite gain-bandwidth puts it there, and it acts as a
-  right-half-plane zero at 1/(2 pi R_z C).
+  transimpedance at its output, and it acts as a zero at 1/(2 pi R_z C), in the right half-plane
+  where R_z is positive. The OTA's transconductance (about 20 uS) into its whole output load
+  (2 pF and all 12 pF, since the switched part hangs on the follower in acquisition) puts it
+  near 230 kHz in both modes. The 230 kohm in series with the fixed 4 pF cancels it in
+  acquisition and halves its lag once locked.
 - tau_r is the ripple pole as loaded by vi_conv's input and the vint route.
 - K_vi and omega_vi are vi_conv's small-signal gain into the master's gm_bias and its pole.
 
@@ -43,7 +48,9 @@ Block figures
 -------------
 
 Each block deck was run by ``python3 benches/loop_model.py`` at the three corners of the
-sign-off, nominal sample, seed 1. ictl_m and vint at lock are those of the lock bench.
+sign-off, nominal sample, seed 1, on the circuit of commit c70b518. ictl_m and vint at lock are
+those of the lock bench in the clean-clone CI run of commit 8d9aeda, whose loop differs only by
+the nulling resistor. The integrator deck runs once in each mode.
 
 .. list-table::
    :header-rows: 1
@@ -55,9 +62,9 @@ sign-off, nominal sample, seed 1. ictl_m and vint at lock are those of the lock 
      - fast_hot
      - deck
    * - master f0 at the locked ictl_m (small signal)
-     - 2.019 MHz
-     - 2.005 MHz
-     - 2.032 MHz
+     - 2.004 MHz
+     - 2.002 MHz
+     - 2.003 MHz
      - benches/loop_master.sp
    * - master Q
      - 1.96
@@ -65,9 +72,9 @@ sign-off, nominal sample, seed 1. ictl_m and vint at lock are those of the lock 
      - 1.97
      - benches/loop_master.sp
    * - master phase slope at f_ref, d phi / d ln(ictl_m)
-     - 3.89 rad
+     - 3.90 rad
      - 3.88 rad
-     - 3.89 rad
+     - 3.91 rad
      - benches/loop_master.sp
    * - d ln(f0) / d ln(ictl_m)
      - 0.992
@@ -75,45 +82,60 @@ sign-off, nominal sample, seed 1. ictl_m and vint at lock are those of the lock 
      - 0.994
      - benches/loop_master.sp
    * - G_x, detector current per unit ln(ictl_m)
-     - 4.07 uA
+     - 4.03 uA
      - 3.39 uA
-     - 4.80 uA
+     - 4.72 uA
      - benches/loop_detector.sp
    * - detector gain per radian (G_x over the phase slope)
-     - 1.05 uA/rad
+     - 1.03 uA/rad
      - 0.87 uA/rad
-     - 1.23 uA/rad
+     - 1.21 uA/rad
      - both
    * - detector gain per percent of f0
-     - 41.0 nA
-     - 34.3 nA
-     - 48.2 nA
+     - 40.6 nA
+     - 34.2 nA
+     - 47.5 nA
      - both
    * - master low-pass peak, differential
-     - 26.2 mV
+     - 26.1 mV
      - 24.2 mV
-     - 27.8 mV
+     - 27.6 mV
      - benches/loop_detector.sp
    * - envelope pole 1/(2 pi tau_e)
-     - 576 kHz
-     - 560 kHz
-     - 531 kHz
+     - 581 kHz
+     - 561 kHz
+     - 540 kHz
      - benches/loop_detector.sp
-   * - C
+   * - C, locked
      - 12.1 pF
-     - 13.4 pF
+     - 13.3 pF
      - 10.9 pF
      - benches/loop_integrator.sp
-   * - R_z, and its zero
-     - 57 kohm, 230 kHz
-     - 61 kohm, 194 kHz
-     - 54 kohm, 273 kHz
+   * - R_z and its zero, locked
+     - 32 kohm, 412 kHz
+     - 27 kohm, 452 kHz
+     - 37 kohm, 393 kHz
      - benches/loop_integrator.sp
-   * - ripple pole
-     - 317 kHz
-     - 211 kHz
-     - 526 kHz
+   * - ripple pole, locked
+     - 315 kHz
+     - 209 kHz
+     - 522 kHz
      - benches/loop_integrator.sp
+   * - C, acquisition
+     - 4.04 pF
+     - 4.44 pF
+     - 3.64 pF
+     - benches/loop_integrator.sp, acq_mode=1
+   * - R_z, acquisition
+     - -53 kohm
+     - -130 kohm
+     - 16 kohm
+     - benches/loop_integrator.sp, acq_mode=1
+   * - ripple pole, acquisition
+     - 1.23 MHz
+     - 822 kHz
+     - 2.03 MHz
+     - benches/loop_integrator.sp, acq_mode=1
    * - K_vi, dictl_m/dvint
      - 60.8 uA/V
      - 55.6 uA/V
@@ -122,12 +144,12 @@ sign-off, nominal sample, seed 1. ictl_m and vint at lock are those of the lock 
    * - V-I pole
      - 1.18 MHz
      - 1.11 MHz
-     - 1.22 MHz
+     - 1.21 MHz
      - benches/loop_vi.sp
-   * - ictl_m at the bench's locked vint (bench 102.79, 94.15, 111.98 uA)
-     - 102.79 uA
-     - 94.13 uA
-     - 111.95 uA
+   * - ictl_m at the bench's locked vint (bench 101.98, 94.01, 110.34 uA)
+     - 102.0 uA
+     - 94.01 uA
+     - 110.3 uA
      - benches/loop_vi.sp
 
 Notes on the decks:
@@ -158,26 +180,34 @@ Loop gain and margin
    :header-rows: 1
 
    * - corner
-     - crossover
-     - phase margin
-     - lag at crossover (zero, ripple, envelope, V-I)
+     - locked crossover
+     - locked margin
+     - acquisition crossover
+     - acquisition margin
    * - tt
-     - 31.6 kHz
-     - 71.8 deg
-     - 7.8, 5.7, 3.1, 1.5 deg
+     - 31.7 kHz
+     - 75.2 deg
+     - 102.4 kHz
+     - 75.9 deg
    * - slow_cold
-     - 23.8 kHz
-     - 72.9 deg
-     - 7.0, 6.4, 2.4, 1.2 deg
+     - 24.1 kHz
+     - 76.7 deg
+     - 82.8 kHz
+     - 84.4 deg
    * - fast_hot
-     - 41.9 kHz
-     - 70.2 deg
-     - 8.7, 4.6, 4.5, 2.0 deg
+     - 41.8 kHz
+     - 72.9 deg
+     - 126.5 kHz
+     - 63.8 deg
 
 The crossover moves with the detector gain, which scales with the master's amplitude and the
-detector's bias currents, and with C and K_vi. The margin stays between 70 and 73 degrees, since
-the integrator's zero and the ripple pole move with the corner in the same direction as the
-crossover.
+detector's bias currents, and with C and K_vi. Once locked, the lags at crossover are 4.4, 5.7,
+3.1 and 1.5 degrees at tt from the integrator's zero, the ripple pole, the envelope and vi_conv.
+In acquisition the envelope pole (540 to 581 kHz) takes most, 10 degrees at tt and 13 at
+fast_hot. The nulling resistor sits 16 kohm short of the zero at fast_hot and 130 kohm past it
+at slow_cold, since the OTA's transconductance follows its bias and rhigh its own corner, so
+fast_hot keeps the smallest margin. Without the resistor (commit 4797d30, the same decks) the
+acquisition margin was 48.3, 52.8 and 42.0 degrees and the locked margin 71.7, 72.7 and 70.2.
 
 Against the lock bench
 ----------------------
