@@ -39,8 +39,10 @@ let period8 = 4u
 * The record runs in chunks of eight reference periods and ends once the last two eight-period
 * averages of ictl_m agree within 0.1%. A loop still moving at the last check fails here. The
 * checks are counted in chunks, because a sum of times in seconds lands just past its limit and
-* skipped the last check.
-let n_check = 3
+* skipped the last check. The first check falls 20 us after release, so the later of its two
+* averages lies wholly after the acquisition mode ends (15.75 us), and the switch back to the full
+* integrating capacitance is inside every record.
+let n_check = 5
 let n_last = 14
 let t_check = release + n_check*period8
 stop when time > $&t_check

@@ -357,7 +357,7 @@ def simulate(fit, curve, vi, sens, t_reset, vint_start, ictl_lock, check, step_a
     """The loop from the end of the reset, with a 2% reference step at step_at.
 
     With check set, the record follows the lock bench: checks every eight reference periods from
-    12 us after release, then the step 0.25 us after the check that found it locked. Before t_acq
+    20 us after release, then the step 0.25 us after the check that found it locked. Before t_acq
     the integrator takes the figures of acquisition (c_eff, r_ota, tau_ripple), and the integrator
     output keeps its value at the change, as the switched capacitor does.
     """
@@ -372,7 +372,7 @@ def simulate(fit, curve, vi, sens, t_reset, vint_start, ictl_lock, check, step_a
     times, trace = [0.0, t_reset], [ictl, ictl]
     t = t_reset
     t_hold = None
-    n_check = 3
+    n_check = 5
     period8 = 4e-6
     locked_fit = fit
     if acquisition is not None and t < t_acq:

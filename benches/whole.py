@@ -95,6 +95,7 @@ def run_until(target):
 
 def sequence():
     """The record: lock until settled, then tones, code step, full-scale input, power-down."""
+    # The first check falls 20 us after release, after the acquisition mode has ended, as in lock.sp.
     code_alters = []
     for bit in range(7):
         before, after = (CODE_BEFORE >> bit) & 1, (CODE_AFTER >> bit) & 1
@@ -104,7 +105,7 @@ def sequence():
     return "\n".join([
         f"let release = {T_RELEASE:.6g}",
         f"let period8 = {PERIOD8:.6g}",
-        "let n_check = 3",
+        "let n_check = 5",
         f"let n_last = {CHECKS}",
         "let t_check = release + n_check*period8",
         "stop when time > $&t_check",

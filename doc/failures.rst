@@ -685,6 +685,23 @@ Tuning loop margin in acquisition
   75.2, 76.7 and 72.9 locked, and the fast_hot lock session of noise settles in 6.22 us instead
   of 11.40 (signoff sim of noise at fast_hot, commit c70b518).
 
+Lock of slow_cold sample 1 past 15 us
+  Cause: in this sample the reset level itself maps to 30% below lock (16.4% nominal), since it
+  follows a PTAT current over rppd while the lock point follows cmim and Vt. Below lock the
+  reference sits on the master's falling slope, the detector works large-signal at about 40% of
+  its linear current, and ictl_m ramps at only 3 to 4 uA/us until it is within about 5%.
+  First attempt: the acquisition mode, 52.5 us down to 17.5 us (hand lock session).
+  Second attempt: the nulling resistor (commit c70b518), 16.51 us (signoff sim of psrr at
+  slow_cold with two samples, schematic).
+  Third attempt: int_rst for 8 periods instead of 5 and acquisition for 33 periods instead of
+  30, in case the reset had ended before vint reached its level (ictl_m starts only 2.2 us after
+  release in this sample). It read 17.0 us (hand run of the sample's lock deck to 40 us,
+  schematic), since vint had already reached the sample's reset level of 0.74 V, and was taken
+  back.
+  Open: the 15 us aim is missed by this sample, and the 30 us row holds. A reset level that
+  tracks f_ref, C and Vt, for example a PTAT voltage over a switched-capacitor resistor clocked
+  by clk_ref, would start every sample within a few percent of lock.
+
 Tail hold overrun at power-down from full scale
   Cause: at ff, 85 C, 3.0 V the gm_cell tails stop within 2 ns of pd while the load gate rose
   only through its diode, so the summed nodes rose 0.5 V and drove the next cells' tails into a

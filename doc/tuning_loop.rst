@@ -212,87 +212,120 @@ acquisition margin was 48.3, 52.8 and 42.0 degrees and the locked margin 71.7, 7
 Against the lock bench
 ----------------------
 
-The lock bench figures are from the clean-clone CI run of commit 0040a47. The decks ran on the
-circuit of commit 8e45beb, which differs in the loop blocks only by the master's tail holds and
-idle detector. The V-I deck reproduces the bench's ictl_m at its vint within 0.03%, which is the
-rounding of the printed vint, so those changes did not move the operating point.
-
 The model's time-domain form follows the bench's own procedure. The record starts when the
-logic ends int_rst, 4.75 us after power-down release in the bench's timing, with vint at the
-reset level from the integrator deck. The detector is taken as large-signal,
-A(ictl_m) sin(phi(ictl_m) - phi_lock), from the master deck's amplitude and phase at f_ref and
-scaled to G_x. The lock is checked every eight reference periods from
-12 us after release, and a 2% reference step follows 0.25 us after the check that passes. The
-figures are taken from period averages exactly as the bench takes them.
+logic ends int_rst, 3.25 us after power-down release, with vint at the reset level from the
+integrator deck, and the loop runs in acquisition until 15.75 us. The detector is taken as
+large-signal, A(ictl_m) sin(phi(ictl_m) - phi_lock), from the master deck's amplitude and phase
+at f_ref and scaled to G_x. The lock is checked every eight reference periods, and the figures
+are taken from period averages exactly as the bench takes them.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - model tt, slow_cold, fast_hot
-     - lock bench
-   * - lock.ref_step_overshoot_pct
-     - 4.78, 8.81, 1.79%
-     - 4.73, 8.72, 1.67%
-   * - lock.ref_step_settle_us
-     - 7.35, 8.33, 6.37 us
-     - 7.35, 8.33, 6.37 us
-   * - lock.ref_step_pct
-     - 1.80, 1.64, 1.95%
-     - 1.82% at tt (a hand run listed in Design failures, Whole macro)
-   * - lock.settle_us from release
-     - within 1% from the reset, 22.35, 14.95 us
-     - 4.59, 22.5, 15.4 us
-   * - step response, overshoot against its final value
+     - hand lock sessions (signoff sim noise, schematic, commit c70b518)
+   * - settle from release, last time outside 1%
+     - 3.52, 9.81, 6.22 us
+     - not run at tt, 9.51 us, 6.22 us
+   * - locked ictl_m
+     - 102.0, 93.98, 110.3 uA
+     - not run at tt, 93.75 uA, 110.48 uA
+   * - reset level against lock
+     - +1.1, -16.4, +24.3%
+     -
+   * - 2% reference step, true overshoot
      - none at any corner
-     - not measured
-   * - step response, 10% and 1% settling
-     - 9.3 and 16.4, 12.7 and 22.4, 6.8 and 11.7 us
-     - not measured
+     - not run on this loop
+   * - 2% reference step, 10% and 1% settling
+     - 9.9 and 18.0, 13.4 and 24.6, 7.2 and 12.9 us
+     - not run on this loop
 
-Model and bench agree on the reference step, but the bench's figure is not an overshoot. The
-model's step response rises monotonically at every corner. At the end of the bench's record of
-24 new periods (11.8 us) it has reached only 95, 87 and 99% of its final value. The bench takes
-its final value as the mean of periods 17 to 24 and its peak as the largest of all 24, which is
-the last one, so the printed overshoot is the rise of the still-settling tail over those eight
-periods.
-It is largest at slow_cold, where the loop is slowest, and would grow further if the loop were
-slower still, while a real overshoot from a lower margin would be mixed in with it. For the
-same reason ref_step_settle_us is measured against a low final value and reads short (7.35 us
-at tt against 9.3 us to the true 10% band), and ref_step_pct reads 1.80% instead of about 2%.
-The stability of the tuning loop is therefore shown by the margins above, not by the bench's
-overshoot figure. A record of about 60 periods after the step, with the final value from its
-last eight, would make the bench's figure a true overshoot.
+At tt the reset level lies 1.1% above lock, so the model's 3.52 us is the time to cross into
+the band, while the bench also contains the start-up of the bias and the master. At slow_cold
+and fast_hot the time is the loop's acquisition from 16.4% below and 24.3% above lock, and model
+and sessions agree within 0.3 us. The locked ictl_m of the model is that of the last clean-clone
+CI run (commit 8d9aeda, before the nulling resistor). The sessions on the present circuit read
+0.28% lower at slow_cold and 0.12% higher at fast_hot, a shift of the lock point by the nulling
+resistor's small DC drop, well inside the loop's offset budget below.
 
-The lock from release agrees within 0.15 us at slow_cold and 0.45 us at fast_hot. There the
-reset level maps to 16.6% below and 22.4% above the locked ictl_m, and the time is the loop's
-acquisition from it. We think the model is slightly fast because it takes the master as settled
-at the end of the reset and leaves out the harmonics of the square. At tt the reset level lies
-0.29% above lock, so the loop never leaves the 1% band after the reset, and the bench's
-4.59 us is the start-up of the bias and the master, which the model does not contain.
+The reference step bench (make lock-ref-step) was last run on the loop without acquisition mode
+(commit 0040a47). There its printed overshoot, 4.73, 8.72 and 1.67%, agreed with the model within
+0.12% but is not an overshoot. The bench takes its final value as the mean of periods 17 to 24
+after the step and its peak as the largest of all 24, so on a loop that rises monotonically and
+has reached only 85 to 98% of its step by then the figure is the rise of the still-settling
+tail. The model's step response of the locked loop has no overshoot at any corner, and the
+stability of the tuning loop is shown by the margins above.
 
 Lock offset
 -----------
 
-The detector deck reads its null 0.73% (tt), 0.00% (slow_cold) and 1.34% (fast_hot) below the
-bench's locked ictl_m, where it supplies 29, -0.4 and 65 nA. The integrator deck shows where this
-current goes. The conveyor's NMOS mirror output (xmmo) sits at the integrator's virtual ground,
-which is vref (1.01, 0.85 and 1.23 V), while its diode (xmmd) sits at 0.82, 0.86 and 0.77 V. The
-output then carries 24, -1.6 and 60 nA more than the diode, and the loop locks where the detector
-supplies that difference. With it, the master's small-signal f0 at lock sits 0.95, 0.25 and 1.6%
-above f_ref. The trim at room conditions removes the tt part. The spread across corners, from
--0.7 to +0.65% about tt, falls inside the 0.8% that the cutoff-error budget allows for lock
-offset (csf architecture, Budgets), with little to spare at fast_hot. It is not changed here. A
-mirror whose diode sits at the level of its output would remove most of it.
+The detector deck reads its null 0.05% (tt), 0.14% (slow_cold) and 0.11% (fast_hot) off the
+bench's locked ictl_m, where it supplies -2.8, -5.4 and -5.8 nA. That current is the conveyor's
+own offset, -5.8, -7.7 and -3.2 nA, now that its NMOS mirror is longer and degenerated by 0.3 V
+of rppd (loop_int). One percent of f0 is 34 to 47 nA of detector current, so the master's
+small-signal f0 at lock sits 0.2, 0.1 and 0.15% above f_ref (2.004, 2.002 and 2.003 MHz), against
+0.95, 0.25 and 1.6% with the former single-device mirror. The trim at room conditions removes the
+tt part, and what is left across corners is far inside the 0.8% that the cutoff-error budget
+allows for lock offset (csf architecture, Budgets).
+
+Mismatch moves the lock point further. We ran the trim bench at the two extreme corners with
+five samples, each trimmed at room conditions as production does (`signoff sim
+signoff/csf.toml trim --corner slow_cold --samples 5` on commit 4797d30, before the nulling
+resistor, and the same at fast_hot on commit c70b518, both on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold nominal
+     - slow_cold, five samples
+     - fast_hot nominal
+     - fast_hot, five samples
+   * - trim.err4_pct after trim
+     - 0.51%
+     - -0.84 to 4.92%
+     - -0.04%
+     - -0.48 to 2.16%
+   * - trim.err20_pct after trim
+     - 0.03%
+     - -1.15 to 1.35%
+     - -0.25%
+     - -1.58 to 1.08%
+   * - trim.err40_pct after trim
+     - -0.97%
+     - -2.03 to -0.58%
+     - -0.79%
+     - -4.16 to 0.88%
+   * - trim.err20_pct before trim
+     -
+     - 2.33 to 12.54%
+     - 7.67%
+     - 4.15 to 19.75%
+   * - trim code
+     - 6
+     -
+     - 5
+     - 1 to 6
+   * - lock settle of the corner sessions
+     -
+     - 9.34 to 14.41 us
+     - 6.22 us
+     - 5.52 to 15.96 us
+
+Every figure is within the 6% limit. The largest, -4.16% at 40 MHz in fast_hot sample 2, is the
+slave's own mismatch at its top code, since the same sample reads -1.58% at 20 MHz.
+
 
 Runs
 ----
 
-- ``python3 benches/loop_model.py`` in the project root, all three corners: 12 ngspice runs of
-  one thread, two at a time, 5.8 minutes of CPU and 3.5 minutes of wall time. It writes its
+- ``python3 benches/loop_model.py`` in the project root, all three corners, on commit c70b518:
+  15 ngspice runs of one thread, two at a time, about 9 minutes of CPU and 6 minutes of wall
+  time. Its figures above are from that run. It writes its
   table to build/loop_model/summary.txt and the decks' records beside it.
 - The decks are run by hand and are not part of signoff/csf.toml. Their figures gate nothing.
 - tests/measure/test_loop_model.py checks the script's crossover, averages, detector fit, bench
   figures and loop simulation on records with known answers.
-- Not run: mismatch samples, the corner crossings, the extracted master, and a lock bench
-  record long enough to show the step's true final value.
+- Not run: the model over mismatch samples, the corner crossings, the extracted master, and the
+  reference step bench on the present loop.
