@@ -702,6 +702,21 @@ Lock of slow_cold sample 1 past 15 us
   tracks f_ref, C and Vt, for example a PTAT voltage over a switched-capacitor resistor clocked
   by clk_ref, would start every sample within a few percent of lock.
 
+Step at the end of acquisition
+  Cause: when acq falls, the switched 8 pF leaves the follower of sum and returns to sum, and the
+  follower's offset moves the integrator's charge. At fast_hot (nominal) ictl_m drops by 0.5% and
+  recovers over about 5 us at the locked crossover. In fast_hot sample 1 of the trim bench the
+  drop and the ripple reached 1.0% below the final value, and its settle read 16 us, though the
+  loop had been within 1% from 6 us until acq fell (hand runs of both lock decks to 32 us, commit
+  c70b518, schematic). That record ended 0.25 us after the switch, so it saw the start of the
+  drop only.
+  Fix: the lock records of every bench make their first check 20 us after release, so the switch
+  back lies inside every record and its recovery counts towards settle. A dummy pair on the
+  ripple bypass switches, against their charge on vint's 0.4 pF, was tried in the same sample and
+  left a 0.74% dip (the added devices also change the draws of the blocks after loop_int), so it
+  was not kept. The step itself stays, and a follower with less offset
+  or a slower return would remove it.
+
 Tail hold overrun at power-down from full scale
   Cause: at ff, 85 C, 3.0 V the gm_cell tails stop within 2 ns of pd while the load gate rose
   only through its diode, so the summed nodes rose 0.5 V and drove the next cells' tails into a
