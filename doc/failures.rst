@@ -706,15 +706,17 @@ Step at the end of acquisition
   Cause: when acq falls, the switched 8 pF leaves the follower of sum and returns to sum, and the
   follower's offset moves the integrator's charge. At fast_hot (nominal) ictl_m drops by 0.5% and
   recovers over about 5 us at the locked crossover. In fast_hot sample 1 of the trim bench the
-  drop and the ripple reached 1.0% below the final value, and its settle read 16 us, though the
-  loop had been within 1% from 6 us until acq fell (hand runs of both lock decks to 32 us, commit
-  c70b518, schematic). That record ended 0.25 us after the switch, so it saw the start of the
-  drop only.
+  step is smaller (0.3%), but ictl_m carries a 2 MHz ripple of about 0.5% each way in
+  acquisition (0.25% nominal), and the two reached 1.0% below the final value, so its settle read
+  16 us, though the loop had been within 1% from 6 us until acq fell (hand runs of both lock
+  decks to 32 us, commit c70b518, schematic). That record ended 0.25 us after the switch, so it
+  saw the start of the drop only.
   Fix: the lock records of every bench make their first check 20 us after release, so the switch
   back lies inside every record and its recovery counts towards settle. A dummy pair on the
   ripple bypass switches, against their charge on vint's 0.4 pF, was tried in the same sample and
-  left a 0.74% dip (the added devices also change the draws of the blocks after loop_int), so it
-  was not kept. The step itself stays, and a follower with less offset
+  left a 0.74% dip (the added devices also change the draws of the blocks after loop_int), and
+  the switches moved to vo's side of the 330 kohm left 0.80% with the draws unchanged, so neither
+  was kept. The step itself stays, and a follower with less offset
   or a slower return would remove it.
 
 Tail hold overrun at power-down from full scale
