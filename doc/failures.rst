@@ -704,20 +704,23 @@ Lock of slow_cold sample 1 past 15 us
 
 Step at the end of acquisition
   Cause: when acq falls, the switched 8 pF leaves the follower of sum and returns to sum, and the
-  follower's offset moves the integrator's charge. At fast_hot (nominal) ictl_m drops by 0.5% and
+  follower's offset moves the integrator's charge, while the ripple bypass switches put their
+  channel charge on vint. At fast_hot (nominal) ictl_m drops by 0.5% and
   recovers over about 5 us at the locked crossover. In fast_hot sample 1 of the trim bench the
   step is smaller (0.3%), but ictl_m carries a 2 MHz ripple of about 0.5% each way in
   acquisition (0.25% nominal), and the two reached 1.0% below the final value, so its settle read
   16 us, though the loop had been within 1% from 6 us until acq fell (hand runs of both lock
   decks to 32 us, commit c70b518, schematic). That record ended 0.25 us after the switch, so it
   saw the start of the drop only.
-  Fix: the lock records of every bench make their first check 20 us after release, so the switch
-  back lies inside every record and its recovery counts towards settle. A dummy pair on the
-  ripple bypass switches, against their charge on vint's 0.4 pF, was tried in the same sample and
-  left a 0.74% dip (the added devices also change the draws of the blocks after loop_int), and
-  the switches moved to vo's side of the 330 kohm left 0.80% with the draws unchanged, so neither
-  was kept. The step itself stays, and a follower with less offset
-  or a slower return would remove it.
+  Fix: the ripple bypass switches moved to vo's side of their 330 kohm, so their channel charge
+  goes mostly into the OTA's output instead of vint's 0.4 pF. With the draws unchanged, the
+  lowest point after the switch went from -1.01% to -0.80% in the sample, whose settle then reads
+  6.16 us, and from -0.62% to -0.54% at fast_hot nominal (same hand runs). A dummy pair on the
+  switches, tried first, left 0.74% in the sample (the added devices also change the draws of
+  the blocks after loop_int) and was not kept. The lock records of every bench also make their
+  first check 20 us after release now, so the switch back lies inside every record and its
+  recovery counts towards settle. The follower's step itself stays, and a follower with less
+  offset would remove it.
 
 Tail hold overrun at power-down from full scale
   Cause: at ff, 85 C, 3.0 V the gm_cell tails stop within 2 ns of pd while the load gate rose

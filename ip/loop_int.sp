@@ -113,9 +113,11 @@ xcrp vint gnd cap_cmim w=16.3u l=16.3u          ; 0.4 pF
 * it costs few degrees at the faster crossover. A full short left the 4 MHz ripple on vint, and the
 * loop then locked 0.6% away from its locked-mode point. The gate is a full pair, since vint may
 * sit anywhere in 0 to 1.6 V, and during the reset it brings vint to vref within a microsecond.
-xrbp vo bp gnd rhigh w=0.5u l=103u              ; about 330 kohm
-xmbpn bp acq vint gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; switch
-xmbpp bp acqb vint vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; switch
+* The switches sit on vo's side of the resistor, so at the end of acquisition their channel charge
+* goes mostly into the OTA's output rather than onto vint's 0.4 pF.
+xrbp bp vint gnd rhigh w=0.5u l=103u            ; about 330 kohm
+xmbpn bp acq vo gnd sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; switch
+xmbpp bp acqb vo vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; switch
 
 * POWER-DOWN HOLDS
 * Every mirror is turned off from both rails, the output and vint go to gnd, and the conveyor
