@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels lock-ref-step pending clean
+.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels lock-ref-step lock-supply-order pending clean
 
 all: rtl measure layout
 
@@ -64,6 +64,13 @@ lock-ref-step: REF_JOBS ?= 3
 lock-ref-step: all
 	LOCK_REF_STEP=1 signoff sim signoff/csf.toml lock --corner $(REF_CORNERS) -j $(REF_JOBS) \
 	  --out $(BUILD)/lock_ref_step
+
+# the lock record with vcc ramped from 10 to 11 us, after the release at 3 us, outside CI
+lock-supply-order: SUPPLY_CORNERS ?= slow_cold
+lock-supply-order: SUPPLY_JOBS ?= 1
+lock-supply-order: all
+	LOCK_SUPPLY_ORDER=1 signoff sim signoff/csf.toml lock --corner $(SUPPLY_CORNERS) -j $(SUPPLY_JOBS) \
+	  --out $(BUILD)/lock_supply_order
 
 pending:
 	@echo "signoff/pending:"

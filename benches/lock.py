@@ -2,9 +2,14 @@
 
 The deck ends with a 2% reference step of 60 periods, which gates no row and is the longest
 record of the bench. It runs only with LOCK_REF_STEP=1 (make lock-ref-step).
+
+With LOCK_SUPPLY_ORDER=1 (make lock-supply-order) the bench makes only the lock record, with vcc
+ramped from 10 to 11 us after the release at 3 us, and prints its own figures in place of the
+lock rows' figures.
 """
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.join(os.getcwd(), "measure"))
@@ -14,6 +19,41 @@ REF_STEP_MARK = "* REFERENCE STEP"
 FIGURES = ["settle_us", "ictl_m_ua", "vint_v", "t_lock_us", "master_lp_peak_mv", "code_step_pct",
            "quad_vce_min_v"]
 REF_FIGURES = ["ref_step_pct", "ref_step_overshoot_pct", "ref_step_settle_us"]
+SUPPLY_FIGURES = ["supply_settle_vcc_us", "supply_settle_release_us", "supply_ictl_m_ua",
+                  "supply_vint_v", "supply_t_lock_us", "supply_vcc_ok_us", "supply_rst_end_us"]
+
+SETTLE_MARK = "* SETTLING"
+VCC_LATE = "vcc vcc 0 pwl(0 0 10u 0 11u {vdd})"
+SUPPLY_ORDER = """* SUPPLY ORDER
+* vcc is present from 11 us, after the release at 3 us, so settling is taken from both.
+let t_vcc = 11u
+let outside = abs(i(v.xdut.vprobe_m) - final) gt 0.01*final
+let t_out = time*outside*(time le t_hold)
+let t_last = vecmax(t_out)
+let supply_settle_vcc_us = (t_last - t_vcc)*1e6
+let supply_settle_release_us = (t_last - release)*1e6
+let supply_ictl_m_ua = final*1e6
+let supply_t_lock_us = t_hold*1e6
+echo "supply_settle_vcc_us = $&supply_settle_vcc_us"
+echo "supply_settle_release_us = $&supply_settle_release_us"
+echo "supply_ictl_m_ua = $&supply_ictl_m_ua"
+echo "supply_vint_v = $&vint_final"
+echo "supply_t_lock_us = $&supply_t_lock_us"
+
+* RESET RELEASE, vcc_ok rising and the last fall of the integrator reset
+let half_d = 0.5*v(vddd)[length(time)-1]
+let half_a = 0.5*v(vcc)[length(time)-1]
+let t_ok = -1
+let t_rst = -1
+meas tran t_ok when v(xdut.vcc_ok)=$&half_d rise=1
+meas tran t_rst when v(xdut.rst)=$&half_a fall=last
+let supply_vcc_ok_us = t_ok*1e6
+let supply_rst_end_us = t_rst*1e6
+echo "supply_vcc_ok_us = $&supply_vcc_ok_us"
+echo "supply_rst_end_us = $&supply_rst_end_us"
+.endc
+.end
+"""
 
 
 def deck(with_ref_step):
@@ -27,7 +67,31 @@ def deck(with_ref_step):
     return title + "\n" + lockrun.header() + lockrun.cells() + lockrun.inline(body)
 
 
+def supply_order_deck():
+    text = open(lockrun.LOCK_DECK).read()
+    title, body = text.split("\n", 1)
+    body, count = re.subn(r"^vcc vcc 0 pwl\(.*\)\s*$", VCC_LATE, body, flags=re.M)
+    if count != 1 or body.count(SETTLE_MARK) != 1:
+        raise lockrun.MeasureError("lock deck has no single vcc source or settling section")
+    body = body.split(SETTLE_MARK)[0]
+
+    # vcc_ok and the integrator reset are saved with the record and timed after it
+    saved = "\nsave i(v.xdut.vprobe_m)"
+    if body.count(saved) != 1:
+        raise lockrun.MeasureError("lock deck has no single save line of ictl_m")
+    body = body.replace(saved, "\nsave v(xdut.vcc_ok) v(xdut.rst) v(vcc) i(v.xdut.vprobe_m)", 1)
+    return title + "\n" + lockrun.header() + lockrun.cells() + lockrun.inline(body + SUPPLY_ORDER)
+
+
 def measure(workdir):
+    if os.environ.get("LOCK_SUPPLY_ORDER", "0") == "1":
+        values = lockrun.run(supply_order_deck(), "lock_supply_order", workdir)
+        figures = dict(zip(SUPPLY_FIGURES, lockrun.need(values, *SUPPLY_FIGURES)))
+        # both times start at -1, so a failed measure cannot pass as a time
+        if figures["supply_vcc_ok_us"] <= 0 or figures["supply_rst_end_us"] <= 0:
+            raise lockrun.MeasureError("vcc_ok or the integrator reset was not timed")
+        return figures
+
     with_ref_step = os.environ.get("LOCK_REF_STEP", "0") == "1"
     values = lockrun.run(deck(with_ref_step), "lock", workdir)
     names = FIGURES + (REF_FIGURES if with_ref_step else [])

@@ -1,5 +1,5 @@
 .subckt csf_ctrl clk pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0
-+ pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd
++ vcc_ok pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd
 + logic_static=0 code=56 trim=8 code_lines=1
 
 .if (logic_static == 0)
@@ -10,9 +10,10 @@
 .model mctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/csf_ctrl.vvp"])
 .model mtodigital adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd})
 .model mtoanalog dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
-ain [clk pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0]
-+ [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d] mtodigital
-alogic [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d]
+ain [clk pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vcc_ok]
++ [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d vcc_ok_d]
++ mtodigital
+alogic [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d vcc_ok_d]
 + [run_d int_rst_d acq_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d ready_d] mctrl
 aout [run_d int_rst_d acq_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d ready_d]
 + [run_a int_rst_a acq_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a l3_a l2_a l1_a l0_a t3_a t2_a t1_a t0_a ready_a] mtoanalog
@@ -46,8 +47,9 @@ xbuf_ready ready ready_a vddd gnd sg13g2_buf_1
 
 * STATIC LINES
 * For operating-point sessions the buffers are tied to the rails by the code and trim parameters,
-* with the macro operating and the integrator held in reset. vint is held by the bench there, and
-* an open integrator left its summing node without a DC level, which stopped Newton at slow_cold.
+* with vcc present, the macro operating and the integrator held in reset. vint is held by the bench
+* there, and an open integrator left its summing node without a DC level, which stopped Newton at
+* slow_cold. vcc_ok is read by nothing here, since the lines are already those of a present vcc.
 xbuf_run run_v vddd vddd gnd sg13g2_buf_1
 xbuf_int_rst int_rst_v vddd vddd gnd sg13g2_buf_1
 xbuf_acq acq_v gnd vddd gnd sg13g2_buf_1
@@ -176,4 +178,5 @@ cwt2 t2_v gnd 5f
 cwt1 t1_v gnd 5f
 cwt0 t0_v gnd 5f
 cwready ready gnd 20f
+cwvcc_ok vcc_ok gnd 5f
 .ends csf_ctrl

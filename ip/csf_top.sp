@@ -24,8 +24,9 @@ xslave inp inn outp outn ictl_s vcm vcc gnd pdn lpf5
 .endif
 
 * CONTROL LOGIC, last so that the analog mismatch draws never depend on it
+xvccdet vcc_ok vcc vddd gnd vcc_det
 xctrl clk_ref pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0
-+ pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd csf_ctrl
++ vcc_ok pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd csf_ctrl
 + logic_static={logic_static} code={code} trim={trim} code_lines={slave}
 
 * WIRE LOADS, estimated

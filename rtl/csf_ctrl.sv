@@ -2,6 +2,7 @@
 module csf_ctrl (
     input  logic       clk_ref,
     input  logic       pd,          // high = power-down, asynchronous
+    input  logic       vcc_ok,      // high = vcc present, asynchronous
     input  logic [6:0] code,
     input  logic [3:0] trim,
     output logic       run,         // high = operate, becomes pdn
@@ -21,9 +22,12 @@ module csf_ctrl (
     // RESET RELEASE
     logic [1:0] release_sync;
     logic       active;
+    logic       reset;
 
-    always_ff @(posedge clk_ref or posedge pd)
-        if (pd) release_sync <= 2'b00;
+    assign reset = pd || !vcc_ok;
+
+    always_ff @(posedge clk_ref or posedge reset)
+        if (reset) release_sync <= 2'b00;
         else    release_sync <= {release_sync[0], 1'b1};
 
     assign active = release_sync[1];
