@@ -710,3 +710,22 @@ Held sessions at slow_cold with the acquisition mode
   Fix: the static logic of the held sessions keeps int_rst high, so the integrator is a follower
   of vref and vint stays held by the bench. noise at slow_cold reads 27.35 nV/rtHz against 27.33
   with the old loop, and vce_peak at slow_cold reads 1.221 and 1.261 V at 3.0 and 3.6 V.
+
+vcc present detector
+--------------------
+
+vcc_det: standing current and a false ok at low vcc
+  Cause: the first cut sank the sense stack into a long NMOS with its gate on vcc and loaded
+  the trip stage with a long PMOS gated from ground. Both are resistors that grow with vcc, and
+  the cell drew 3.8 to 5.7 uA at the corners' own vcc. Below about 0.8 V of vcc the trip node was
+  held by neither side, the vcc-level ok followed vcc, and ok rose at 0.57 V of vcc at slow_cold.
+  Fix: every sink runs from vddd through 80 um NMOS (40 to 150 nA over corners), the trip load
+  is a PMOS mirror of one of them, and the pull-down of the vddd stage has a diode in its source,
+  so okh must pass about 1.3 V before ok can rise (hand runs of the ramp bench, three corners).
+
+vcc_det: threshold near 3.0 V at slow_cold
+  Cause: a stack of three npn13G2 diodes tripped at 2.31, 2.60 and 2.89 V (fast_hot, tt,
+  slow_cold), with all of the Vbe temperature slope in the threshold.
+  Fix: the third diode is an sg13_hv_pmos of 0.5/4 um. Its Vsg grows with the vddd-driven sink
+  current towards fast_hot, and the rising threshold became 2.22, 2.48 and 2.71 V. A 40 um
+  PMOS tripped above 3.0 V at slow_cold.
