@@ -729,3 +729,13 @@ vcc_det: threshold near 3.0 V at slow_cold
   Fix: the third diode is an sg13_hv_pmos of 0.5/4 um. Its Vsg grows with the vddd-driven sink
   current towards fast_hot, and the rising threshold became 2.22, 2.48 and 2.71 V. A 40 um
   PMOS tripped above 3.0 V at slow_cold.
+
+vcc_det: ok 7 us late after a fast vcc ramp
+  Cause: the diode in the source of the okb pull-down left okb at one Vbe (0.52 V at
+  slow_cold), where the output inverter barely switches, and only the weak feedback device
+  finished the edge. In the supply-order lock record at slow_cold vcc_ok rose at 17.96 us for a
+  vcc that was up at 11 us (make lock-supply-order, first run).
+  Fix: the diode moved into the source of okh's PMOS (xqh), so okh stays a Vbe below vcc and
+  okb is pulled to ground. The feedback device is gone. ok now rises 0.68 to 0.94 us after the
+  start of a 1 us vcc ramp (hand runs at three corners), and the slow-ramp threshold at
+  slow_cold reads 2.63 V instead of 2.71 V, the rest of that difference being the late edge.

@@ -20,17 +20,15 @@ xmbr pb vddd gnd gnd sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xmbp pb pb vcc vcc sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtp x pb vcc vcc sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; load of xmtn, one xmbr current
 xmtn x s gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmip okh x vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; long, limits the crowbar while x slews
+xqh vcc vcc ph gnd npn13G2 Nx=1 selft=0                                                  ; okh high sits one Vbe below vcc
+xmip okh x ph ph sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u            ; long, limits the crowbar while x slews
 xmin okh x gnd gnd sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * DOWN TO VDDD
-* Below about 1 V of vcc the mirror of xmtp cannot hold x high, and okh may follow vcc. The pull-down
-* of okb therefore has a diode in its source, so okh must pass about 1.3 V before ok can rise, and
-* xmdf then takes okb the rest of the way to ground.
+* Below about 1 V of vcc the mirror of xmtp cannot hold x high. okh then stays below vcc less
+* one Vbe (xqh), too low to pull okb against xmdp, so ok cannot rise.
 xmdp okb okh vddd vddd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; off once okh is above vddd
-xmdn okb okh dq gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqd dq dq gnd gnd npn13G2 Nx=1 selft=0                                                   ; one Vbe of margin
-xmdf okb ok gnd gnd sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weaker than xmdp, so okh high alone releases it
+xmdn okb okh gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; weaker than xmdp at low okh
 xmop ok okb vddd vddd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmon ok okb gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -38,5 +36,6 @@ xmon ok okb gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 cws s gnd 2f
 cwx x gnd 2f
 cwokh okh gnd 2f
+cwph ph gnd 1f
 cwokb okb gnd 2f
 .ends vcc_det
