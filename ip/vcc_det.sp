@@ -11,7 +11,7 @@ xmsk s vddd gnd gnd sg13_hv_nmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68
 
 * HYSTERESIS
 * While vcc is low, x is high and a second sink of twice the strength is switched in, so the
-* rising threshold sits 0.17 to 0.21 V above the falling one.
+* rising threshold sits 0.13 to 0.18 V above the falling one.
 xmsh s x sh gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u           ; switch
 xmsb sh vddd gnd gnd sg13_hv_nmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; twice xmsk
 
