@@ -1,5 +1,6 @@
 .subckt csf_ctrl clk pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0
-+ vcc_ok pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd
++ vcc_ok pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready quiet lost az azb tap tapb
++ vcc vddd gnd
 + logic_static=0 code=56 trim=8 code_lines=1
 
 .if (logic_static == 0)
@@ -10,13 +11,17 @@
 .model mctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/csf_ctrl.vvp"])
 .model mtodigital adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd})
 .model mtoanalog dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
-ain [clk pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 vcc_ok]
-+ [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d vcc_ok_d]
-+ mtodigital
-alogic [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d vcc_ok_d]
-+ [run_d int_rst_d acq_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d ready_d] mctrl
-aout [run_d int_rst_d acq_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d ready_d]
-+ [run_a int_rst_a acq_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a l3_a l2_a l1_a l0_a t3_a t2_a t1_a t0_a ready_a] mtoanalog
+ain [clk pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 quiet lost vcc_ok]
++ [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ quiet_d lost_d vcc_ok_d] mtodigital
+alogic [clk_d pd_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ quiet_d lost_d vcc_ok_d]
++ [run_d int_rst_d acq_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d
++ az_d tap_d ready_d] mctrl
+aout [run_d int_rst_d acq_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d l3_d l2_d l1_d l0_d t3_d t2_d t1_d t0_d
++ az_d tap_d ready_d]
++ [run_a int_rst_a acq_a m6_a m5_a m4_a m3_a m2_a m1_a m0_a l3_a l2_a l1_a l0_a t3_a t2_a t1_a t0_a
++ az_a tap_a ready_a] mtoanalog
 
 * BUFFERS
 xbuf_run run_v run_a vddd gnd sg13g2_buf_1
@@ -41,6 +46,8 @@ xbuf_t3 t3_v t3_a vddd gnd sg13g2_buf_1
 xbuf_t2 t2_v t2_a vddd gnd sg13g2_buf_1
 xbuf_t1 t1_v t1_a vddd gnd sg13g2_buf_1
 xbuf_t0 t0_v t0_a vddd gnd sg13g2_buf_1
+xbuf_az az_v az_a vddd gnd sg13g2_buf_1
+xbuf_tap tap_v tap_a vddd gnd sg13g2_buf_1
 xbuf_ready ready ready_a vddd gnd sg13g2_buf_1
 
 .else
@@ -130,6 +137,9 @@ xbuf_t0 t0_v vddd vddd gnd sg13g2_buf_1
 .else
 xbuf_t0 t0_v gnd vddd gnd sg13g2_buf_1
 .endif
+* The lock detector is held in auto-zero, where its comparators have a DC level.
+xbuf_az az_v vddd vddd gnd sg13g2_buf_1
+xbuf_tap tap_v gnd vddd gnd sg13g2_buf_1
 xbuf_ready ready vddd vddd gnd sg13g2_buf_1
 
 .endif
@@ -155,6 +165,8 @@ xls_t3 t3_v t3 t3_b vddd vcc gnd level_shift
 xls_t2 t2_v t2 t2_b vddd vcc gnd level_shift
 xls_t1 t1_v t1 t1_b vddd vcc gnd level_shift
 xls_t0 t0_v t0 t0_b vddd vcc gnd level_shift
+xls_az az_v az azb vddd vcc gnd level_shift
+xls_tap tap_v tap tapb vddd vcc gnd level_shift
 
 * WIRE LOADS, estimated
 cwrun run_v gnd 5f
@@ -177,6 +189,8 @@ cwt3 t3_v gnd 5f
 cwt2 t2_v gnd 5f
 cwt1 t1_v gnd 5f
 cwt0 t0_v gnd 5f
+cwaz az_v gnd 5f
+cwtap tap_v gnd 5f
 cwready ready gnd 20f
 cwvcc_ok vcc_ok gnd 5f
 .ends csf_ctrl

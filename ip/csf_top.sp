@@ -24,10 +24,14 @@ xslave inp inn outp outn ictl_s vcm vcc gnd pdn lpf5
 .endif
 
 * CONTROL LOGIC, last so that the analog mismatch draws never depend on it
-xvccdet vcc_ok vcc vddd gnd vcc_det
 xctrl clk_ref pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0
-+ vcc_ok pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready vcc vddd gnd csf_ctrl
++ vcc_ok pdn rst acq acqb m6 m5 m4 m3 m2 m1 m0 l3 l2 l1 l0 t3 t2 t1 t0 ready lock_quiet lock_lost
++ lock_az lock_azb lock_tap lock_tapb vcc vddd gnd csf_ctrl
 + logic_static={logic_static} code={code} trim={trim} code_lines={slave}
+
+* VCC PRESENT AND LOCK DETECTORS, after the logic for the same reason
+xvccdet vcc_ok vcc vddd gnd vcc_det
+xlock vint lock_az lock_azb lock_tap lock_tapb clk_ref lock_quiet lock_lost vcc vddd gnd pdn lock_det
 
 * WIRE LOADS, estimated
 cwvint vint gnd 50f                            ; test pin route

@@ -11,13 +11,18 @@ module csf_ctrl (
     output logic [6:0] m,           // code[6:4] as thermometer lines, m[0] first
     output logic [3:0] l,           // code[3:0]
     output logic [3:0] t,
+    input  logic       lock_quiet,  // lock_det: vint moved less than its threshold over the window
+    input  logic       lock_lost,   // lock_det: clk_ref has stopped, asynchronous
+    output logic       lock_az,     // lock_det: auto-zero, samples vint at the window's start
+    output logic       lock_tap,    // lock_det: compare plates on the threshold taps
     output logic       ready
 );
 
     localparam logic [3:0] TRIM_POWER_ON = 4'd8;
     localparam int BIAS_CYCLES = 5;
     localparam int ACQ_CYCLES = 30;
-    localparam int SETTLE_CYCLES = 64;
+    localparam int WINDOW_CYCLES = 8;
+    localparam int QUIET_WINDOWS = 2;
 
     // RESET RELEASE
     logic [1:0] release_sync;
@@ -63,8 +68,8 @@ module csf_ctrl (
     logic [6:0] cycles;
 
     always_ff @(posedge clk_ref or negedge active)
-        if (!active)                      cycles <= '0;
-        else if (cycles != SETTLE_CYCLES) cycles <= cycles + 7'd1;
+        if (!active)                   cycles <= '0;
+        else if (cycles != ACQ_CYCLES) cycles <= cycles + 7'd1;
 
     // OUTPUT REGISTERS
     function automatic logic [6:0] thermometer(input logic [2:0] value);
@@ -81,7 +86,6 @@ module csf_ctrl (
             run     <= 1'b0;
             int_rst <= 1'b1;
             acq     <= 1'b1;
-            ready   <= 1'b0;
             m       <= '0;
             l       <= '0;
             t       <= TRIM_POWER_ON;
@@ -89,12 +93,38 @@ module csf_ctrl (
             run     <= 1'b1;
             int_rst <= (cycles < BIAS_CYCLES - 1);
             acq     <= (cycles < ACQ_CYCLES - 1);
-            ready   <= (cycles >= SETTLE_CYCLES - 1);
             if (code_stable) begin
                 m <= thermometer(code_sync[6:4]);
                 l <= code_sync[3:0];
             end
             if (trim_stable) t <= trim_sync;
         end
+
+    // LOCK WINDOWS
+    // A window counts towards ready only if it started after acq had ended. lock_quiet is read
+    // at the edge that ends the window, when the comparators have seen all of it.
+    logic [2:0] window_phase;
+    logic       window_valid;
+    logic [1:0] quiet_windows;
+
+    assign lock_az  = (window_phase == 3'd0);
+    assign lock_tap = (window_phase >= 3'd2);
+
+    always_ff @(posedge clk_ref or negedge active)
+        if (!active) window_phase <= '0;
+        else         window_phase <= window_phase + 3'd1;
+
+    always_ff @(posedge clk_ref or negedge active or posedge lock_lost)
+        if (!active || lock_lost) begin
+            window_valid  <= 1'b0;
+            quiet_windows <= '0;
+        end else if (window_phase == WINDOW_CYCLES - 1) begin
+            window_valid <= !acq;
+            if (!(window_valid && lock_quiet))      quiet_windows <= '0;
+            else if (quiet_windows != QUIET_WINDOWS) quiet_windows <= quiet_windows + 2'd1;
+        end
+
+    // ready falls with lock_lost at once, since a stopped clock freezes the registers
+    assign ready = (quiet_windows == QUIET_WINDOWS) && !lock_lost;
 
 endmodule

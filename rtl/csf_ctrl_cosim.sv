@@ -2,23 +2,27 @@
 `timescale 1ns / 1ps
 
 module csf_ctrl_cosim (
-    input  logic [13:0] pins,    // clk_ref, pd, code[6:0], trim[3:0], vcc_ok
-    output logic [18:0] lines    // run, int_rst, acq, m[6:0], l[3:0], t[3:0], ready
+    input  logic [15:0] pins,    // clk_ref, pd, code[6:0], trim[3:0], lock_quiet, lock_lost, vcc_ok
+    output logic [20:0] lines    // run, int_rst, acq, m[6:0], l[3:0], t[3:0], lock_az, lock_tap, ready
 );
 
     csf_ctrl core (
-        .clk_ref (pins[13]),
-        .pd      (pins[12]),
-        .vcc_ok  (pins[0]),
-        .code    (pins[11:5]),
-        .trim    (pins[4:1]),
-        .run     (lines[18]),
-        .int_rst (lines[17]),
-        .acq     (lines[16]),
-        .m       (lines[15:9]),
-        .l       (lines[8:5]),
-        .t       (lines[4:1]),
-        .ready   (lines[0])
+        .clk_ref    (pins[15]),
+        .pd         (pins[14]),
+        .code       (pins[13:7]),
+        .trim       (pins[6:3]),
+        .lock_quiet (pins[2]),
+        .lock_lost  (pins[1]),
+        .vcc_ok     (pins[0]),
+        .run        (lines[20]),
+        .int_rst    (lines[19]),
+        .acq        (lines[18]),
+        .m          (lines[17:11]),
+        .l          (lines[10:7]),
+        .t          (lines[6:3]),
+        .lock_az    (lines[2]),
+        .lock_tap   (lines[1]),
+        .ready      (lines[0])
     );
 
 endmodule
