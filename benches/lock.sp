@@ -30,7 +30,7 @@ xdut inp inn outp outn vcm clk_ref code6 code5 code4 code3 code2 code1 code0
 * bench keeps trtol 1. The lock sessions of the held benches use trtol 7 for their ictl_m and vint.
 .option method=gear reltol=1e-4
 .control
-save i(v.xdut.vprobe_m) v(vint) v(xdut.lpp) v(xdut.lpn) v(vddd)
+save i(v.xdut.vprobe_m) v(vint) v(xdut.lpp) v(xdut.lpn) v(vddd) v(ready)
 save v(xdut.xpd.qp) v(xdut.xpd.qn) v(xdut.xpd.cpa) v(xdut.xpd.cna)
 let release = 3u
 let period8 = 4u
@@ -121,6 +121,49 @@ let lp_peak = -1
 meas tran lp_peak max lp_diff from=$&tb to=$&t_hold
 let lp_peak_mv = lp_peak*1e3
 echo "master_lp_peak_mv = $&lp_peak_mv"
+
+* READY AFTER LOCK
+* The record goes on in chunks of eight periods until ready has risen, at most 80 us after
+* release, and fails without a rise. ready_err_pct is the largest error of ictl_m while ready is
+* high, from its rise to the end of the record.
+let half_logic = 0.5*v(vddd)[length(time)-1]
+let t_ready_last = release + 80u
+let risen = 0
+while risen eq 0
+  let ready_high = (v(ready) gt half_logic)*(time ge release)
+  if vecmax(ready_high) gt 0
+    let risen = 1
+    break
+  end
+  if t_check ge t_ready_last
+    break
+  end
+  delete all
+  let t_check = t_check + period8
+  stop when time > $&t_check
+  resume
+  let t_end = time[length(time)-1]
+  if t_end lt t_check - 1n
+    echo "ready record stopped early"
+    quit 1
+  end
+end
+if risen eq 0
+  echo "ready did not rise"
+  quit 1
+end
+let t_ready = -1
+meas tran t_ready when v(ready)=$&half_logic rise=1 from=$&release
+if t_ready lt release
+  echo "ready rise not found"
+  quit 1
+end
+let ready_us = (t_ready - release)*1e6
+let ready_err = abs(i(v.xdut.vprobe_m) - final)*(time ge t_ready)*(v(ready) gt half_logic)
+let ready_err_pct = 100*vecmax(ready_err)/final
+echo "ready_us = $&ready_us"
+echo "ready_err_pct = $&ready_err_pct"
+let t_hold = t_check
 
 * FULL-SCALE CODE STEP, 0 to 127 once locked
 let vlogic = v(vddd)[length(time)-1]

@@ -16,7 +16,7 @@ import sys
 
 ROOT = os.getcwd()
 LOCK_DECK = os.path.join(ROOT, "benches", "lock.sp")
-AFTER_LOCK_MARK = "* FULL-SCALE CODE STEP"    # the lock bench goes on with its steps from here
+AFTER_LOCK_MARK = "* READY AFTER LOCK"        # the lock bench goes on with ready and its steps from here
 HOLD_LIMIT = 1e-3        # ictl_m at the held vint against the locked value
 HELD_GMIN = ".option gmin=1e-10\n"
 NO_TRANSIENT_OP = "optran 1 1 1 0 0 0\n"       # Newton, gmin and source stepping, no transient op
