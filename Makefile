@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels lock-ref-step lock-supply-order pending clean
+.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels lock-ref-step lock-supply-order lock-relock pending clean
 
 all: rtl measure layout
 
@@ -71,6 +71,13 @@ lock-supply-order: SUPPLY_JOBS ?= 1
 lock-supply-order: all
 	LOCK_SUPPLY_ORDER=1 signoff sim signoff/csf.toml lock --corner $(SUPPLY_CORNERS) -j $(SUPPLY_JOBS) \
 	  --out $(BUILD)/lock_supply_order
+
+# relock with 100 nA either way at the integrator input (slow_cold) and after a stopped clk_ref
+# (tt), a recorded run outside CI; signoff judges only the lock rows, which these runs do not print
+lock-relock: all
+	LOCK_CASE=inject_pos signoff sim signoff/csf.toml lock --corner slow_cold -j 1 --out $(BUILD)/relock_pos; \
+	LOCK_CASE=inject_neg signoff sim signoff/csf.toml lock --corner slow_cold -j 1 --out $(BUILD)/relock_neg; \
+	LOCK_CASE=clock_stop signoff sim signoff/csf.toml lock --corner tt -j 1 --out $(BUILD)/relock_clock
 
 pending:
 	@echo "signoff/pending:"

@@ -13,7 +13,9 @@ import re
 import sys
 
 sys.path.insert(0, os.path.join(os.getcwd(), "measure"))
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 import lockrun
+import lock_r2
 
 REF_STEP_MARK = "* REFERENCE STEP"
 FIGURES = ["settle_us", "ictl_m_ua", "vint_v", "t_lock_us", "master_lp_peak_mv", "code_step_pct",
@@ -92,6 +94,9 @@ def measure(workdir):
             raise lockrun.MeasureError("vcc_ok or the integrator reset was not timed")
         return figures
 
+    # the relock cases of benches/lock_r2.py (make lock-relock) replace the record
+    if os.environ.get("LOCK_CASE"):
+        return lock_r2.measure(workdir)
     with_ref_step = os.environ.get("LOCK_REF_STEP", "0") == "1"
     values = lockrun.run(deck(with_ref_step), "lock", workdir)
     names = FIGURES + (REF_FIGURES if with_ref_step else [])

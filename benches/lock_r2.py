@@ -1,0 +1,135 @@
+"""Relock cases of the lock session: current injected at the integrator input, and clk_ref stopped.
+
+LOCK_CASE is inject_pos, inject_neg (100 nA into or out of loop_int's iinp) or clock_stop (20 us
+without clk_ref once ready is high, then the clock back). Each prints when ready rises and the
+largest error of ictl_m while ready is high; clock_stop also prints when ready falls and when
+ictl_m is back within 1% of its value before the stop.
+"""
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.join(os.getcwd(), "measure"))
+import lockrun
+
+INJECT = {"inject_pos": "100n", "inject_neg": "-100n"}
+
+# ictl_m's final value is the mean of the last eight periods of a record that runs 30 us past
+# ready's rise, so a loop still moving there shows in ready_err_pct.
+CONTROL = """
+.control
+save i(v.xdut.vprobe_m) v(ready) v(vddd) v(vint)
+let release = 3u
+let t_check = release + 20u
+let t_last = release + 100u
+stop when time > $&t_check
+tran 2n 200u 0 5n uic
+let half_logic = 0.5*v(vddd)[length(time)-1]
+let risen = 0
+while risen eq 0
+  let ready_high = (v(ready) gt half_logic)*(time ge release)
+  if vecmax(ready_high) gt 0
+    let risen = 1
+    break
+  end
+  if t_check ge t_last
+    break
+  end
+  delete all
+  let t_check = t_check + 4u
+  stop when time > $&t_check
+  resume
+end
+if risen eq 0
+  echo "ready did not rise"
+  quit 1
+end
+let t_ready = -1
+meas tran t_ready when v(ready)=$&half_logic rise=1 from=$&release
+let ready_us = (t_ready - release)*1e6
+echo "ready_us = $&ready_us"
+let t_final = t_ready + 30u
+delete all
+stop when time > $&t_final
+resume
+let t_from = t_final - 4u
+let final = 0
+meas tran final avg i(v.xdut.vprobe_m) from=$&t_from to=$&t_final
+let ictl_m_ua = final*1e6
+echo "ictl_m_ua = $&ictl_m_ua"
+let vint_end = v(vint)[length(time)-1]
+echo "vint_v = $&vint_end"
+let outside = abs(i(v.xdut.vprobe_m) - final) gt 0.01*final
+let t_out = time*outside*(time ge release)
+let settle_us = (vecmax(t_out) - release)*1e6
+echo "settle_us = $&settle_us"
+let ready_err = abs(i(v.xdut.vprobe_m) - final)*(time ge t_ready)*(v(ready) gt half_logic)
+let ready_err_pct = 100*vecmax(ready_err)/final
+echo "ready_err_pct = $&ready_err_pct"
+"""
+
+STOP = """
+* CLOCK STOPPED FOR 20 US, in a low half period, then back with its old edges
+let t_stop = t_final + 0.1u
+let t_start = t_stop + 20u
+delete all
+stop when time > $&t_stop
+resume
+let vlogic = v(vddd)[length(time)-1]
+alter @vclk[pulse] = [ 0 0 0.25u 1n 1n 0.249u 0.5u ]
+delete all
+stop when time > $&t_start
+resume
+alter @vclk[pulse] = [ 0 $&vlogic 0.25u 1n 1n 0.249u 0.5u ]
+let t_end = t_start + 60u
+delete all
+stop when time > $&t_end
+resume
+let t_fall = -1
+meas tran t_fall when v(ready)=$&half_logic fall=1 from=$&t_stop
+let ready_fall_us = (t_fall - t_stop)*1e6
+echo "ready_fall_us = $&ready_fall_us"
+let stop_err = abs(i(v.xdut.vprobe_m) - final)*(time ge t_stop)*(v(ready) gt half_logic)
+let stop_err_pct = 100*vecmax(stop_err)/final
+echo "stop_err_pct = $&stop_err_pct"
+let t_back = -1
+meas tran t_back when v(ready)=$&half_logic rise=1 from=$&t_start
+let ready_back_us = (t_back - t_start)*1e6
+echo "ready_back_us = $&ready_back_us"
+let t_from = t_end - 4u
+let final_back = 0
+meas tran final_back avg i(v.xdut.vprobe_m) from=$&t_from to=$&t_end
+let outside = abs(i(v.xdut.vprobe_m) - final) gt 0.01*final
+let t_out = time*outside*(time ge t_start)*(time le t_end)
+let relock_us = (vecmax(t_out) - t_start)*1e6
+echo "relock_us = $&relock_us"
+let back_pct = 100*(final_back - final)/final
+echo "back_pct = $&back_pct"
+"""
+
+FIGURES = ["ready_us", "ictl_m_ua", "vint_v", "settle_us", "ready_err_pct"]
+STOP_FIGURES = ["ready_fall_us", "stop_err_pct", "ready_back_us", "relock_us", "back_pct"]
+
+
+def measure(workdir):
+    case = os.environ.get("LOCK_CASE", "")
+    if case not in INJECT and case != "clock_stop":
+        raise lockrun.MeasureError(f"unknown LOCK_CASE '{case}'")
+    netlist, _ = lockrun.lock_netlist(56, 8)
+    netlist = lockrun.without_slave(netlist)
+    if case in INJECT:
+        # a source from gnd into the integrator input of the inlined csf_top
+        netlist, count = re.subn(r"^(xint ipdp ipdn .*)$", r"\1\niinject gnd ipdp dc " + INJECT[case],
+                                 netlist, flags=re.M)
+        if count != 1:
+            raise lockrun.MeasureError("could not place the injection source")
+    control = CONTROL + (STOP if case == "clock_stop" else "") + ".endc\n.end\n"
+    deck = "lock relock case\n" + lockrun.header() + lockrun.cells() + netlist + control
+    values = lockrun.run(deck, case, workdir)
+    names = FIGURES + (STOP_FIGURES if case == "clock_stop" else [])
+    return dict(zip(names, lockrun.need(values, *names)))
+
+
+if __name__ == "__main__":
+    lockrun.main(measure)
