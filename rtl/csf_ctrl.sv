@@ -6,7 +6,7 @@ module csf_ctrl (
     input  logic [6:0] code,
     input  logic [3:0] trim,
     output logic       run,         // high = operate, becomes pdn
-    output logic       int_rst,     // high = loop integrator held at mid-range
+    output logic       int_rst,     // high = loop integrator held at its reset level
     output logic       acq,         // high = loop in its fast acquisition mode
     output logic [6:0] m,           // code[6:4] as thermometer lines, m[0] first
     output logic [3:0] l,           // code[3:0]
@@ -64,11 +64,26 @@ module csf_ctrl (
             trim_old  <= trim_held;
         end
 
-    // CYCLE COUNT AFTER RELEASE
+    // LOOP START
+    // A stopped clk_ref (lock_lost) holds the integrator in reset at once, so vint waits at its
+    // reset level and not at an end of its range, and the loop starts again with its reset and
+    // acquisition once the clock has been back for two cycles, as after a release. The macro
+    // stays powered. With the clock running from the release, clock_sync is already full when
+    // active rises, so the start after a release is unchanged.
+    logic [1:0] clock_sync;
+    logic       loop_go;
+
+    always_ff @(posedge clk_ref or posedge lock_lost)
+        if (lock_lost) clock_sync <= 2'b00;
+        else           clock_sync <= {clock_sync[0], 1'b1};
+
+    assign loop_go = active && clock_sync[1];
+
+    // CYCLE COUNT AFTER THE LOOP START
     logic [6:0] cycles;
 
-    always_ff @(posedge clk_ref or negedge active)
-        if (!active)                   cycles <= '0;
+    always_ff @(posedge clk_ref or negedge loop_go)
+        if (!loop_go)                  cycles <= '0;
         else if (cycles != ACQ_CYCLES) cycles <= cycles + 7'd1;
 
     // OUTPUT REGISTERS
@@ -81,18 +96,23 @@ module csf_ctrl (
     assign code_stable = (code_sync == code_held) && (code_held == code_old);
     assign trim_stable = (trim_sync == trim_held) && (trim_held == trim_old);
 
+    always_ff @(posedge clk_ref or negedge loop_go)
+        if (!loop_go) begin
+            int_rst <= 1'b1;
+            acq     <= 1'b1;
+        end else begin
+            int_rst <= (cycles < BIAS_CYCLES - 1);
+            acq     <= (cycles < ACQ_CYCLES - 1);
+        end
+
     always_ff @(posedge clk_ref or negedge active)
         if (!active) begin
             run     <= 1'b0;
-            int_rst <= 1'b1;
-            acq     <= 1'b1;
             m       <= '0;
             l       <= '0;
             t       <= TRIM_POWER_ON;
         end else begin
             run     <= 1'b1;
-            int_rst <= (cycles < BIAS_CYCLES - 1);
-            acq     <= (cycles < ACQ_CYCLES - 1);
             if (code_stable) begin
                 m <= thermometer(code_sync[6:4]);
                 l <= code_sync[3:0];
@@ -110,12 +130,12 @@ module csf_ctrl (
     assign lock_az  = (window_phase == 3'd0);
     assign lock_tap = (window_phase >= 3'd2);
 
-    always_ff @(posedge clk_ref or negedge active)
-        if (!active) window_phase <= '0;
-        else         window_phase <= window_phase + 3'd1;
+    always_ff @(posedge clk_ref or negedge loop_go)
+        if (!loop_go) window_phase <= '0;
+        else          window_phase <= window_phase + 3'd1;
 
-    always_ff @(posedge clk_ref or negedge active or posedge lock_lost)
-        if (!active || lock_lost) begin
+    always_ff @(posedge clk_ref or negedge loop_go)
+        if (!loop_go) begin
             window_valid  <= 1'b0;
             quiet_windows <= '0;
         end else if (window_phase == WINDOW_CYCLES - 1) begin
@@ -124,7 +144,7 @@ module csf_ctrl (
             else if (quiet_windows != QUIET_WINDOWS) quiet_windows <= quiet_windows + 2'd1;
         end
 
-    // ready falls with lock_lost at once, since a stopped clock freezes the registers
+    // ready falls with lock_lost at once, since a stopped clock freezes the registers until loop_go
     assign ready = (quiet_windows == QUIET_WINDOWS) && !lock_lost;
 
 endmodule
