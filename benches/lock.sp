@@ -124,8 +124,8 @@ echo "master_lp_peak_mv = $&lp_peak_mv"
 
 * READY AFTER LOCK
 * The record goes on in chunks of eight periods until ready has risen, at most 80 us after
-* release, and fails without a rise. ready_err_pct is the largest error of ictl_m while ready is
-* high, from its rise to the end of the record.
+* release, and fails without a rise. ready_err_pct, taken after the code step, is the largest
+* error of ictl_m while ready is high, from its rise to the end of the code step record.
 let half_logic = 0.5*v(vddd)[length(time)-1]
 let t_ready_last = release + 80u
 let risen = 0
@@ -159,10 +159,7 @@ if t_ready lt release
   quit 1
 end
 let ready_us = (t_ready - release)*1e6
-let ready_err = abs(i(v.xdut.vprobe_m) - final)*(time ge t_ready)*(v(ready) gt half_logic)
-let ready_err_pct = 100*vecmax(ready_err)/final
 echo "ready_us = $&ready_us"
-echo "ready_err_pct = $&ready_err_pct"
 let t_hold = t_check
 
 * FULL-SCALE CODE STEP, 0 to 127 once locked
@@ -196,6 +193,11 @@ if step_dn gt step_up
 end
 echo "code_step_pct = $&code_step_pct"
 let t_code_end = tend
+
+* ERROR WHILE READY, from ready's rise to the end of the code step record, at least three windows
+let ready_err = abs(i(v.xdut.vprobe_m) - final)*(time ge t_ready)*(v(ready) gt half_logic)
+let ready_err_pct = 100*vecmax(ready_err)/final
+echo "ready_err_pct = $&ready_err_pct"
 
 * REFERENCE STEP, 2% up once locked
 * The clock source is altered 0.1 us into a low half period, and its next rising edge stays where
