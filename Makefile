@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels lock-ref-step lock-supply-order lock-relock pending clean
+.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels lock-ref-step lock-supply-order lock-relock lock-det pending clean
 
 all: rtl measure layout
 
@@ -71,6 +71,11 @@ lock-supply-order: SUPPLY_JOBS ?= 1
 lock-supply-order: all
 	LOCK_SUPPLY_ORDER=1 signoff sim signoff/csf.toml lock --corner $(SUPPLY_CORNERS) -j $(SUPPLY_JOBS) \
 	  --out $(BUILD)/lock_supply_order
+
+# lock_det's range, slope thresholds and missing clock at every corner, outside CI (about 5 CPU-minutes a corner)
+lock-det: LOCK_DET_CORNERS ?= tt,slow_cold,fast_hot
+lock-det: all
+	signoff sim signoff/lock_det.toml lock_det --corner $(LOCK_DET_CORNERS) -j 3 --out $(BUILD)/lock_det
 
 # relock with 100 nA either way at the integrator input (slow_cold) and after a stopped clk_ref
 # (tt), a recorded run outside CI; signoff judges only the lock rows, which these runs do not print
