@@ -78,7 +78,8 @@ lock-det: all
 	signoff sim signoff/lock_det.toml lock_det --corner $(LOCK_DET_CORNERS) -j 3 --out $(BUILD)/lock_det
 
 # relock with 100 nA either way at the integrator input (slow_cold) and after a stopped clk_ref
-# (tt), a recorded run outside CI; signoff judges only the lock rows, which these runs do not print
+# (tt), a recorded run outside CI; each prints settle_us and ready_err_pct, so signoff judges the
+# settle and ready_lock_error rows on it, and reports the other lock rows as not measured
 lock-relock: all
 	LOCK_CASE=inject_pos signoff sim signoff/csf.toml lock --corner slow_cold -j 1 --out $(BUILD)/relock_pos; \
 	LOCK_CASE=inject_neg signoff sim signoff/csf.toml lock --corner slow_cold -j 1 --out $(BUILD)/relock_neg; \

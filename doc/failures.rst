@@ -739,3 +739,44 @@ vcc_det: ok 7 us late after a fast vcc ramp
   okb is pulled to ground. The feedback device is gone. ok now rises 0.68 to 0.94 us after the
   start of a 1 us vcc ramp (hand runs at three corners), and the slow-ramp threshold at
   slow_cold reads 2.63 V instead of 2.71 V, the rest of that difference being the late edge.
+
+Reset and ready
+---------------
+
+The two first cuts did not meet each other
+  Cause: vcc_det and lock_det were cut in two clones from the same base, and each grew the
+  d_cosim pin vectors on its own (14 inputs with vcc_ok, and 15 inputs and 21 outputs with
+  lock_quiet, lock_lost, lock_az and lock_tap), so neither image matched the other's bridges.
+  Fix: 16 inputs (clk_ref, pd, code, trim, lock_quiet, lock_lost, vcc_ok, in that order) and 21
+  outputs, in ip/csf_ctrl.sp and rtl/csf_ctrl_cosim.sv alike; vcc_det and lock_det come after
+  the logic in csf_top, so every earlier mismatch draw stays where it was.
+
+A stopped clk_ref left the integrator free
+  Cause: in lock_det's first cut a stopped clock took ready down (lock_lost) and froze the
+  logic, but the integrator went on integrating a detector with no LO, which takes vint to an
+  end of its range (the stopped-reference item of signoff/pending). Once the clock came back,
+  the loop had to come back from there in its slow locked mode, with no reset and no
+  acquisition, and at vi_conv's floor the review estimates the restoring current at a few
+  percent of its value near lock. Found by reading; this cut was not simulated.
+  Fix: lock_lost sets int_rst and acq at once and clears the window count. The logic starts
+  the loop again two cycles after the clock is back, with the same reset and acquisition as
+  after a release, and the macro stays powered. With the clock running from the release the
+  start after a release is unchanged (lock settle 6.22 us at fast_hot, as before).
+
+The supply-order record had no ready
+  Cause: the first cut of lock-supply-order cut the lock deck at its settling section, so it
+  timed vcc_ok and the reset but never measured ready. It also kept the slave, at twice the
+  CPU.
+  Fix: the record runs to two windows past ready's rise, without the slave and the DAC, and
+  prints ready's time after vcc and ictl_m's largest error while ready is high.
+
+The lock record three times dearer per microsecond
+  Cause: not found yet. With vcc_det, lock_det and their two level shifters in csf_top the lock
+  bench took 39 minutes of CPU at fast_hot for a 43 us record (ready then the code step),
+  against 12.6 minutes for 55 us before (CPU ledger), and a tt session without the slave at
+  trtol 7 took 13.5 minutes for 40 us, against 3.4 minutes for 23 us. The record is also about
+  12 us longer, since ready cannot rise before two quiet windows after acq ends (24.75 us after
+  release). Every held bench's lock session pays the same rate, so CI's CPU will not fit until
+  this is mended.
+  Fix: open. To be measured first: the same short record with lock_det and vcc_det each left
+  out.

@@ -296,3 +296,86 @@ Runs
   figures and loop simulation on records with known answers.
 - Not run: mismatch samples, the corner crossings, the extracted master, and a lock bench
   record long enough to show the step's true final value.
+
+Reset, ready and relock
+-----------------------
+
+Review finding R2 asked for two things: a logic reset that waits for vcc, and a ready that
+follows the loop's own state instead of a count of 64 periods.
+
+- vcc_det (ip/vcc_det.sp) runs on vddd and holds vcc_ok low until vcc passes about two Vbe, one
+  PMOS Vsg and a trip Vgs. The logic's reset is pd or not vcc_ok, so with vddd and pd released
+  before vcc the integrator's reset starts only once vcc is there. It is the counterpart of
+  level_shift's vddd-absent stack.
+- lock_det (ip/lock_det.sp) compares vint's change over one window of eight reference periods
+  with a threshold of two rhigh resistors at 2 uA, on two auto-zeroed switched-capacitor
+  comparators, one for each sign. The logic samples vint at the end of the window's first
+  period (lock_az), puts the plates on the threshold taps from its third (lock_tap) and reads
+  lock_quiet at the edge that ends it. It also checks that vint is inside vi_conv's useful range
+  (about 0.48 to 1.25 V at fast_hot, 0.64 to 1.53 V at slow_cold, lock_det bench) and that
+  clk_ref is running (lock_lost, within about 1.5 us of a stop).
+- The logic (rtl/csf_ctrl.sv) counts a window only once acq has ended, and raises ready after
+  two quiet windows in a row; a busy window or lock_lost takes it down. A stopped clk_ref
+  (lock_lost) holds the integrator in reset at once, and the loop starts again, with its reset
+  and acquisition, two cycles after the clock is back.
+
+The slope threshold stands for an error of ictl_m through the loop's crossover: in locked mode
+vint moves at about omega_c times its distance from lock, and 1% of ictl_m is about 17 mV of
+vint (K_vi above). With lock_det's bench thresholds of 1.6, 1.6 and 1.9 mV/us for a rising vint
+(0.9 mV/us falling at slow_cold) and the locked crossovers above, a quiet window means an error
+below about 0.4 to 0.6%. ready therefore rises at a fixed 24.75 us after release at every
+corner: acq ends 15 us after the start, and the first two windows after it are already quiet.
+The step of the switched capacitance's return shows in a tt hand record (0.4% of ictl_m at the
+end of acq, the window that holds it read busy), which is why windows count only after acq.
+
+Runs on commit 640a5b0, schematic, nominal sample, one ngspice thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - result
+   * - ``make rtl``
+     - 
+     - builds (iverilog), with 16 inputs and 21 outputs in the d_cosim image
+   * - ``signoff sim signoff/csf.toml vcc_det``
+     - tt / slow_cold / fast_hot
+     - vcc_ok rises at 2.476 / 2.633 / 2.216 V of vcc and falls at 2.308 / 2.499 / 2.035 V
+       (hysteresis 168 / 134 / 181 mV); 0.27 / 0.12 / 0.46 uA from vcc; ok 0.04 V with vcc absent
+   * - ``signoff sim signoff/csf.toml lock -j 1``
+     - tt
+     - TT_LOCK
+   * - the same
+     - slow_cold
+     - settle 9.50 us, ictl_m 93.74 uA, vint 1.119 V, code step 0.34%, quad Vce 0.267 V,
+       ready 24.75 us after release, largest error while ready 0.34% (the code step's)
+   * - the same
+     - fast_hot
+     - settle 6.22 us, ictl_m 110.46 uA, vint 0.827 V, code step 0.11%, quad Vce 0.557 V,
+       ready 24.75 us, largest error while ready 0.12%
+   * - ``signoff sim signoff/csf.toml noise -j 1``
+     - slow_cold
+     - 27.40 nV/rtHz (27.35 before); the held operating point came from Newton at once, with
+       ictl_m 93.751 uA held against 93.752 uA locked; lock settle 9.50 us
+   * - ``make lock-supply-order`` (vcc ramped 10 to 11 us, release at 3 us)
+     - slow_cold
+     - vcc_ok at 10.94 us, integrator reset ends at 14.26 us, settle 9.50 us after vcc
+       (17.5 us after release), ictl_m 93.74 uA, ready 24.75 us after vcc, largest error
+       while ready 0.31%
+   * - LOCK_CASE=inject_pos (+100 nA into the integrator input)
+     - slow_cold
+     - ictl_m 96.77 uA (3.2% above the lock without it), settle 10.01 us, ready 24.75 us,
+       largest error while ready 0.34%
+   * - LOCK_CASE=inject_neg (-100 nA)
+     - slow_cold
+     - ictl_m 91.16 uA (2.7% below), settle 11.00 us, ready 24.75 us, largest error while
+       ready 0.18%
+   * - LOCK_CASE=clock_stop (clk_ref stopped 20 us, 8 us after ready)
+     - tt
+     - CLOCK_STOP
+
+The lock bench's ready costs CPU: the record runs until ready rises and then through the code
+step, 43 us at slow_cold and fast_hot, and with the two detectors the record costs about three
+times as much per microsecond as before (39 minutes at fast_hot; Design failures). That is
+open, and CI's CPU will not fit until it is mended.
