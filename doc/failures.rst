@@ -770,13 +770,17 @@ The supply-order record had no ready
   Fix: the record runs to two windows past ready's rise, without the slave and the DAC, and
   prints ready's time after vcc and ictl_m's largest error while ready is high.
 
-The lock record three times dearer per microsecond
-  Cause: not found yet. With vcc_det, lock_det and their two level shifters in csf_top the lock
-  bench took 39 minutes of CPU at fast_hot for a 43 us record (ready then the code step),
-  against 12.6 minutes for 55 us before (CPU ledger), and a tt session without the slave at
-  trtol 7 took 13.5 minutes for 40 us, against 3.4 minutes for 23 us. The record is also about
-  12 us longer, since ready cannot rise before two quiet windows after acq ends (24.75 us after
-  release). Every held bench's lock session pays the same rate, so CI's CPU will not fit until
-  this is mended.
-  Fix: open. To be measured first: the same short record with lock_det and vcc_det each left
-  out.
+The lock record dearer with the detectors
+  Cause: the lock bench took 39 to 40 minutes of CPU at slow_cold and fast_hot for a 43 us
+  record (ready, then the code step), against 12.6 minutes for 55 us at fast_hot in the CPU
+  ledger, and 37 minutes at tt; the machine was fully loaded by other runs, which inflates
+  these figures by an unknown factor. The record is about 12 us longer, since ready cannot
+  rise before two quiet windows after acq ends (24.75 us after release). Per microsecond,
+  10 us records of the tt lock session (slave out, trtol 7, run one after another) took
+  131.7 s with both detectors, 97.0 s without lock_det, 111.1 s without vcc_det and 95.4 s
+  without either: lock_det's 60-odd devices and two level shifters cost about a third more
+  per microsecond (5% more timepoints), vcc_det little.
+  Fix, in part: the lock sessions of the held benches end at lock, before any window is read,
+  and leave lock_det out (csf_top's ready_det=0, set by measure/lockrun.py like slave=0;
+  lock_det comes last in csf_top, so no draw moves). The lock bench, the supply-order and
+  relock records keep it. The lock bench's longer record stays open.

@@ -345,7 +345,8 @@ Runs on commit 640a5b0, schematic, nominal sample, one ngspice thread each:
        (hysteresis 168 / 134 / 181 mV); 0.27 / 0.12 / 0.46 uA from vcc; ok 0.04 V with vcc absent
    * - ``signoff sim signoff/csf.toml lock -j 1``
      - tt
-     - TT_LOCK
+     - settle 5.47 us (6.2 us on commit 031c044), ictl_m 101.96 uA, vint 0.996 V, code step
+       0.11%, quad Vce 0.493 V, ready 24.75 us after release, largest error while ready 0.13%
    * - the same
      - slow_cold
      - settle 9.50 us, ictl_m 93.74 uA, vint 1.119 V, code step 0.34%, quad Vce 0.267 V,
@@ -376,6 +377,6 @@ Runs on commit 640a5b0, schematic, nominal sample, one ngspice thread each:
      - CLOCK_STOP
 
 The lock bench's ready costs CPU: the record runs until ready rises and then through the code
-step, 43 us at slow_cold and fast_hot, and with the two detectors the record costs about three
-times as much per microsecond as before (39 minutes at fast_hot; Design failures). That is
-open, and CI's CPU will not fit until it is mended.
+step, 43 us instead of about 31, and lock_det makes each microsecond about a third dearer (Design
+failures). The held benches' lock sessions leave lock_det out (ready_det=0). The lock bench's
+share of CI's CPU is to be measured again on an unloaded machine.

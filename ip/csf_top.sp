@@ -1,6 +1,6 @@
 * csf macro, I channel
 .subckt csf_top inp inn outp outn vcm clk_ref code6 code5 code4 code3 code2 code1 code0
-+ trim3 trim2 trim1 trim0 pd vint ready vcc vddd gnd logic_static=0 code=56 trim=8 slave=1
++ trim3 trim2 trim1 trim0 pd vint ready vcc vddd gnd logic_static=0 code=56 trim=8 slave=1 ready_det=1
 
 * BIAS AND REFERENCE
 xbias pdn ibleed ib1 ib2 ib3 vcm vcc gnd bias_gen
@@ -31,7 +31,14 @@ xctrl clk_ref pd code6 code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 tri
 
 * VCC PRESENT AND LOCK DETECTORS, after the logic for the same reason
 xvccdet vcc_ok vcc vddd gnd vcc_det
+* The lock sessions of the held benches end at lock, before any window is read, and leave
+* lock_det out (ready_det=0), since it makes a lock record about a third dearer.
+.if (ready_det == 1)
 xlock vint lock_az lock_azb lock_tap lock_tapb clk_ref lock_quiet lock_lost vcc vddd gnd pdn lock_det
+.else
+rquiet lock_quiet gnd 1meg                     ; never quiet, never lost
+rlost lock_lost gnd 1meg
+.endif
 
 * WIRE LOADS, estimated
 cwvint vint gnd 50f                            ; test pin route

@@ -188,6 +188,10 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
     """Lock from power-down release; returns the settled vint and ictl_m."""
     netlist, control = lock_netlist(code, trim)
     netlist = without_slave(netlist)
+    # the session ends at lock, before lock_det's windows count, so lock_det is left out too
+    netlist, count = re.subn(r"( csf_top slave=0)$", r"\1 ready_det=0", netlist, flags=re.M)
+    if count != 1:
+        raise MeasureError("could not leave lock_det out of xdut")
     deck = ("lock session\n" + header(temp, vdd, vddd) + cells() + netlist
             + lock_control(control))
 
