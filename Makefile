@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels lock-ref-step pending clean
+.PHONY: all rtl measure layout test test-measure signoff whole iip3-levels lock-ref-step lock-supply-order lock-relock lock-det pending clean
 
 all: rtl measure layout
 
@@ -64,6 +64,26 @@ lock-ref-step: REF_JOBS ?= 3
 lock-ref-step: all
 	LOCK_REF_STEP=1 signoff sim signoff/csf.toml lock --corner $(REF_CORNERS) -j $(REF_JOBS) \
 	  --out $(BUILD)/lock_ref_step
+
+# the lock record with vcc ramped from 10 to 11 us, after the release at 3 us, outside CI
+lock-supply-order: SUPPLY_CORNERS ?= slow_cold
+lock-supply-order: SUPPLY_JOBS ?= 1
+lock-supply-order: all
+	LOCK_SUPPLY_ORDER=1 signoff sim signoff/csf.toml lock --corner $(SUPPLY_CORNERS) -j $(SUPPLY_JOBS) \
+	  --out $(BUILD)/lock_supply_order
+
+# lock_det's range, slope thresholds and missing clock at every corner, outside CI (about 5 CPU-minutes a corner)
+lock-det: LOCK_DET_CORNERS ?= tt,slow_cold,fast_hot
+lock-det: all
+	signoff sim signoff/lock_det.toml lock_det --corner $(LOCK_DET_CORNERS) -j 3 --out $(BUILD)/lock_det
+
+# relock with 100 nA either way at the integrator input (slow_cold) and after a stopped clk_ref
+# (tt), a recorded run outside CI; each prints settle_us and ready_err_pct, so signoff judges the
+# settle and ready_lock_error rows on it, and reports the other lock rows as not measured
+lock-relock: all
+	LOCK_CASE=inject_pos signoff sim signoff/csf.toml lock --corner slow_cold -j 1 --out $(BUILD)/relock_pos; \
+	LOCK_CASE=inject_neg signoff sim signoff/csf.toml lock --corner slow_cold -j 1 --out $(BUILD)/relock_neg; \
+	LOCK_CASE=clock_stop signoff sim signoff/csf.toml lock --corner tt -j 1 --out $(BUILD)/relock_clock
 
 pending:
 	@echo "signoff/pending:"

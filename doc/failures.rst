@@ -747,3 +747,77 @@ Held sessions at slow_cold with the acquisition mode
   Fix: the static logic of the held sessions keeps int_rst high, so the integrator is a follower
   of vref and vint stays held by the bench. noise at slow_cold reads 27.35 nV/rtHz against 27.33
   with the old loop, and vce_peak at slow_cold reads 1.221 and 1.261 V at 3.0 and 3.6 V.
+
+vcc present detector
+--------------------
+
+vcc_det: standing current and a false ok at low vcc
+  Cause: the first cut sank the sense stack into a long NMOS with its gate on vcc and loaded
+  the trip stage with a long PMOS gated from ground. Both are resistors that grow with vcc, and
+  the cell drew 3.8 to 5.7 uA at the corners' own vcc. Below about 0.8 V of vcc the trip node was
+  held by neither side, the vcc-level ok followed vcc, and ok rose at 0.57 V of vcc at slow_cold.
+  Fix: every sink runs from vddd through 80 um NMOS (40 to 150 nA over corners), the trip load
+  is a PMOS mirror of one of them, and the pull-down of the vddd stage has a diode in its source,
+  so okh must pass about 1.3 V before ok can rise (hand runs of the ramp bench, three corners).
+
+vcc_det: threshold near 3.0 V at slow_cold
+  Cause: a stack of three npn13G2 diodes tripped at 2.31, 2.60 and 2.89 V (fast_hot, tt,
+  slow_cold), with all of the Vbe temperature slope in the threshold.
+  Fix: the third diode is an sg13_hv_pmos of 0.5/4 um. Its Vsg grows with the vddd-driven sink
+  current towards fast_hot, and the rising threshold became 2.22, 2.48 and 2.71 V. A 40 um
+  PMOS tripped above 3.0 V at slow_cold.
+
+vcc_det: ok 7 us late after a fast vcc ramp
+  Cause: the diode in the source of the okb pull-down left okb at one Vbe (0.52 V at
+  slow_cold), where the output inverter barely switches, and only the weak feedback device
+  finished the edge. In the supply-order lock record at slow_cold vcc_ok rose at 17.96 us for a
+  vcc that was up at 11 us (make lock-supply-order, first run).
+  Fix: the diode moved into the source of okh's PMOS (xqh), so okh stays a Vbe below vcc and
+  okb is pulled to ground. The feedback device is gone. ok now rises 0.68 to 0.94 us after the
+  start of a 1 us vcc ramp (hand runs at three corners), and the slow-ramp threshold at
+  slow_cold reads 2.63 V instead of 2.71 V, the rest of that difference being the late edge.
+
+Reset and ready
+---------------
+
+The two first cuts did not meet each other
+  Cause: vcc_det and lock_det were cut in two clones from the same base, and each grew the
+  d_cosim pin vectors on its own (14 inputs with vcc_ok, and 15 inputs and 21 outputs with
+  lock_quiet, lock_lost, lock_az and lock_tap), so neither image matched the other's bridges.
+  Fix: 16 inputs (clk_ref, pd, code, trim, lock_quiet, lock_lost, vcc_ok, in that order) and 21
+  outputs, in ip/csf_ctrl.sp and rtl/csf_ctrl_cosim.sv alike; vcc_det and lock_det come after
+  the logic in csf_top, so every earlier mismatch draw stays where it was.
+
+A stopped clk_ref left the integrator free
+  Cause: in lock_det's first cut a stopped clock took ready down (lock_lost) and froze the
+  logic, but the integrator went on integrating a detector with no LO, which takes vint to an
+  end of its range (the stopped-reference item of signoff/pending). Once the clock came back,
+  the loop had to come back from there in its slow locked mode, with no reset and no
+  acquisition, and at vi_conv's floor the design review estimates the restoring current at a few
+  percent of its value near lock. Found by reading; this cut was not simulated.
+  Fix: lock_lost sets int_rst and acq at once and clears the window count. The logic starts
+  the loop again two cycles after the clock is back, with the same reset and acquisition as
+  after a release, and the macro stays powered. With the clock running from the release the
+  start after a release is unchanged (lock settle 6.22 us at fast_hot, as before).
+
+The supply-order record had no ready
+  Cause: the first cut of lock-supply-order cut the lock deck at its settling section, so it
+  timed vcc_ok and the reset but never measured ready. It also kept the slave, at twice the
+  CPU.
+  Fix: the record runs to two windows past ready's rise, without the slave and the DAC, and
+  prints ready's time after vcc and ictl_m's largest error while ready is high.
+
+The lock record dearer with the detectors
+  Cause: the lock bench took 39 to 40 minutes of CPU at slow_cold and fast_hot for a 43 us
+  record (ready, then the code step), against 12.6 minutes for 55 us at fast_hot in the CPU
+  ledger, and 37 minutes at tt; the machine was fully loaded by other runs, which inflates
+  these figures by an unknown factor. The record is about 12 us longer, since ready cannot
+  rise before two quiet windows after acq ends (24.75 us after release). Per microsecond,
+  10 us records of the tt lock session (slave out, trtol 7, run one after another) took
+  131.7 s with both detectors, 97.0 s without lock_det, 111.1 s without vcc_det and 95.4 s
+  without either: lock_det's 60-odd devices and two level shifters cost about a third more
+  per microsecond (5% more timepoints), vcc_det little.
+  Fix, in part: the lock sessions of the held benches end at lock, before any window is read,
+  and leave lock_det out (csf_top's ready_det=0, set by measure/lockrun.py like slave=0;
+  lock_det comes last in csf_top, so no draw moves). The lock bench, the supply-order and
+  relock records keep it. The lock bench's longer record stays open.

@@ -16,7 +16,7 @@ import sys
 
 ROOT = os.getcwd()
 LOCK_DECK = os.path.join(ROOT, "benches", "lock.sp")
-AFTER_LOCK_MARK = "* FULL-SCALE CODE STEP"    # the lock bench goes on with its steps from here
+AFTER_LOCK_MARK = "* READY AFTER LOCK"        # the lock bench goes on with ready and its steps from here
 HOLD_LIMIT = 1e-3        # ictl_m at the held vint against the locked value
 HELD_GMIN = ".option gmin=1e-10\n"
 NO_TRANSIENT_OP = "optran 1 1 1 0 0 0\n"       # Newton, gmin and source stepping, no transient op
@@ -188,6 +188,10 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
     """Lock from power-down release; returns the settled vint and ictl_m."""
     netlist, control = lock_netlist(code, trim)
     netlist = without_slave(netlist)
+    # the session ends at lock, before lock_det's windows count, so lock_det is left out too
+    netlist, count = re.subn(r"( csf_top slave=0)$", r"\1 ready_det=0", netlist, flags=re.M)
+    if count != 1:
+        raise MeasureError("could not leave lock_det out of xdut")
     deck = ("lock session\n" + header(temp, vdd, vddd) + cells() + netlist
             + lock_control(control))
 
