@@ -17,26 +17,16 @@ import lockrun
 
 INJECT = {"inject_pos": "100n", "inject_neg": "-100n"}
 
-# ictl_m's final value is the mean of the last four periods of a record that runs two windows
-# (8 us) past ready's rise, so a loop still moving there shows in ready_err_pct. The record is
-# kept short: a lock record costs minutes of CPU for every ten microseconds.
-CONTROL = """
-.control
-save i(v.xdut.vprobe_m) v(ready) v(vddd) v(vint) v(xdut.rst)
-let release = 3u
-let t_check = release + 20u
-let t_last = release + 80u
-stop when time > $&t_check
-tran 2n 200u 0 5n uic
-let half_logic = 0.5*v(vddd)[length(time)-1]
-let risen = 0
-while risen eq 0
-  let ready_high = (v(ready) gt half_logic)*(time ge release)
+def wait_for_ready(flag, since, last, message):
+    """Control lines that resume the record a window at a time until ready is high after since."""
+    return f"""let {flag} = 0
+while {flag} eq 0
+  let ready_high = (v(ready) gt half_logic)*(time ge {since})
   if vecmax(ready_high) gt 0
-    let risen = 1
+    let {flag} = 1
     break
   end
-  if t_check ge t_last
+  if t_check ge {last}
     break
   end
   delete all
@@ -49,11 +39,26 @@ while risen eq 0
     quit 1
   end
 end
-if risen eq 0
-  echo "ready did not rise"
+if {flag} eq 0
+  echo "{message}"
   quit 1
 end
-let t_ready = -1
+"""
+
+
+# ictl_m's final value is the mean of the last four periods of a record that runs two windows
+# (8 us) past ready's rise, so a loop still moving there shows in ready_err_pct. The record is
+# kept short: a lock record costs minutes of CPU for every ten microseconds.
+CONTROL = """
+.control
+save i(v.xdut.vprobe_m) v(ready) v(vddd) v(vint) v(xdut.rst)
+let release = 3u
+let t_check = release + 20u
+let t_last = release + 80u
+stop when time > $&t_check
+tran 2n 200u 0 5n uic
+let half_logic = 0.5*v(vddd)[length(time)-1]
+""" + wait_for_ready("risen", "release", "t_last", "ready did not rise") + """let t_ready = -1
 meas tran t_ready when v(ready)=$&half_logic rise=1 from=$&release
 let ready_us = (t_ready - release)*1e6
 echo "ready_us = $&ready_us"
@@ -103,26 +108,7 @@ let t_last = t_start + 60u
 delete all
 stop when time > $&t_check
 resume
-let back = 0
-while back eq 0
-  let ready_high = (v(ready) gt half_logic)*(time ge t_start)
-  if vecmax(ready_high) gt 0
-    let back = 1
-    break
-  end
-  if t_check ge t_last
-    break
-  end
-  delete all
-  let t_check = t_check + 4u
-  stop when time > $&t_check
-  resume
-end
-if back eq 0
-  echo "ready did not rise after the restart"
-  quit 1
-end
-let t_back = -1
+""" + wait_for_ready("back", "t_start", "t_last", "ready did not rise after the restart") + """let t_back = -1
 meas tran t_back when v(ready)=$&half_logic rise=1 from=$&t_start
 let ready_back_us = (t_back - t_start)*1e6
 echo "ready_back_us = $&ready_back_us"
