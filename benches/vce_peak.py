@@ -6,7 +6,6 @@ runs the full-scale input, powers down with the VGA still driving and releases a
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.getcwd(), "measure"))
@@ -55,23 +54,12 @@ def netlist():
     return text + f"vhold vint 0 dc {VINT[corner]}\n"
 
 
-def probes(workdir, files):
-    control = os.path.join(workdir, "vce_control.sp")
-    save = os.path.join(workdir, "vce_save.sp")
-    command = [sys.executable, os.path.join(lockrun.ROOT, "measure", "vce_probes.py"),
-               "--top", "xdut", "--control", control, "--save", save] + files
-    proc = subprocess.run(command, capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise lockrun.MeasureError("vce probe writer failed: " + proc.stderr.strip())
-    return open(save).read(), open(control).read()
-
-
 def measure(workdir):
     base = "csf_top power-down from operation\n" + lockrun.header() + lockrun.cells() + netlist()
     base_path = os.path.join(workdir, "vce_peak_base.sp")
     with open(base_path, "w") as handle:
         handle.write(base + ".end\n")
-    save, vce = probes(workdir, [base_path, os.environ["SIGNOFF_NETLIST"]])
+    save, vce = lockrun.vce_probes(workdir, [base_path, os.environ["SIGNOFF_NETLIST"]])
 
     def control(step):
         return "\n".join([

@@ -9,7 +9,6 @@ the lock. Every npn13G2 instance carries a Vce measure over the whole record.
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.getcwd(), "measure"))
@@ -168,17 +167,6 @@ def sequence():
     ])
 
 
-def probes(workdir, files):
-    control = os.path.join(workdir, "vce_control.sp")
-    save = os.path.join(workdir, "vce_save.sp")
-    command = [sys.executable, os.path.join(lockrun.ROOT, "measure", "vce_probes.py"),
-               "--top", "xdut", "--control", control, "--save", save] + files
-    proc = subprocess.run(command, capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise lockrun.MeasureError("vce probe writer failed: " + proc.stderr.strip())
-    return open(save).read(), open(control).read()
-
-
 def measure(workdir):
     netlist, _ = lockrun.lock_netlist(CODE_BEFORE, 8)
     netlist = stimulus(netlist)
@@ -186,7 +174,7 @@ def measure(workdir):
     base_path = os.path.join(workdir, "whole_base.sp")
     with open(base_path, "w") as handle:
         handle.write(base + ".end\n")
-    save, vce = probes(workdir, [base_path, os.environ["SIGNOFF_NETLIST"]])
+    save, vce = lockrun.vce_probes(workdir, [base_path, os.environ["SIGNOFF_NETLIST"]])
 
     record = os.path.join(workdir, "tones.dat")
     control = "\n".join([

@@ -277,6 +277,18 @@ def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=N
     raise MeasureError(f"every operating point attempt failed, the last with: {failure}")
 
 
+def vce_probes(workdir, files):
+    """The save lines and the Vce control lines of every npn13G2 under xdut in files."""
+    control = os.path.join(workdir, "vce_control.sp")
+    save = os.path.join(workdir, "vce_save.sp")
+    command = [sys.executable, os.path.join(ROOT, "measure", "vce_probes.py"),
+               "--top", "xdut", "--control", control, "--save", save] + files
+    proc = subprocess.run(command, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise MeasureError("vce probe writer failed: " + proc.stderr.strip())
+    return open(save).read(), open(control).read()
+
+
 def guard(vector):
     """Control lines that end the session when the analysis before them gave no vector."""
     return ("let solved = 0\n"
