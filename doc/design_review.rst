@@ -94,8 +94,12 @@ circuit; 28 and 29 were found while mending them.
    * - 13
      - A stopped reference drives the loop to one end of its range, and ready cannot see it.
      - minor
-     - None in the rows. The datasheet states the behaviour.
-     - none, listed in signoff/pending
+     - lock_det's missing-clock check takes ready down within about 1.6 us of a stop, and the
+       logic holds the integrator in reset until the clock has been back for two cycles, then
+       starts the loop with its reset and acquisition as after a release. The datasheet is to
+       state it.
+     - ``make lock-relock`` (clock_stop case at tt, outside CI): ready falls 1.58 us after the
+       stop, ictl_m within 1% 5.07 us after the clock is back (Tuning loop note)
    * - 14
      - Off tails and off npn under biased cascodes float high.
      - minor
@@ -293,16 +297,24 @@ circuit; 28 and 29 were found while mending them.
    * - 36
      - ready rises on a count of 64 periods, and the logic's reset has no vcc-present term.
      - major
-     - Not built yet, listed in signoff/pending.
-     - none yet
+     - vcc_det on vddd holds the logic in reset until vcc passes 2.2 to 2.6 V (134 to 181 mV of
+       hysteresis). lock_det compares vint's change over windows of eight reference periods with
+       a threshold worth about 0.5% of ictl_m, and checks vint's range and the clock. The logic
+       raises ready after two quiet windows that start after acq has ended, takes it down on a
+       busy window or a stopped clock, holds the integrator in reset while the clock is stopped
+       and restarts the loop when it is back.
+     - lock.ready_err_pct at every corner (project row ready_lock_error), vcc_det rows
+       vcc_ok_threshold and vcc_ok_hysteresis; ``make lock-supply-order``, ``make lock-relock``
+       and ``make lock-det`` outside CI (Tuning loop note)
    * - 37
      - loop_int's conveyor mirror was one 8u/4u NMOS a side, 24 to 60 nA of systematic offset
        and about 75 to 100 nA sigma, against 34 to 48 nA a percent of f0.
      - major
      - Twice the gate area and 0.3 V of rppd degeneration. Sample 1 at slow_cold moved its lock
        point by 1.7% with it.
-     - psrr.master_err_pct per sample; the cutoff rows over samples at the extreme corners are
-       not run yet
+     - psrr.master_err_pct per sample; trim over five samples at slow_cold (commit 4797d30)
+       and fast_hot (commit c70b518), each trimmed at room conditions, outside CI (Tuning loop
+       note, Lock offset): every cutoff figure within 6%, the worst -4.16% at 40 MHz
    * - 38
      - The phase detector's quad sits at 0.27 V Vce at slow_cold (0.19 V with vcm 3 sigma high).
      - major
@@ -317,8 +329,8 @@ circuit; 28 and 29 were found while mending them.
        gate lagged the tails.
      - major
      - The load gate is lifted at pd from a precharged 1 pF, and the hold is a zero-tc NMOS
-       diode near 1.0 V. whole at ff, 85 C, 3.0 V reads 1.261 V. whole at ss, -20 C, 3.6 V is
-       not rerun.
+       diode near 1.0 V. whole reads 1.274 V at ss, -20 C, 3.6 V and 1.259 V at ff, 85 C,
+       3.0 V (signoff sim of whole with --at vdd, commit 490168c, schematic), against 1.45 V.
      - vce_peak.vce_max_v at every corner at 3.0 and 3.6 V (project row npn_vce_supply_ends)
    * - 40
      - The cutoff linearity figure took codes whose four binary bits were zero except at 126.

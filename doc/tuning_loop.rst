@@ -361,7 +361,8 @@ corner: acq ends 15 us after the start, and the first two windows after it are a
 The step of the switched capacitance's return shows in a tt hand record (0.4% of ictl_m at the
 end of acq, the window that holds it read busy), which is why windows count only after acq.
 
-Runs on commit 640a5b0, schematic, nominal sample, one ngspice thread each:
+Runs on commit 640a5b0 unless the row names another, schematic, nominal sample, one ngspice
+thread each:
 
 .. list-table::
    :header-rows: 1
@@ -388,6 +389,13 @@ Runs on commit 640a5b0, schematic, nominal sample, one ngspice thread each:
      - fast_hot
      - settle 6.22 us, ictl_m 110.46 uA, vint 0.827 V, code step 0.11%, quad Vce 0.557 V,
        ready 24.75 us, largest error while ready 0.12%
+   * - the same on commit 490168c, whose lock records make their first check 20 us after
+       release, so the end of acq lies inside them
+     - tt / slow_cold / fast_hot
+     - settle 5.46 / 16.75 / 6.22 us, ictl_m 101.96 / 93.74 / 110.48 uA, code step 0.105 /
+       0.345 / 0.127%, quad Vce 0.493 / 0.267 / 0.557 V, ready 24.75 us after release at each,
+       largest error while ready 0.131 / 0.345 / 0.139%; 34 to 35 minutes of CPU a record with
+       eight runs sharing the eight cores
    * - ``signoff sim signoff/csf.toml noise -j 1``
      - slow_cold
      - 27.40 nV/rtHz (27.35 before); the held operating point came from Newton at once, with
@@ -405,9 +413,12 @@ Runs on commit 640a5b0, schematic, nominal sample, one ngspice thread each:
      - slow_cold
      - ictl_m 91.16 uA (2.7% below), settle 11.00 us, ready 24.75 us, largest error while
        ready 0.18%
-   * - LOCK_CASE=clock_stop (clk_ref stopped 20 us, 8 us after ready)
+   * - LOCK_CASE=clock_stop (clk_ref stopped 20 us, 8 us after ready), on commit 490168c
      - tt
-     - CLOCK_STOP
+     - ready falls 1.58 us after the stop, ictl_m moves at most 0.81% while ready is still high,
+       the integrator is held in reset through the stop, ready rises again 24.9 us after the
+       clock is back, ictl_m is within 1% 5.07 us after it and returns to -0.0004% of its value
+       before the stop
 
 The lock bench's ready costs CPU: the record runs until ready rises and then through the code
 step, 43 us instead of about 31, and lock_det makes each microsecond about a third dearer (Design
