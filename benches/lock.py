@@ -18,7 +18,7 @@ import lockrun
 import lock_relock
 
 REF_STEP_MARK = "* REFERENCE STEP"
-FIGURES = ["settle_us", "ictl_m_ua", "vint_v", "t_lock_us", "master_lp_peak_mv", "code_step_pct",
+FIGURES = ["settle_us", "settle_mean_us", "ictl_m_ua", "vint_v", "t_lock_us", "master_lp_peak_mv", "code_step_pct",
            "quad_vce_min_v", "ready_us", "ready_err_pct"]
 REF_FIGURES = ["ref_step_pct", "ref_step_overshoot_pct", "ref_step_settle_us"]
 SUPPLY_FIGURES = ["supply_settle_vcc_us", "supply_settle_release_us", "supply_ictl_m_ua",

@@ -105,6 +105,24 @@ echo "ictl_m_ua = $&ictl_m_ua"
 echo "vint_v = $&vint_final"
 echo "t_lock_us = $&t_lock_us"
 
+* SETTLING OF THE PERIOD MEAN
+* ictl_m carries spikes of up to about 1% for a single time point at some clock edges, and the
+* settle figure above counts them. This figure takes the mean of each reference period instead.
+let n_per = floor((t_hold - release)/0.5u + 0.5)
+let k = 0
+let settle_mean_us = 0
+let pa = 0
+while k lt n_per
+  let pa_from = release + k*0.5u
+  let pa_to = pa_from + 0.5u
+  meas tran pa avg i(v.xdut.vprobe_m) from=$&pa_from to=$&pa_to
+  if abs(pa - final) gt 0.01*final
+    let settle_mean_us = (pa_to - release)*1e6
+  end
+  let k = k + 1
+end
+echo "settle_mean_us = $&settle_mean_us"
+
 * QUAD HEADROOM AT LOCK, smallest Vce of the four quad npn13G2 over the last eight periods
 let quad_a = v(xdut.xpd.qp) - v(xdut.xpd.cpa)
 let quad_b = v(xdut.xpd.qn) - v(xdut.xpd.cpa)

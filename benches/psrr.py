@@ -41,6 +41,7 @@ def measure(workdir):
                           extra=MASTER_SOURCE)
     psrr_1m, psrr_10m, master_err = lockrun.need(values, "psrr_1m", "psrr_10m", "master_err_pct")
     return {"psrr_1m_db": psrr_1m, "psrr_10m_db": psrr_10m, "settle_us": locked["settle_us"],
+            "settle_mean_us": locked["settle_mean_us"],
             "master_err_pct": master_err, "ictl_m_ua": locked["ictl_m_ua"]}
 
 

@@ -202,8 +202,9 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
         values = run(deck.replace(".control\n", LOCK_TOLERANCE + ".control\n", 1), tag, workdir)
     except MeasureError:
         values = run(deck, tag + "_trtol1", workdir)
-    vint, ictl, settle = need(values, "vint_v", "ictl_m_ua", "settle_us")
-    return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle}
+    vint, ictl, settle, settle_mean = need(values, "vint_v", "ictl_m_ua", "settle_us",
+                                           "settle_mean_us")
+    return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle, "settle_mean_us": settle_mean}
 
 
 def held(workdir, locked, analysis, code=56, trim=8, temp=None, vdd=None, vddd=None,

@@ -13,7 +13,7 @@ import lockrun  # noqa: E402
 FAKE = os.path.join(ROOT, "tests", "cases", "lockrun", "fake_macro.sp")
 
 
-def fake_lock_deck(tau, start=0):
+def fake_lock_deck(tau, start=0, glitch=0):
     """The lock bench's own netlist and control section around a macro whose lock is known."""
     text = open(os.path.join(ROOT, "benches", "lock.sp")).read()
     body, control = text.split(".control", 1)
@@ -22,7 +22,7 @@ def fake_lock_deck(tau, start=0):
     body = re.sub(r"^\.include \$ROOT/benches/board\.inc$", lambda _: board, body, flags=re.M)
     body = re.sub(r"^\.include .*$", "", body, flags=re.M)
     title, rest = body.split("\n", 1)
-    deck = (title + "\n" + f".param tau={tau} start={start} vdd=3.3 vddd=1.2\n" + open(FAKE).read() + rest
+    deck = (title + "\n" + f".param tau={tau} start={start} glitch={glitch} vdd=3.3 vddd=1.2\n" + open(FAKE).read() + rest
             + ".control" + control)
     return deck
 
@@ -46,6 +46,14 @@ class LockControl(unittest.TestCase):
         self.assertAlmostEqual(values["settle_us"], 2 * 4.60517, delta=0.3)
         self.assertAlmostEqual(values["ictl_m_ua"], 100.0, delta=0.1)
         self.assertLess(values["code_step_pct"], 0.1)
+
+    def test_spike_counts_in_settle_and_not_in_the_period_mean(self):
+        # a 2% spike of 2 ns at 16.75 us; the period means are within 1% from tau ln(100)
+        code, values, log = run_deck(fake_lock_deck("2u", glitch="-2u"))
+        self.assertEqual(code, 0, log[-2000:])
+        self.assertAlmostEqual(values["settle_us"], 16.75, delta=0.02)
+        self.assertGreater(values["settle_mean_us"], 2 * 4.60517 - 0.5)
+        self.assertLess(values["settle_mean_us"], 2 * 4.60517 + 0.6)
 
     def test_slower_loop_reads_its_own_settling(self):
         code, values, log = run_deck(fake_lock_deck("5u"))
@@ -147,7 +155,7 @@ class Parsing(unittest.TestCase):
 
 
 # LOCK SESSION CONTROL
-class LockControl(unittest.TestCase):
+class LockSession(unittest.TestCase):
     def test_lock_session_stops_before_the_steps(self):
         _, control = lockrun.lock_netlist(56, 8)
         text = lockrun.lock_control(control)
@@ -190,7 +198,7 @@ class Attempts(unittest.TestCase):
             if len(self.decks) <= failures:
                 raise lockrun.MeasureError(f"ngspice failed in {name} (exit 3)")
             return {"ictl_hold_ua": float(ictl), "vint_v": 1.0, "ictl_m_ua": 100.0,
-                    "settle_us": 5.0}
+                    "settle_us": 5.0, "settle_mean_us": 4.5}
         lockrun.run = run
 
     def test_newton_first_then_from_the_power_up_state(self):
