@@ -333,6 +333,15 @@ noise bench: no figure at slow_cold and fast_hot
   Fix: several points a sweep, the 1 MHz point read by index. A held session at slow_cold with
   vint at 1.0 V now prints gain_1m 0.996 and 26.5 nV/rtHz of output noise.
 
+Lock control tests that never ran
+  Cause: tests/measure/test_lockrun.py defined two test classes under one name, so the second
+  hid the first, and the five ngspice tests of the lock bench's control section (settling at a
+  known time, a slower loop, an approach from above, a slow loop and one that never settles)
+  had not run since the second was added. Run again, they failed, because the stand-in macro
+  had no ready output and the lock deck now waits for ready's rise. Found by reading the file.
+  Fix: the second class is LockSession, and the stand-in macro raises ready 24.75 us after
+  release. All five pass again, with a sixth for a spike at a clock edge.
+
 lock bench: no settle figure for a one-sided approach
   Cause: settle was the later of the last crossings of the upper and lower 1% edges, and a
   measure of an edge that ictl_m never crossed failed, which voids the run.
@@ -721,6 +730,22 @@ Step at the end of acquisition
   first check 20 us after release now, so the switch back lies inside every record and its
   recovery counts towards settle. The follower's step itself stays, and a follower with less
   offset would remove it.
+
+Lock bench settle at slow_cold set by single points at clock edges
+  Cause: once the lock record reached past the end of acquisition, the lock bench at slow_cold
+  read settle 16.75 us (signoff sim of lock, commit 490168c, schematic), against 9.50 us in
+  records that had ended before acq fell. A trace of that record shows the mean of ictl_m over
+  each reference period within 1% from about 9.5 us, and acq falling at 15.76 us with a step of
+  only -0.2% (vint 1.1213 to 1.1178 V). The figure is set by spikes one timepoint wide at clock
+  edges, -0.65% at 16.751 us and about -1.0% in the period from 16.5 to 17.0 us, at the edge
+  that ends one of lock_det's windows. In acquisition the follower's output also sits about
+  185 mV below sum on the period mean, and tracks it to 0.4 mV once locked. The source of the
+  spikes, the coupling of lock_det's switching into ictl_m or the probe's own timepoints, was
+  not found.
+  Fix, in part: every lock session prints settle_mean_us beside settle_us, the end of the last
+  reference period whose mean of ictl_m lies outside 1%. settle_us stays the judged figure, so
+  the 15 us aim stays missed at slow_cold. A test plants a 2 ns spike on a known first-order
+  lock and checks that settle counts it and settle_mean does not.
 
 Tail hold overrun at power-down from full scale
   Cause: at ff, 85 C, 3.0 V the gm_cell tails stop within 2 ns of pd while the load gate rose
