@@ -19,18 +19,18 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 F_REF = 2e6
 PARALLEL = 2        # ngspice runs at once, one thread each
 
-# Locked ictl_m and vint of the lock bench (clean-clone CI run of commit 8d9aeda, nominal sample)
+# Locked ictl_m and vint of the lock bench (clean-clone CI run of commit eb594e7, nominal sample)
 LOCKED = {
-    "tt": {"ictl_lock": 101.983e-6, "vint_lock": 0.9964},
-    "slow_cold": {"ictl_lock": 94.0095e-6, "vint_lock": 1.12345},
-    "fast_hot": {"ictl_lock": 110.343e-6, "vint_lock": 0.825471},
+    "tt": {"ictl_lock": 101.957e-6, "vint_lock": 0.995846},
+    "slow_cold": {"ictl_lock": 93.7374e-6, "vint_lock": 1.11859},
+    "fast_hot": {"ictl_lock": 110.482e-6, "vint_lock": 0.827652},
 }
 
 # Settle from power-down release in the same run
 BENCH = {
-    "tt": {"lock_settle_us": 6.21},
-    "slow_cold": {"lock_settle_us": 11.16},
-    "fast_hot": {"lock_settle_us": 11.40},
+    "tt": {"lock_settle_us": 5.46},
+    "slow_cold": {"lock_settle_us": 16.75},
+    "fast_hot": {"lock_settle_us": 6.22},
 }
 
 # Logic timing after release, in the lock bench's clock phase: int_rst ends 3.25 us and acq

@@ -35,7 +35,7 @@ xmea pcm vcm sa gnd sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u         $ e
 xmeb px sqc sb gnd sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u          $ same as xmea
 xrsa sa te gnd rppd w=1u l=77u                                               $ degeneration, about 20 k
 xrsb sb te gnd rppd w=1u l=77u                                               $ same as xrsa
-xmte te ibias gnd gnd sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u       $ 2.5 times xmb, trimmed so that sqc sits within 8 mV of vcm
+xmte te ibias gnd gnd sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u       $ 2.5 times xmb, trimmed so that sqc sits within 11 mV of vcm
 
 * ATTENUATOR
 * Each arm is rhigh in series with rppd, so that the PTAT bias times the arm stays flat over temperature.
