@@ -39,13 +39,16 @@ def netlist():
     pd = (f"pwl(0 0 {T_PD:.6g} 0 {T_PD + EDGE:.6g} {{vddd}} {T_RELEASE:.6g} {{vddd}} "
           f"{T_RELEASE + EDGE:.6g} 0)")
     signal = f"sin(0 {FULL_PEAK} {FULL_FREQ:.6g})"
+
+    # lock_det holds no npn13G2 and has nothing to watch with vint held and the logic static. With
+    # it in, the fast_hot record at 3.6 V stopped 180 ns after the release at 2 and 1 ns alike.
     replacements = [
         (r"^vcc vcc 0 .*$", "vcc vcc 0 dc {vdd}"),
         (r"^vdd_d vddd 0 .*$", "vdd_d vddd 0 dc {vddd}"),
         (r"^vpd pd 0 .*$", f"vpd pd 0 {pd}"),
         (r"^vsig sig 0 0\s*$", f"vsig sig 0 {signal}"),
         (r"(\+ trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top)",
-         rf"\1 logic_static=1 code={CODE} trim={TRIM}"),
+         rf"\1 logic_static=1 code={CODE} trim={TRIM} ready_det=0"),
     ]
     for pattern, line in replacements:
         text, count = re.subn(pattern, lambda match: match.expand(line), text, flags=re.M)

@@ -146,3 +146,51 @@ order of the locked rows: trim, then the lock bench (37 to 45 minutes a record),
 noise and psrr, and the whole bench only about 53 minutes in (24 to 35 minutes a record), which
 sets the end. At 553 minutes of CPU even a perfect packing would take 69 minutes on 8 cores, so
 the 60-minute aim needs less CPU in the lock, iip3 and whole records, not a better order.
+
+A clean-clone run of .ci/run at commit eb594e7 (empty HOME, shared beside it, measured by
+``/usr/bin/time -v bash .ci/run``) took 108.5 minutes of wall time and 575.5 minutes of CPU
+(34,414.7 s user and 114.8 s system) on 8 cores. Two single-thread lock records of another
+worktree ran beside it for about 80 minutes, so the wall time is longer than an unloaded
+machine would give, while the CPU total is CI's own. At 575 minutes even a perfect packing
+takes 72 minutes on 8 cores, so the 60-minute limit and the 200-minute CPU budget for a
+2-core machine are both missed. The run folders' spans, with the machine fully loaded, give
+each bench's share:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes, summed over its runs
+     - what sets it
+   * - psrr
+     - 18
+     - 185
+     - one lock session (slave and DAC out, trtol 7) and one held session a sample, 6 to 16
+       minutes each; two fast_hot samples ran their lock again at trtol 1 after a stop
+   * - lock
+     - 3
+     - 136
+     - 44 to 46 minutes a record, which runs at trtol 1 with lock_det until ready rises and
+       then through the code step
+   * - whole
+     - 3
+     - 118
+     - 34 to 43 minutes a record; the last to start, so it also sets the end of the run
+   * - trim
+     - 8
+     - 110
+     - a room lock, a corner lock and the AC sweeps; 24 to 25 minutes at slow_cold and fast_hot
+   * - iip3
+     - 3
+     - 59
+     - one lock and one held two-tone session at -30 dBVrms
+   * - noise, vce_peak, stability
+     - 3, 6, 3
+     - 24, 24, 8
+     -
+
+Taking the lock bench to trtol 7 and ending its record at ready, the two levers left inside
+the present benches, would save perhaps 60 minutes. The psrr samples, the whole records and
+the trim runs each need a lock of their own, so a sign-off near 200 minutes needs the
+behavioural model for the records that are too long for CI, as planned with it.

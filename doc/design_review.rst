@@ -291,7 +291,11 @@ circuit; 28 and 29 were found while mending them.
        (nominal) and 17.5 us for slow_cold sample 1. The loop model then gave 42 to 53 degrees
        of margin in acquisition, from the OTA's feedforward zero near 230 kHz, so 230 kohm in
        series with the fixed 4 pF nulls it: 75.9, 84.4 and 63.8 degrees in acquisition and
-       75.2, 76.7 and 72.9 locked (Tuning loop note).
+       75.2, 76.7 and 72.9 locked (Tuning loop note). The clean-clone CI run of commit eb594e7
+       read lock.settle_us 5.46, 16.75 and 6.22 us and psrr.settle_us 5.45 to 18.27 us over the
+       18 samples. The 30 us row holds everywhere, and the 15 us aim is missed by the slow_cold
+       lock record, whose figure single-point spikes of ictl_m set, and by three psrr samples
+       (signoff/pending).
      - lock.settle_us at every corner; psrr.settle_us over six samples a corner (project row
        psrr_settle); the margins from python3 benches/loop_model.py, outside CI
    * - 36
@@ -318,11 +322,15 @@ circuit; 28 and 29 were found while mending them.
    * - 38
      - The phase detector's quad sits at 0.27 V Vce at slow_cold (0.19 V with vcm 3 sigma high).
      - major
-     - Not fixed. Quad bases a resistor drop below the LO (rhigh into a PTAT sink, bypassed by
-       0.5 pF and 5 kohm) raised the quad to 0.570 V in the lock bench at slow_cold with the gain
-       unchanged, but master_core's f0 deck, which loads the master with phase_det, then failed
-       its operating point at slow_cold (clean-clone CI run), so the change was taken back.
-     - lock.quad_vce_min_v printed at every corner; listed in signoff/pending
+     - ref_driver places lop and lon a PTAT drop (60 kohm of rhigh into half of ibias, returned
+       by matched PMOS sources, bypassed by 1 pF) below the attenuator's top, so the quad bases
+       sit about 0.3 V lower while sq keeps vcm and phase_det is unchanged. The phase_det deck
+       reads the quad at 0.574 V at slow_cold, 0.500 and 0.635 V with vcm 3 sigma high and low,
+       and the gain within 0.06% of the old driver's; the lock bench reads 0.644, 0.576 and
+       0.576 V at tt, slow_cold and fast_hot (commit 1b33ae2, schematic). A first attempt with
+       the shift inside phase_det was taken back (Design failures).
+     - lock.quad_vce_min_v at every corner (project row quad_headroom, at least 0.4 V);
+       benches/phase_det.sp by hand with dvcm
    * - 39
      - Powered down from code 126 with the full-scale input, a gm_cell tail reached 1.480 V at
        ff, 85 C, 3.0 V and 1.455 V at ss, -20 C, 3.6 V, since the hold followed vcc and the load
@@ -338,3 +346,19 @@ circuit; 28 and 29 were found while mending them.
      - Linearity over 20 codes: 1, 2 and 4 alone, 56 against 48, and both sides of every segment
        boundary. At tt the worst is still code 126 (-1.55%).
      - trim.linearity_pct at every corner
+   * - 41
+     - The README gave IIP3 at -30 dBVrms a tone only, where the third- and fifth-order terms
+       nearly cancel, so its figure looked better than the worst level.
+     - minor
+     - The README gives the worst IIP3 over -40, -35, -30 and -25 dBVrms beside the -30 dBVrms
+       row figure at every corner.
+     - ``make iip3-levels`` outside CI, named with its commit in the README
+   * - 42
+     - A sign-off took 455 to 553 minutes of CPU and 77 to 90 minutes of wall time on 8 cores,
+       against about 200 minutes of CPU for a CI machine of 2 cores.
+     - major
+     - Not met. The lock sessions of the held benches leave out the slave, the DAC's code lines
+       and lock_det, end once locked, and the reference step and the IIP3 levels other than
+       -30 dBVrms run outside CI. The clean-clone run of commit eb594e7 still took 574 minutes of
+       CPU, since the lock bench's records now run until ready (CPU ledger).
+     - /usr/bin/time -v bash .ci/run in a clean clone (CPU ledger); listed in signoff/pending

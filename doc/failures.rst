@@ -763,7 +763,29 @@ phase_det: quad near saturation at slow_cold
   the fast_hot transient at the first LO edge; with a quarter-unit sink and 5 kohm in series the
   lock bench read 0.570 V at slow_cold. master_core's f0 deck, which loads the master with
   phase_det, then failed its operating point at slow_cold in a clean-clone CI run, and passed
-  again with the old phase_det, so the change was taken back. The quad stays open.
+  again with the old phase_det, so the change was taken back.
+  Second attempt, which stands: the shift moved into ref_driver, so phase_det and the master's
+  f0 deck are unchanged. lop and lon sit 60 kohm of rhigh below the attenuator's top, with a
+  PTAT sink of half ibias on each and the same current returned into the attenuator by matched
+  PMOS sources, so sq keeps vcm and the common-mode loop does not see the sink. 1 pF across each
+  resistor carries the LO edges. The drop is 0.29, 0.31 and 0.25 V at tt, slow_cold and
+  fast_hot. The phase_det deck with ref_driver as the LO reads the quad at 0.574 V at slow_cold,
+  0.500 and 0.635 V with vcm moved by 3 sigma either way, the lower pair at 0.43 V or more, and
+  the gain within 0.06% of the old driver's; the lock bench reads 0.644, 0.576 and 0.576 V at
+  tt, slow_cold and fast_hot (hand runs and signoff sim of lock, commit 1b33ae2, schematic).
+  The project row quad_headroom now holds 0.4 V at every corner. The tt lock record of that
+  run read settle 15.75 us, a single point past 1% at the instant acq ends, with its period
+  mean settled at 5.5 us.
+
+vce_peak stopped at fast_hot and 3.6 V
+  Cause: with lock_det in csf_top, the power-down record at fast_hot and 3.6 V stopped with
+  "timestep too small" 180 ns after the release, at the 2 ns step and at the 1 ns retry alike
+  (clean-clone CI run of commit eb594e7), which left npn_vce_supply_ends without a figure.
+  With lock_det out the same deck ran to the end at 1 ns and read 1.262 V, and a 0.5 ns step
+  with lock_det in read 1.264 V (hand runs of the CI deck).
+  Fix: the bench leaves lock_det out (ready_det=0), as the held benches do. It holds no
+  npn13G2, and with vint held and the logic static it has nothing to watch. At tt and 3.6 V the
+  figure moved from 1.2600 to 1.2598 V with it out.
 
 Held sessions at slow_cold with the acquisition mode
   Cause: with vint held by the bench and the integrator released, loop_int's summing node has

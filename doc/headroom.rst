@@ -140,6 +140,25 @@ Lower tail Vds             0.575      0.834
 Follower Vce               0.512      0.866
 =========================  =========  ========
 
+The quad sat too close to saturation at slow_cold, so ref_driver now places its LO outputs a
+PTAT drop (60 kohm of rhigh into half of ibias) below the attenuator's top, and the quad bases
+sit about 0.3 V lower while sq keeps vcm. The table above predates that change. The figures
+below come from hand runs of benches/phase_det.sp with ref_driver as the LO (commit 1b33ae2,
+schematic, nominal sample). The vcm cases move vcm by 80.7 mV, three times the 26.9 mV sigma
+of 30 slow_cold samples of the startup bench (seed 1).
+
+=========================  ======  =========  ==============  ==============  ========
+Device (V)                 tt      slow_cold  slow_cold,      slow_cold,      fast_hot
+                                              vcm +3 sigma    vcm -3 sigma
+=========================  ======  =========  ==============  ==============  ========
+Quad Vce, min              0.644   0.574      0.500           0.635           0.576
+Lower pair Vce, min        0.466   0.502      0.501           0.502           0.429
+Largest npn13G2 Vce        0.888   0.801      0.729           0.861           0.880
+=========================  ======  =========  ==============  ==============  ========
+
+The lower pair gives up the same drop, and it keeps more than 0.4 V at every corner. The
+detector gain is within 0.06% of that with the old driver at each corner.
+
 bias_gen
 --------
 
@@ -293,6 +312,7 @@ The block states below are from the same runs with pd asserted unless a block de
   gnd. ictl_m is released (4.7 nA at fast_hot).
 - ref_driver: with the clock held low, lop, lon, sqp, sqn and sqc sit within 1.2 uV of vcm. A
   block deck with the clock running read 44 uV on lop, sqp, sqn and sqc and 0.64 mV on lon.
+  These figures predate the LO level shift and were not taken again after it.
 - loop_int: vo, vint, sum and the folding nodes sit within 1 uV of gnd, vref within 32 uV of
   gnd, and the conveyor inputs (ipdp, ipdn) and pb at vcc. The block has not been run alone.
 - phase_det: every stack and replica node sits within 4.6 uV of vcm, and cgate and fgate at gnd.

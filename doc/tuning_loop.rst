@@ -48,9 +48,9 @@ Block figures
 -------------
 
 Each block deck was run by ``python3 benches/loop_model.py`` at the three corners of the
-sign-off, nominal sample, seed 1, on the circuit of commit c70b518. ictl_m and vint at lock are
-those of the lock bench in the clean-clone CI run of commit 8d9aeda, whose loop differs only by
-the nulling resistor. The integrator deck runs once in each mode.
+sign-off, nominal sample, seed 1, on the circuit of commit e9bd735. ictl_m and vint at lock are
+those of the lock bench in the clean-clone CI run of commit eb594e7, whose loop differs only by
+the LO level shift in ref_driver. The integrator deck runs once in each mode.
 
 .. list-table::
    :header-rows: 1
@@ -62,9 +62,9 @@ the nulling resistor. The integrator deck runs once in each mode.
      - fast_hot
      - deck
    * - master f0 at the locked ictl_m (small signal)
-     - 2.004 MHz
-     - 2.002 MHz
      - 2.003 MHz
+     - 1.996 MHz
+     - 2.005 MHz
      - benches/loop_master.sp
    * - master Q
      - 1.96
@@ -82,8 +82,8 @@ the nulling resistor. The integrator deck runs once in each mode.
      - 0.994
      - benches/loop_master.sp
    * - G_x, detector current per unit ln(ictl_m)
-     - 4.03 uA
-     - 3.39 uA
+     - 4.02 uA
+     - 3.36 uA
      - 4.72 uA
      - benches/loop_detector.sp
    * - detector gain per radian (G_x over the phase slope)
@@ -92,19 +92,19 @@ the nulling resistor. The integrator deck runs once in each mode.
      - 1.21 uA/rad
      - both
    * - detector gain per percent of f0
-     - 40.6 nA
-     - 34.2 nA
+     - 40.5 nA
+     - 34.0 nA
      - 47.5 nA
      - both
    * - master low-pass peak, differential
      - 26.1 mV
-     - 24.2 mV
+     - 24.1 mV
      - 27.6 mV
      - benches/loop_detector.sp
    * - envelope pole 1/(2 pi tau_e)
-     - 581 kHz
-     - 561 kHz
-     - 540 kHz
+     - 592 kHz
+     - 567 kHz
+     - 531 kHz
      - benches/loop_detector.sp
    * - C, locked
      - 12.1 pF
@@ -117,9 +117,9 @@ the nulling resistor. The integrator deck runs once in each mode.
      - 37 kohm, 393 kHz
      - benches/loop_integrator.sp
    * - ripple pole, locked
-     - 315 kHz
-     - 209 kHz
-     - 522 kHz
+     - 309 kHz
+     - 206 kHz
+     - 512 kHz
      - benches/loop_integrator.sp
    * - C, acquisition
      - 4.04 pF
@@ -132,9 +132,9 @@ the nulling resistor. The integrator deck runs once in each mode.
      - 16 kohm
      - benches/loop_integrator.sp, acq_mode=1
    * - ripple pole, acquisition
-     - 1.23 MHz
-     - 822 kHz
-     - 2.03 MHz
+     - 1.26 MHz
+     - 837 kHz
+     - 2.08 MHz
      - benches/loop_integrator.sp, acq_mode=1
    * - K_vi, dictl_m/dvint
      - 60.8 uA/V
@@ -146,10 +146,10 @@ the nulling resistor. The integrator deck runs once in each mode.
      - 1.11 MHz
      - 1.21 MHz
      - benches/loop_vi.sp
-   * - ictl_m at the bench's locked vint (bench 101.98, 94.01, 110.34 uA)
+   * - ictl_m at the bench's locked vint (bench 101.96, 93.74, 110.48 uA)
      - 102.0 uA
-     - 94.01 uA
-     - 110.3 uA
+     - 93.74 uA
+     - 110.5 uA
      - benches/loop_vi.sp
 
 Notes on the decks:
@@ -167,9 +167,9 @@ Notes on the decks:
 - loop_integrator.sp runs loop_int with phase_det on its inputs (LO held, no signal) and vi_conv
   with the master's gm_bias on vint. A 1 GH inductor closes the integrator at DC only and a
   source in series moves vint to the locked value. AC current is injected between the detector
-  outputs. At tt the ripple pole sits at 317 kHz, against 381 kHz for the resistor and
+  outputs. At tt the ripple pole sits at 309 kHz, against 381 kHz for the resistor and
   capacitor alone (a hand AC run of the two at tt), because vi_conv's input pair and the vint
-  route add to the 0.4 pF. The resistor and capacitor corners move it to 211 and 526 kHz.
+  route add to the 0.4 pF. The resistor and capacitor corners move it to 206 and 512 kHz.
 - loop_vi.sp runs vi_conv into the master's gm_bias, with DC from 0 to 1.6 V and AC at the
   locked vint.
 
@@ -185,25 +185,25 @@ Loop gain and margin
      - acquisition crossover
      - acquisition margin
    * - tt
-     - 31.7 kHz
-     - 75.2 deg
-     - 102.4 kHz
-     - 75.9 deg
+     - 31.6 kHz
+     - 75.1 deg
+     - 102.3 kHz
+     - 76.1 deg
    * - slow_cold
-     - 24.1 kHz
-     - 76.7 deg
-     - 82.8 kHz
-     - 84.4 deg
+     - 23.9 kHz
+     - 76.6 deg
+     - 82.4 kHz
+     - 84.6 deg
    * - fast_hot
      - 41.8 kHz
-     - 72.9 deg
-     - 126.5 kHz
-     - 63.8 deg
+     - 72.7 deg
+     - 126.4 kHz
+     - 63.7 deg
 
 The crossover moves with the detector gain, which scales with the master's amplitude and the
-detector's bias currents, and with C and K_vi. Once locked, the lags at crossover are 4.4, 5.7,
+detector's bias currents, and with C and K_vi. Once locked, the lags at crossover (commit c70b518) are 4.4, 5.7,
 3.1 and 1.5 degrees at tt from the integrator's zero, the ripple pole, the envelope and vi_conv.
-In acquisition the envelope pole (540 to 581 kHz) takes most, 10 degrees at tt and 13 at
+In acquisition the envelope pole (531 to 592 kHz) takes most, 10 degrees at tt and 13 at
 fast_hot. The nulling resistor sits 16 kohm short of the zero at fast_hot and 130 kohm past it
 at slow_cold, since the OTA's transconductance follows its bias and rhigh its own corner, so
 fast_hot keeps the smallest margin. Without the resistor (commit 4797d30, the same decks) the
@@ -223,31 +223,30 @@ are taken from period averages exactly as the bench takes them.
    :header-rows: 1
 
    * - figure
-     - model tt, slow_cold, fast_hot
-     - hand lock sessions (signoff sim noise, schematic, commit c70b518)
+     - model tt, slow_cold, fast_hot (commit e9bd735)
+     - lock bench (clean-clone CI run of commit eb594e7, schematic)
    * - settle from release, last time outside 1%
-     - 3.52, 9.81, 6.22 us
-     - not run at tt, 9.51 us, 6.22 us
+     - 3.55, 9.82, 6.22 us
+     - 5.46, 16.75, 6.22 us; the period mean 5.5, 9.5, 6.5 us
    * - locked ictl_m
-     - 102.0, 93.98, 110.3 uA
-     - not run at tt, 93.75 uA, 110.48 uA
+     - 102.0, 93.7, 110.5 uA
+     - 101.96, 93.74, 110.48 uA
    * - reset level against lock
-     - +1.1, -16.4, +24.3%
+     - +1.2, -16.2, +24.1%
      -
    * - 2% reference step, true overshoot
      - none at any corner
      - not run on this loop
    * - 2% reference step, 10% and 1% settling
-     - 9.9 and 18.0, 13.4 and 24.6, 7.2 and 12.9 us
+     - 9.9 and 18.0, 13.4 and 24.7, 7.2 and 12.8 us
      - not run on this loop
 
-At tt the reset level lies 1.1% above lock, so the model's 3.52 us is the time to cross into
+At tt the reset level lies 1.2% above lock, so the model's 3.55 us is the time to cross into
 the band, while the bench also contains the start-up of the bias and the master. At slow_cold
-and fast_hot the time is the loop's acquisition from 16.4% below and 24.3% above lock, and model
-and sessions agree within 0.3 us. The locked ictl_m of the model is that of the last clean-clone
-CI run (commit 8d9aeda, before the nulling resistor). The sessions on the present circuit read
-0.28% lower at slow_cold and 0.12% higher at fast_hot, a shift of the lock point by the nulling
-resistor's small DC drop, well inside the loop's offset budget below.
+and fast_hot the time is the loop's acquisition from 16.2% below and 24.1% above lock. The
+model and the period mean of the bench agree within 0.4 us there. The bench's own settle figure
+at slow_cold, 16.75 us, is set by single-point spikes of ictl_m at clock edges after the end of
+acquisition (Design failures), which the model does not contain.
 
 The reference step bench (make lock-ref-step) was last run on the loop without acquisition mode
 (commit 0040a47). There its printed overshoot, 4.73, 8.72 and 1.67%, agreed with the model within
@@ -320,10 +319,10 @@ slave's own mismatch at its top code, since the same sample reads -1.58% at 20 M
 Runs
 ----
 
-- ``python3 benches/loop_model.py`` in the project root, all three corners, on commit c70b518:
-  15 ngspice runs of one thread, two at a time, about 9 minutes of CPU and 6 minutes of wall
-  time. Its figures above are from that run. It writes its
-  table to build/loop_model/summary.txt and the decks' records beside it.
+- ``python3 benches/loop_model.py`` in the project root, all three corners, on commit e9bd735:
+  15 ngspice runs of one thread, two at a time, 5 minutes of wall time beside other runs.
+  Its figures above are from that run. It writes its table to build/loop_model/summary.txt and
+  the decks' records beside it.
 - The decks are run by hand and are not part of signoff/csf.toml. Their figures gate nothing.
 - tests/measure/test_loop_model.py checks the script's crossover, averages, detector fit, bench
   figures and loop simulation on records with known answers.

@@ -36,42 +36,60 @@ bench are in the Crossings note, and the power-down operating point in the Headr
 
 The tuning loop acquires in a fast mode: for 30 reference periods after release the logic's acq
 line takes two thirds of the integrating capacitance out of the loop and shortens the ripple
-pole, so the loop runs three times faster, then puts it back without a step. Hand lock sessions
-on the schematic read 6.2, 10.9 and 11.2 us from release at tt, slow_cold and fast_hot, and
-17.5 us for the slowest slow_cold psrr sample, against the 15 us aim and the 30 us limit. The
-lock bench (signoff sim of lock at three corners, schematic) reads settle 6.21, 11.16 and 11.40
-us, code_step_pct 0.10, 0.33 and 0.37%, with the phase detector's quad bases shifted below the LO (since taken back, Design failures), in
-60 minutes of CPU for the three records against about 141 before. The table below predates these
-changes and is to be refreshed from a CI run.
+pole, so the loop runs three times faster, then puts it back without a step. vcc_det holds the
+logic in reset until vcc is present, so the loop starts the same way whatever the supply order.
+lock_det watches vint's change over windows of eight reference periods, and ready rises after
+two quiet windows once acquisition has ended (24.75 us after release at every corner), falls on
+a busy window or a stopped clk_ref, and a stopped clock restarts the loop from its reset. The
+relock runs (vcc after release, 100 nA either way at the integrator input, clk_ref stopped for
+20 us) each lock again within 30 us (Tuning loop note).
+
+The worst lock time in the CI run of commit eb594e7 is 18.27 us from release (psrr, fast_hot
+sample 4), against the 30 us limit, which holds at every corner and sample. The 15 us aim is
+not met: the lock bench reads 16.75 us at slow_cold, set by single-point spikes of ictl_m at
+clock edges after acquisition while its period mean is settled by 9.5 us, and three of the 18
+psrr samples take 16.0 to 18.3 us (signoff/pending). At both supply crossings the whole bench
+reads its largest npn13G2 Vce at 1.274 V (ss, -20 C, 3.6 V) and 1.259 V (ff, 85 C, 3.0 V),
+against the plan's 1.45 V (signoff sim of whole with --at vdd, commit 490168c, schematic). The
+phase detector's quad now keeps 0.576 V at slow_cold in the lock bench (commit 1b33ae2), with
+ref_driver's LO shifted down by a PTAT drop (Design failures).
 
 ## Results
 
 Every figure below comes from the schematic, except master_f0, which comes from the extracted
 master_core layout. None is from the model. "CI run" is `make test` (.ci/run) in a clean clone of
-commit f104b25 with an empty HOME; tt, slow_cold and fast_hot in that order.
+commit eb594e7 with an empty HOME; tt, slow_cold and fast_hot in that order. Commit e9bd735 then
+shifted ref_driver's LO down for the quad's headroom; the quad row gives both.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| whole.fc20_mhz | 21.22, 20.86, 21.62 MHz | 16.9 to 25.3 | CI run |
-| whole.supply_ma | 3.23, 2.90, 3.60 mA | at most 3.5 at tt | CI run |
-| whole.vce_max_v | 1.388, 1.350, 1.428 V | at most 1.5 | CI run |
-| lock.settle_us | 4.60, 22.50, 15.41 us | at most 30 | CI run |
-| lock.code_step_pct | 0.13, 0.12, 0.15% | at most 1 | CI run |
-| lock.ref_step_overshoot_pct, 2% reference step, 60 periods | 0.01, 0.10, 0.03% | printed | CI run |
-| tuning loop crossover and phase margin | 31.6 kHz and 71.8 deg, 23.8 and 72.9, 41.9 and 70.2 | | benches/loop_model.py (Tuning loop note) |
-| trim.err4_pct, err20_pct, err40_pct after trim | -0.34, -0.83, -1.55% (tt); 0.65, 0.16, -0.81% (slow_cold); 1.18, 0.98, 0.49% (fast_hot) | within 6 | CI run |
-| the same, five tt samples each trimmed | -1.31 to 3.01, -1.34 to 0.71, -1.79 to -0.70% | within 6 | CI run |
-| trim.linearity_pct | 1.55, 0.81, 1.21% | at most 6 | CI run |
-| trim.atten80_db | 60.1, 58.9, 60.3 dB | at least 50, stretch | CI run |
-| noise.vn_1m_nv | 32.70, 27.33, 39.75 nV/rtHz | at most 45 | CI run |
-| iip3.iip3_dbvrms, -30 dBVrms a tone (other levels by `make iip3-levels`: worst -2.19, -6.68, +0.62 dBVrms) | +5.12, +2.36, +3.10 dBVrms | at least -10 | CI run |
-| psrr.psrr_1m_db, six samples a corner | 57.1 to 71.7, 57.8 to 71.1 (sample 1 did not lock), 56.3 to 72.0 dB | at least 40 | CI run |
-| dac.step_min_lsb, worst of 10 samples | 0.889 LSB worst over three corners | at least 0.5 | CI run |
+| whole.fc20_mhz | 21.06, 20.79, 21.32 MHz | 16.9 to 25.3 | CI run |
+| whole.supply_ma | 3.22, 2.90, 3.58 mA | at most 3.5 at tt | CI run |
+| whole.vce_max_v | 1.237, 1.233, 1.259 V | at most 1.5 | CI run |
+| vce_peak.vce_max_v at 3.0 and 3.6 V | 1.211 and 1.260, 1.220 and 1.261, 1.239 and 1.262 V | at most 1.5 | CI run; fast_hot at 3.6 V by a hand run of its deck without lock_det (Design failures) |
+| lock.settle_us (period mean) | 5.46 (5.5), 16.75 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
+| psrr.settle_us, six samples a corner | 5.45 to 16.00, 8.50 to 17.01, 5.51 to 18.27 us | at most 30 | CI run |
+| lock.code_step_pct | 0.105, 0.345, 0.127% | at most 1 | CI run |
+| lock.ready_err_pct, ready 24.75 us after release | 0.131, 0.345, 0.139% | at most 1 | CI run |
+| lock.quad_vce_min_v | 0.493, 0.267, 0.557 V; 0.644, 0.576, 0.576 V with the LO shifted | at least 0.4 | CI run; signoff sim of lock at commit 1b33ae2 |
+| psrr.master_err_pct, master f0 against f_ref per sample | -0.55 to 0.95, -0.67 to 0.86, -0.42 to 1.02% | printed | CI run |
+| tuning loop crossover and phase margin, locked | 31.6 kHz and 75.1 deg, 23.9 and 76.6, 41.8 and 72.7 | at least 60 deg | benches/loop_model.py at commit e9bd735 (Tuning loop note) |
+| the same in acquisition | 102.3 kHz and 76.1 deg, 82.4 and 84.6, 126.4 and 63.7 | at least 60 deg | the same |
+| trim.err4_pct, err20_pct, err40_pct after trim | 1.46, 1.09, 0.44% (tt); 0.26, -0.25, -1.27% (slow_cold); -0.02, -0.22, -0.76% (fast_hot) | within 6 | CI run |
+| the same, five tt samples each trimmed | -0.34 to 4.13, -0.17 to 1.05, -3.01 to 0.25% | within 6 | CI run |
+| trim.linearity_pct, 20 codes | 1.75, 1.27, 0.76% | at most 6 | CI run |
+| trim.atten80_db | 59.3, 59.1, 60.8 dB | at least 50, stretch | CI run |
+| noise.vn_1m_nv | 32.85, 27.40, 40.04 nV/rtHz | at most 45 | CI run |
+| iip3.iip3_dbvrms, -30 dBVrms a tone | +5.08, +2.34, +2.95 dBVrms | at least -10 | CI run |
+| IIP3, worst of -40, -35, -30 and -25 dBVrms a tone | not run on this tree yet | at least -10 | make iip3-levels |
+| psrr.psrr_1m_db, six samples a corner | 56.8 to 78.1, 57.7 to 82.0, 55.7 to 75.7 dB | at least 40 | CI run |
+| dac.step_min_lsb, worst of 10 samples | 0.889, 0.890, 0.889 LSB | at least 0.5 | CI run |
 | startup.start_us | 0.39, 0.42, 0.38 us | at most 5 | CI run |
+| vcc_det rise threshold and hysteresis | 2.48 V and 168 mV, 2.63 and 134, 2.22 and 181 | at most 2.85 V, at least 50 mV | CI run |
 | planted fault dac7_short_segment (dac_monotonic) | caught | fails its row | CI run |
 | stability.pm_cmfb_deg | 68.4, 70.2, 66.0 deg | at least 60 | CI run |
-| stability.pm_integrator_deg, pm_vi_deg | 89.8 to 90.6, 82.8 to 84.4 deg | at least 60 | CI run |
-| master_core.master_f0 (extracted) | 1.847, 1.835, 1.858 MHz | 1.815 to 1.916 | CI run, signoff/master_core.toml |
+| stability.pm_integrator_deg, pm_vi_deg | 89.5 to 90.3, 82.8 to 84.4 deg | at least 60 | CI run |
+| master_core.master_f0 (extracted) | 1.835 to 1.858 MHz over the three corners | 1.815 to 1.916 | CI run, signoff/master_core.toml |
 
 The slave's output node is scaled down by 2, at 6 dB less passband gain, so that the full-scale
 input no longer overdrives it (Design failures). signoff/pending says which rows are not met
