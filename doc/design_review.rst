@@ -351,7 +351,9 @@ circuit; 28 and 29 were found while mending them.
        nearly cancel, so its figure looked better than the worst level.
      - minor
      - The README gives the worst IIP3 over -40, -35, -30 and -25 dBVrms beside the -30 dBVrms
-       row figure at every corner.
+       row figure at every corner: -2.25, -6.71 and +0.37 dBVrms at tt, slow_cold and fast_hot,
+       the first two at -25 dBVrms (commit e9bd735, schematic). From -40 to -30 dBVrms the
+       slow_cold levels read -2.48, -0.65 and +2.35 dBVrms.
      - ``make iip3-levels`` outside CI, named with its commit in the README
    * - 42
      - A sign-off took 455 to 553 minutes of CPU and 77 to 90 minutes of wall time on 8 cores,

@@ -81,7 +81,7 @@ shifted ref_driver's LO down for the quad's headroom; the quad row gives both.
 | trim.atten80_db | 59.3, 59.1, 60.8 dB | at least 50, stretch | CI run |
 | noise.vn_1m_nv | 32.85, 27.40, 40.04 nV/rtHz | at most 45 | CI run |
 | iip3.iip3_dbvrms, -30 dBVrms a tone | +5.08, +2.34, +2.95 dBVrms | at least -10 | CI run |
-| IIP3, worst of -40, -35, -30 and -25 dBVrms a tone | not run on this tree yet | at least -10 | make iip3-levels |
+| IIP3, worst of -40, -35, -30 and -25 dBVrms a tone | -2.25 (at -25), -6.71 (at -25), +0.37 dBVrms (at -40) | at least -10 | `make iip3-levels` at commit e9bd735 |
 | psrr.psrr_1m_db, six samples a corner | 56.8 to 78.1, 57.7 to 82.0, 55.7 to 75.7 dB | at least 40 | CI run |
 | dac.step_min_lsb, worst of 10 samples | 0.889, 0.890, 0.889 LSB | at least 0.5 | CI run |
 | startup.start_us | 0.39, 0.42, 0.38 us | at most 5 | CI run |
