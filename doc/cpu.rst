@@ -194,3 +194,11 @@ Taking the lock bench to trtol 7 and ending its record at ready, the two levers 
 the present benches, would save perhaps 60 minutes. The psrr samples, the whole records and
 the trim runs each need a lock of their own, so a sign-off near 200 minutes needs the
 behavioural model for the records that are too long for CI, as planned with it.
+
+A second clean-clone run, of commit e75f34f after the LO level shift and the vce_peak repair,
+took 103.0 minutes of wall time and 536.8 minutes of CPU (32,102.2 s user and 105.6 s system)
+on 8 cores and ended SIGNOFF OPEN with exit 0. For most of it other runs shared the machine
+(``make iip3-levels``, three runs for about an hour, and two whole records at the supply
+crossings for about 50 minutes), so again only the CPU total is CI's own. The run folders'
+spans summed to 177 minutes for psrr, 135 for lock, 128 for trim, 105 for whole, 57 for iip3,
+21 for noise, 15 for vce_peak and 7 for stability, the same shares as before.

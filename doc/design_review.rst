@@ -295,7 +295,8 @@ circuit; 28 and 29 were found while mending them.
        read lock.settle_us 5.46, 16.75 and 6.22 us and psrr.settle_us 5.45 to 18.27 us over the
        18 samples. The 30 us row holds everywhere, and the 15 us aim is missed by the slow_cold
        lock record, whose figure single-point spikes of ictl_m set, and by three psrr samples
-       (signoff/pending).
+       (signoff/pending). The run of commit e75f34f, whose samples are new draws, read 15.75,
+       9.33 and 6.22 us and 5.43 to 22.76 us, sample 3 being the slowest at every corner.
      - lock.settle_us at every corner; psrr.settle_us over six samples a corner (project row
        psrr_settle); the margins from python3 benches/loop_model.py, outside CI
    * - 36
@@ -338,7 +339,8 @@ circuit; 28 and 29 were found while mending them.
      - major
      - The load gate is lifted at pd from a precharged 1 pF, and the hold is a zero-tc NMOS
        diode near 1.0 V. whole reads 1.274 V at ss, -20 C, 3.6 V and 1.259 V at ff, 85 C,
-       3.0 V (signoff sim of whole with --at vdd, commit 490168c, schematic), against 1.45 V.
+       3.0 V (signoff sim of whole with --at vdd, commit 490168c, schematic), against 1.45 V,
+       and the same at commit e75f34f, after the LO level shift.
      - vce_peak.vce_max_v at every corner at 3.0 and 3.6 V (project row npn_vce_supply_ends)
    * - 40
      - The cutoff linearity figure took codes whose four binary bits were zero except at 126.
@@ -361,6 +363,6 @@ circuit; 28 and 29 were found while mending them.
      - major
      - Not met. The lock sessions of the held benches leave out the slave, the DAC's code lines
        and lock_det, end once locked, and the reference step and the IIP3 levels other than
-       -30 dBVrms run outside CI. The clean-clone run of commit eb594e7 still took 574 minutes of
-       CPU, since the lock bench's records now run until ready (CPU ledger).
+       -30 dBVrms run outside CI. Clean-clone runs of commits eb594e7 and e75f34f still took 575
+       and 537 minutes of CPU and 108 and 103 minutes of wall time (CPU ledger).
      - /usr/bin/time -v bash .ci/run in a clean clone (CPU ledger); listed in signoff/pending

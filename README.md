@@ -44,50 +44,53 @@ a busy window or a stopped clk_ref, and a stopped clock restarts the loop from i
 relock runs (vcc after release, 100 nA either way at the integrator input, clk_ref stopped for
 20 us) each lock again within 30 us (Tuning loop note).
 
-The worst lock time in the CI run of commit eb594e7 is 18.27 us from release (psrr, fast_hot
-sample 4), against the 30 us limit, which holds at every corner and sample. The 15 us aim is
-not met: the lock bench reads 16.75 us at slow_cold, set by single-point spikes of ictl_m at
-clock edges after acquisition while its period mean is settled by 9.5 us, and three of the 18
-psrr samples take 16.0 to 18.3 us (signoff/pending). At both supply crossings the whole bench
+The worst lock time in the CI run of commit e75f34f is 22.76 us from release (psrr, slow_cold
+sample 3), against the 30 us limit, which holds at every corner and sample. The 15 us aim is not
+met. Sample 3 takes 21.7 to 22.8 us at every corner, with its period mean as slow, and the lock
+bench reads 15.75 us at tt, set by a single point of ictl_m at the end of acquisition while its
+period mean is settled by 5.5 us (signoff/pending). At both supply crossings the whole bench
 reads its largest npn13G2 Vce at 1.274 V (ss, -20 C, 3.6 V) and 1.259 V (ff, 85 C, 3.0 V),
-against the plan's 1.45 V (signoff sim of whole with --at vdd, commit 490168c, schematic). The
-phase detector's quad now keeps 0.576 V at slow_cold in the lock bench (commit 1b33ae2), with
-ref_driver's LO shifted down by a PTAT drop (Design failures).
+against the plan's 1.45 V, and draws 2.96 and 3.55 mA there, the supply row being judged at tt
+(signoff sim of whole with --at vdd, commit e75f34f, schematic). The
+phase detector's quad keeps 0.576 V at slow_cold in the lock bench, with ref_driver's LO shifted
+down by a PTAT drop (Design failures).
 
 ## Results
 
 Every figure below comes from the schematic, except master_f0, which comes from the extracted
 master_core layout. None is from the model. "CI run" is `make test` (.ci/run) in a clean clone of
-commit eb594e7 with an empty HOME; tt, slow_cold and fast_hot in that order. Commit e9bd735 then
-shifted ref_driver's LO down for the quad's headroom; the quad row gives both.
+commit e75f34f with an empty HOME; tt, slow_cold and fast_hot in that order. The LO level shift
+in ref_driver added devices ahead of the other blocks, so every mismatch sample is a new draw
+against earlier runs.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| whole.fc20_mhz | 21.06, 20.79, 21.32 MHz | 16.9 to 25.3 | CI run |
-| whole.supply_ma | 3.22, 2.90, 3.58 mA | at most 3.5 at tt | CI run |
+| whole.fc20_mhz | 21.07, 20.80, 21.33 MHz | 16.9 to 25.3 | CI run |
+| whole.supply_ma | 3.23, 2.91, 3.59 mA | at most 3.5 at tt | CI run |
 | whole.vce_max_v | 1.237, 1.233, 1.259 V | at most 1.5 | CI run |
-| vce_peak.vce_max_v at 3.0 and 3.6 V | 1.211 and 1.260, 1.220 and 1.261, 1.239 and 1.262 V | at most 1.5 | CI run; fast_hot at 3.6 V by a hand run of its deck without lock_det (Design failures) |
-| lock.settle_us (period mean) | 5.46 (5.5), 16.75 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
-| psrr.settle_us, six samples a corner | 5.45 to 16.00, 8.50 to 17.01, 5.51 to 18.27 us | at most 30 | CI run |
-| lock.code_step_pct | 0.105, 0.345, 0.127% | at most 1 | CI run |
-| lock.ready_err_pct, ready 24.75 us after release | 0.131, 0.345, 0.139% | at most 1 | CI run |
-| lock.quad_vce_min_v | 0.493, 0.267, 0.557 V; 0.644, 0.576, 0.576 V with the LO shifted | at least 0.4 | CI run; signoff sim of lock at commit 1b33ae2 |
-| psrr.master_err_pct, master f0 against f_ref per sample | -0.55 to 0.95, -0.67 to 0.86, -0.42 to 1.02% | printed | CI run |
+| whole.vce_max_v at the crossings (ss, -20 C, 3.6 V and ff, 85 C, 3.0 V) | 1.274 and 1.259 V | at most 1.45 (plan) | signoff sim of whole with --at vdd, commit e75f34f |
+| vce_peak.vce_max_v at 3.0 and 3.6 V | 1.213 and 1.260, 1.220 and 1.261, 1.239 and 1.263 V | at most 1.5 | CI run |
+| lock.settle_us (period mean) | 15.75 (5.5), 9.33 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
+| psrr.settle_us, six samples a corner | 5.43 to 22.23, 8.25 to 22.76, 5.90 to 21.73 us | at most 30, aim 15 | CI run |
+| lock.code_step_pct | 0.098, 0.346, 0.119% | at most 1 | CI run |
+| lock.ready_err_pct, ready 24.75 us after release | 0.118, 0.346, 0.131% | at most 1 | CI run |
+| lock.quad_vce_min_v | 0.644, 0.576, 0.576 V | at least 0.4 | CI run |
+| psrr.master_err_pct, master f0 against f_ref per sample | -1.12 to 0.64, -1.37 to 0.59, -0.77 to 0.67% | printed | CI run |
 | tuning loop crossover and phase margin, locked | 31.6 kHz and 75.1 deg, 23.9 and 76.6, 41.8 and 72.7 | at least 60 deg | benches/loop_model.py at commit e9bd735 (Tuning loop note) |
 | the same in acquisition | 102.3 kHz and 76.1 deg, 82.4 and 84.6, 126.4 and 63.7 | at least 60 deg | the same |
-| trim.err4_pct, err20_pct, err40_pct after trim | 1.46, 1.09, 0.44% (tt); 0.26, -0.25, -1.27% (slow_cold); -0.02, -0.22, -0.76% (fast_hot) | within 6 | CI run |
-| the same, five tt samples each trimmed | -0.34 to 4.13, -0.17 to 1.05, -3.01 to 0.25% | within 6 | CI run |
-| trim.linearity_pct, 20 codes | 1.75, 1.27, 0.76% | at most 6 | CI run |
+| trim.err4_pct, err20_pct, err40_pct after trim | 1.49, 1.13, 0.47% (tt); 0.31, -0.20, -1.22% (slow_cold); 0.01, -0.19, -0.74% (fast_hot) | within 6 | CI run |
+| the same, five tt samples each trimmed | 0.25 to 1.88, -1.01 to 1.04, -2.74 to 0.85% | within 6 | CI run |
+| trim.linearity_pct, 20 codes | 1.78, 1.22, 0.74% | at most 6 | CI run |
 | trim.atten80_db | 59.3, 59.1, 60.8 dB | at least 50, stretch | CI run |
-| noise.vn_1m_nv | 32.85, 27.40, 40.04 nV/rtHz | at most 45 | CI run |
-| iip3.iip3_dbvrms, -30 dBVrms a tone | +5.08, +2.34, +2.95 dBVrms | at least -10 | CI run |
+| noise.vn_1m_nv | 32.84, 27.39, 40.03 nV/rtHz | at most 45 | CI run |
+| iip3.iip3_dbvrms, -30 dBVrms a tone | +5.13, +2.35, +2.99 dBVrms | at least -10 | CI run |
 | IIP3, worst of -40, -35, -30 and -25 dBVrms a tone | -2.25 (at -25), -6.71 (at -25), +0.37 dBVrms (at -40) | at least -10 | `make iip3-levels` at commit e9bd735 |
-| psrr.psrr_1m_db, six samples a corner | 56.8 to 78.1, 57.7 to 82.0, 55.7 to 75.7 dB | at least 40 | CI run |
+| psrr.psrr_1m_db, six samples a corner | 58.1 to 71.7, 58.9 to 74.9, 56.9 to 69.0 dB | at least 40 | CI run |
 | dac.step_min_lsb, worst of 10 samples | 0.889, 0.890, 0.889 LSB | at least 0.5 | CI run |
 | startup.start_us | 0.39, 0.42, 0.38 us | at most 5 | CI run |
 | vcc_det rise threshold and hysteresis | 2.48 V and 168 mV, 2.63 and 134, 2.22 and 181 | at most 2.85 V, at least 50 mV | CI run |
 | planted fault dac7_short_segment (dac_monotonic) | caught | fails its row | CI run |
-| stability.pm_cmfb_deg | 68.4, 70.2, 66.0 deg | at least 60 | CI run |
+| stability.pm_cmfb_deg | 68.6, 70.5, 66.4 deg | at least 60 | CI run |
 | stability.pm_integrator_deg, pm_vi_deg | 89.5 to 90.3, 82.8 to 84.4 deg | at least 60 | CI run |
 | master_core.master_f0 (extracted) | 1.835 to 1.858 MHz over the three corners | 1.815 to 1.916 | CI run, signoff/master_core.toml |
 
