@@ -78,9 +78,10 @@ def measure(workdir):
             ".end",
         ])
 
-    # At fast_hot and 3.6 V the 2 ns record stopped with "timestep too small" at the first clock
-    # edge after the release (2.75 us), so a stopped record is run again at 1 ns. The 1 ns step
-    # moved the figure by 0.2 mV at fast_hot, 3.0 V and by 1.5 mV at tt, 3.6 V.
+    # Before the LO level shift in ref_driver, the 2 ns record at fast_hot and 3.6 V stopped with
+    # "timestep too small" at the first clock edge after the release (2.75 us), so a stopped record
+    # is run again at 1 ns. The 1 ns step moved the figure by 0.2 mV at fast_hot, 3.0 V and by
+    # 1.5 mV at tt, 3.6 V.
     try:
         values = lockrun.run(base + control("2n") + "\n", "vce_peak", workdir)
         step_ns = 2.0

@@ -710,6 +710,10 @@ Lock of slow_cold sample 1 past 15 us
   Open: the 15 us aim is missed by this sample, and the 30 us row holds. A reset level that
   tracks f_ref, C and Vt, for example a PTAT voltage over a switched-capacitor resistor clocked
   by clk_ref, would start every sample within a few percent of lock.
+  Since the LO level shift added devices to ref_driver, every mismatch sample is a new draw. In
+  the clean-clone CI run of commit e75f34f sample 3 is the slowest at every corner, 22.23, 22.76
+  and 21.73 us with its period mean as slow, and no other sample passes 16.1 us. Its cause was
+  not traced.
 
 Step at the end of acquisition
   Cause: when acq falls, the switched 8 pF leaves the follower of sum and returns to sum, and the
@@ -785,7 +789,11 @@ vce_peak stopped at fast_hot and 3.6 V
   with lock_det in read 1.264 V (hand runs of the CI deck).
   Fix: the bench leaves lock_det out (ready_det=0), as the held benches do. It holds no
   npn13G2, and with vint held and the logic static it has nothing to watch. At tt and 3.6 V the
-  figure moved from 1.2600 to 1.2598 V with it out.
+  figure moved from 1.2600 to 1.2598 V with it out, and the clean-clone CI run of commit
+  e75f34f read 1.263 V at fast_hot and 3.6 V at the 2 ns step. This is a fix in the bench, not
+  in the circuit: which node of lock_det stops Newton was not found. Its lines are static only
+  in this bench, and the lock bench, which keeps lock_det, runs through the release at fast_hot
+  and 3.6 V without a stop.
 
 Held sessions at slow_cold with the acquisition mode
   Cause: with vint held by the bench and the integrator released, loop_int's summing node has

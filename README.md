@@ -58,7 +58,8 @@ down by a PTAT drop (Design failures).
 ## Results
 
 Every figure below comes from the schematic, except master_f0, which comes from the extracted
-master_core layout. None is from the model. "CI run" is `make test` (.ci/run) in a clean clone of
+master_core layout. None is from the behavioural model; the two tuning loop rows come from the
+linear loop model of the Tuning loop note, whose parameters are schematic block runs. "CI run" is `make test` (.ci/run) in a clean clone of
 commit e75f34f with an empty HOME; tt, slow_cold and fast_hot in that order. The LO level shift
 in ref_driver added devices ahead of the other blocks, so every mismatch sample is a new draw
 against earlier runs.
