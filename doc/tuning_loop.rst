@@ -355,8 +355,10 @@ The slope threshold stands for an error of ictl_m through the loop's crossover: 
 vint moves at about omega_c times its distance from lock, and 1% of ictl_m is about 17 mV of
 vint (K_vi above). With lock_det's bench thresholds of 1.6, 1.6 and 1.9 mV/us for a rising vint
 (0.9 mV/us falling at slow_cold) and the locked crossovers above, a quiet window means an error
-below about 0.4 to 0.6%. ready therefore rises at a fixed 24.75 us after release at every
-corner: acq ends 15 us after the start, and the first two windows after it are already quiet.
+below about 0.4 to 0.6%. ready therefore rises at the end of the second quiet window after
+acquisition ends, 24.75 us after release in the lock bench at tt, slow_cold and fast_hot, or a
+window later where the loop settles more slowly. In the lock bench acq ends 15 us after the
+start, and the first two windows after it are already quiet.
 The step of the switched capacitance's return shows in a tt hand record (0.4% of ictl_m at the
 end of acq, the window that holds it read busy), which is why windows count only after acq.
 

@@ -38,9 +38,10 @@ The tuning loop acquires in a fast mode: for 30 reference periods after release 
 line takes two thirds of the integrating capacitance out of the loop and shortens the ripple
 pole, so the loop runs three times faster, then puts it back without a step. vcc_det holds the
 logic in reset until vcc is present, so the loop starts the same way whatever the supply order.
-lock_det watches vint's change over windows of eight reference periods, and ready rises after
-two quiet windows once acquisition has ended (24.75 us after release at every corner), falls on
-a busy window or a stopped clk_ref, and a stopped clock restarts the loop from its reset. The
+lock_det watches vint's change over windows of eight reference periods. ready rises at the end
+of the second quiet window after acquisition ends, 24.75 us after release in the lock bench at
+tt, slow_cold and fast_hot, or a window later where the loop settles more slowly. It falls on a
+busy window or a stopped clk_ref, and a stopped clock restarts the loop from its reset. The
 relock runs (vcc after release, 100 nA either way at the integrator input, clk_ref stopped for
 20 us) each lock again within 30 us (Tuning loop note).
 
@@ -83,9 +84,9 @@ against earlier runs.
 | the same, five tt samples each trimmed | 0.25 to 1.88, -1.01 to 1.04, -2.74 to 0.85% | within 6 | CI run |
 | trim.linearity_pct, 20 codes | 1.78, 1.22, 0.74% | at most 6 | CI run |
 | trim.atten80_db | 59.3, 59.1, 60.8 dB | at least 50, stretch | CI run |
-| noise.vn_1m_nv | 32.84, 27.39, 40.03 nV/rtHz | at most 45 | CI run |
-| iip3.iip3_dbvrms, -30 dBVrms a tone | +5.13, +2.35, +2.99 dBVrms | at least -10 | CI run |
-| IIP3, worst of -40, -35, -30 and -25 dBVrms a tone | -2.25 (at -25), -6.71 (at -25), +0.37 dBVrms (at -40) | at least -10 | `make iip3-levels` at commit e9bd735 |
+| noise.vn_1m_nv, referred to the VGA's open-circuit differential source voltage, with 200 ohm per side in circuit (the pins see half of it) | 32.84, 27.39, 40.03 nV/rtHz | at most 45 | CI run |
+| iip3.iip3_dbvrms, -30 dBVrms a tone, referred to the VGA's open-circuit differential source voltage, with 200 ohm per side in circuit (the pins see half of it) | +5.13, +2.35, +2.99 dBVrms | at least -10 | CI run |
+| IIP3, worst of -40, -35, -30 and -25 dBVrms a tone, referred to the VGA's open-circuit differential source voltage, with 200 ohm per side in circuit (the pins see half of it) | -2.25 (at -25), -6.71 (at -25), +0.37 dBVrms (at -40) | at least -10 | `make iip3-levels` at commit e9bd735 |
 | psrr.psrr_1m_db, six samples a corner | 58.1 to 71.7, 58.9 to 74.9, 56.9 to 69.0 dB | at least 40 | CI run |
 | dac.step_min_lsb, worst of 10 samples | 0.889, 0.890, 0.889 LSB | at least 0.5 | CI run |
 | startup.start_us | 0.39, 0.42, 0.38 us | at most 5 | CI run |
