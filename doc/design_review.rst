@@ -366,3 +366,9 @@ circuit; 28 and 29 were found while mending them.
        -30 dBVrms run outside CI. Clean-clone runs of commits eb594e7 and e75f34f still took 575
        and 537 minutes of CPU and 108 and 103 minutes of wall time (CPU ledger).
      - /usr/bin/time -v bash .ci/run in a clean clone (CPU ledger); listed in signoff/pending
+   * - 43
+     - A code step from 126 to 0 dropped ictl_s within 15 ns, and xg11's tails reached 1.71 V
+       at fast_hot.
+     - major
+     - Off DAC segments' gates rise through 0.4 Mohm. At most 1.138 V (commit 9be73b5).
+     - npn_vce_code_step at both supply ends

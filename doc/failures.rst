@@ -324,6 +324,46 @@ dac bench: ringing steps with trapezoidal integration
   Cause: trap rang at codes 104 and 120 with a 100 ns step limit and read 0.82 LSB.
   Fix: gear with a 50 ns step limit, 0.9998 LSB nominal.
 
+dac7: slave tails fall faster than the node loads at a downward code step
+  Cause: the logic moves every code line on one clk_ref edge, and an off segment's gates were
+  pulled to vcc by a 1/0.5 um PMOS (xmum*), so at a step from code 126 to 0 the slave's control
+  current fell from about 220 to 22 uA within about 15 ns. The gm_cell tails followed at once,
+  while node_load's PMOS loads, held by their common-mode loops, kept sourcing the old current
+  for tens of ns. The summed nodes' common mode rose, and the next cells' emitters and tail
+  collectors rose with it. No bench stepped the code down. vce_peak now has a code step record
+  (project row npn_vce_code_step), which read 1.61 and 1.71 V at fast_hot at 3.0 and 3.6 V
+  (table below).
+  First fix: an rhigh of 0.5/150 um between each xmum* and its segment's gates. A hand run of
+  the code step record read 1.14 V at fast_hot, 3.6 V, but vce_peak's held operating point at
+  tt, 3.0 V then failed Newton, gmin and source stepping, and converged again without the
+  resistors.
+  Fix: the same resistor between vcc and each xmum*'s source, about 0.4 Mohm on the 0.6 pF of
+  unit gates in an MSB segment. A segment still turns on through its pass gate, but its current
+  now falls over about 100 ns. ictl_s settles to 1% of its code 0 value 276 to 313 ns after the
+  code lines move, and the operating points converge at every corner and supply end.
+
+  The figures come from ``signoff sim signoff/csf.toml vce_peak --corner tt,slow_cold,fast_hot
+  --at vdd=3.0,3.6`` on the schematic, before the fix at commit 5eff586 and after it at commit
+  9be73b5. Before the fix the largest Vce was at xslave.xg11.xta1, except at slow_cold
+  (xslave.xgin1.xqa2). After it, every figure is set by xslave.xl4.xqta.
+
+  ==========  ======  ==========  =========  =====================
+  Corner      vdd     Before (V)  After (V)  ictl_s settling (ns)
+  ==========  ======  ==========  =========  =====================
+  tt          3.0     1.328       1.071      299
+  tt          3.6     1.424       1.074      295
+  slow_cold   3.0     1.175       1.017      313
+  slow_cold   3.6     1.218       1.020      310
+  fast_hot    3.0     1.605       1.136      278
+  fast_hot    3.6     1.711       1.138      276
+  ==========  ======  ==========  =========  =====================
+
+  The dac bench still reads a smallest step of 0.892, 0.896 and 0.889 LSB over 10 samples at tt,
+  slow_cold and fast_hot (signoff sim of dac, commit 9be73b5).
+  Hand runs of the same held csf_top at fast_hot, 3.6 V (commit 9be73b5, schematic), each
+  stepping from a code at which the slave had settled for 1.5 us, read 1.135 V for a step from
+  56 to 0 and 1.188 V from 0 to 126, with ictl_s settled to 1% in 211 and 79 ns.
+
 Benches
 -------
 
