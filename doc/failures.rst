@@ -363,6 +363,10 @@ dac7: slave tails fall faster than the node loads at a downward code step
   Hand runs of the same held csf_top at fast_hot, 3.6 V (commit 9be73b5, schematic), each
   stepping from a code at which the slave had settled for 1.5 us, read 1.135 V for a step from
   56 to 0 and 1.188 V from 0 to 126, with ictl_s settled to 1% in 211 and 79 ns.
+  The logic clears the code lines in power-down, so a segment also turns off slowly at pd while
+  gm_bias holds iin low. vce_peak's power-down record with its code lines following run instead
+  of held at 126 (hand runs, same commit) reads 1.239 and 1.262 V at fast_hot, 3.0 and 3.6 V,
+  and 1.261 V at slow_cold, 3.6 V, within 0.5 mV of the bench's own record.
 
 Benches
 -------
