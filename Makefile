@@ -44,8 +44,9 @@ test-measure: all
 
 signoff: all
 	signoff run signoff/master_core.toml; core=$$?; \
+	signoff run signoff/crossings.toml; crossings=$$?; \
 	signoff run signoff/csf.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; \
-	[ $$core -eq 0 ] && exit $$status || exit $$core
+	[ $$core -ne 0 ] && exit $$core; [ $$crossings -ne 0 ] && exit $$crossings; exit $$status
 
 # the whole macro at the typical corner, figures printed
 whole: all
