@@ -9,7 +9,8 @@ xmin pdb pdn gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.
 * The threshold resistors below are rhigh too, so the threshold is a resistor ratio times vcc
 * less one Vsg.
 xmref pb pb vcc vcc sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; low Vsd of saturation for the follower source
-xrref pb nref gnd rhigh w=0.5u l=460u            ; about 1.25 Mohm
+xrref pb lo_ref gnd rhigh w=0.5u l=410u          ; with xrlo about 1.25 Mohm
+xrlo lo_ref nref gnd rhigh w=0.5u l=50u           ; lower range edge, 0.11 of vcc less one Vsg
 xmren nref pdn gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; switch, no current in power-down
 xhpb pb pdn vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; switch
 
@@ -54,13 +55,22 @@ xmpf2 yf2 pb vcc vcc sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmazf2 xf2 az yf2 gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; switch
 
 * RANGE OF VINT
-* below_lo is high while vint sits under about one NMOS threshold, below_hi low while vint is under
-* about two, at the floor and the top of vi_conv's range.
-xmlo below_lo vint gnd gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; weak inversion, trips below Vt
+* The edges catch the integrator held at a rail, 0.03 V above gnd or 0.1 V below vcc. The lower
+* edge is lo_ref (0.22 to 0.30 V), below which ictl_m is within a few uA of vi_conv's floor. The
+* upper edge is vcc less the Vsg of xmhi1 at 0.25 uA, as pb (2.0 to 2.7 V). There vi_conv's input
+* pair has used up its tail's headroom and ictl_m has stopped rising. The loop locks between
+* 0.55 V (bcs, -20 C) and 1.71 V (wcs, 85 C, 3.0 V).
+xmlt lt pb vcc vcc sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; 0.25 uA tail
+xmlv lo_d vint lt lt sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; small gate on vint
+xmlr lo_out lo_ref lt lt sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmld lo_d lo_d gnd gnd sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlm lo_out lo_d gnd gnd sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlo below_lo lo_out gnd gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; lo_out swings 0 to about 1 V
 xmlop below_lo pb vcc vcc sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; 0.25 uA
-xmhi1 below_hi vint stack gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhi2 stack stack gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhip below_hi pb vcc vcc sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; 0.25 uA
+xmhi1 below_hi vint vcc vcc sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; density of xmref
+xmhi2 below_hi nb gnd gnd sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; 0.25 uA
+xmnb nb pb vcc vcc sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; 0.25 uA
+xmnd nb nb gnd gnd sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RESULT, quiet = not rising, not falling and in range
 xmir rise_n yr2 vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; long, little current while yr2 sits at its trip in az
