@@ -63,6 +63,10 @@ Measured runs
    * - stability bench (four decks), tt
      - 94 s
      - loop_cmfb.sp takes about 70 s of it
+   * - lock_range bench (signoff/crossings.toml), 12 cases
+     - 19.7 min
+     - 98 s a case on average, three runs at once beside other workers' runs (commit c790817);
+       a DC sweep of vint, two operating points and 12 single-point AC runs a case
    * - lock bench, tt, 5 ns step limit, trtol 7
      - 7.6 min
      - 45 us record: lock (ends at 23 us), 2% reference step, code step

@@ -7,8 +7,9 @@ specification's ranges allow and those corners leave out. We ran the short block
 each of them, outside CI: benches/dac.sp (dac7 into gm_bias), the stability bench
 (benches/stability.sp, loop_cmfb.sp, loop_gm_bias.sp and loop_bias_gen.sp), benches/startup.sp
 (bias_gen), and one plain deck for each block that otherwise has only lock-first benches
-(benches/gm_cell.sp, level_shift.sp, phase_det.sp and slave_ac.sp). Every block works at every
-crossing, and every row that these benches feed is met.
+(benches/gm_cell.sp, level_shift.sp, phase_det.sp and slave_ac.sp). lock_det's range is checked
+by benches/lock_range.sp at these and five more cases. Every block works at every crossing, and
+every row that these benches feed is met.
 
 Cases
 -----
@@ -235,6 +236,105 @@ cells. The passband gain follows the rppd corner of the input attenuator against
 200 ohm. In ss_bcs one Newton attempt of the operating point reported a singular matrix at the
 gm_bias compensation resistor, and the next gmin stepping converged.
 
+lock_det range (benches/lock_range.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+lock_det holds ready down while vint lies outside its two range edges, so the edges must bracket
+the vint at which the loop locks and still lie inside the range that the integrator's output
+reaches. The deck feeds vint from a bench source into bias_gen, vi_conv, the schematic master
+with its phase detector load, and lock_det, connected as in csf_top. It sweeps vint from 0 to
+2.8 V in 10 mV steps and reads each edge where below_lo or below_hi crosses vcc/2. It bisects
+vint for the point where the master's output lags its input by 90 degrees at 2 MHz, which is
+where the loop nulls its phase detector. An open-loop loop_int, its detector currents unbalanced
+either way, gives the lowest and highest vint. Unlike the other decks of this note, it runs in
+signoff/crossings.toml (``make test``) at the three sign-off corners and at nine cases, with
+four rows:
+
+=====================  ======================================================  =======
+Row                    Figure                                                  Limit
+=====================  ======================================================  =======
+lock_range_floor       locked vint less the lower edge                         0.15 V
+lock_range_top         upper edge less the locked vint                         0.15 V
+lock_range_inside      lower edge less the lowest vint                         0.15 V
+lock_range_below_rail  highest vint less the upper edge                        0.15 V
+=====================  ======================================================  =======
+
+The estimate reads 2 to 9 mV below the lock bench's locked vint at the sign-off corners (0.988
+against 0.996 V at tt, 1.117 against 1.119 V at slow_cold and 0.818 against 0.827 V at
+fast_hot). Lock records of csf_top with the extracted master, run outside the project's benches
+and not kept in the repository, read 1.373 V (ff, wcs, hbt bcs), 1.703 V (ss, wcs, 85 C, 3.6 V)
+and 1.713 V (the same at 3.0 V). They lie 44 to 54 mV above the estimate, which fits the
+extracted master's 2% of plate capacitance. The loop's lock offset of -1.4 to +0.7% of f0
+over mismatch samples (psrr.master_err_pct) is -25 to +12 mV of vint near 100 uA and -35 to
++17 mV at 140 uA. An edge's mismatch is below 10 mV sigma, and the ripple on vint a few mV. We
+hold each margin to 0.15 V, against about 0.13 V for these together.
+
+The five extra cases are those where the locked vint is at its highest (wcs, 85 C) or lowest
+(bcs, -20 C), and ff_wcs with the hbt corner at bcs. In the lock records above ready never rose
+at ss, wcs, 85 C at either supply, nor at ff, wcs, 27 C with hbt bcs:
+
+==============  =====  =============  =====  ======  =====  ======
+Case            MOS    res, cap, hbt  dio    Temp    vdd    vddd
+==============  =====  =============  =====  ======  =====  ======
+ss_hot_3v0      ss     wcs            ss     85 C    3.0 V  1.08 V
+ss_hot_3v6      ss     wcs            ss     85 C    3.6 V  1.32 V
+ss_bcs_cold     ss     bcs            ss     -20 C   3.0 V  1.08 V
+ff_bcs_cold     ff     bcs            ff     -20 C   3.6 V  1.32 V
+ff_wcs_hbt_bcs  ff     wcs, wcs, bcs  ff     27 C    3.3 V  1.2 V
+==============  =====  =============  =====  ======  =====  ======
+
+The first cut of the range check took its lower edge at one NMOS threshold and its upper edge at
+two. At both wcs, 85 C cases and at ff_wcs the loop locks above the upper edge, and at both bcs,
+-20 C cases below the lower one, so ready never rises there. At ss_bcs the lower margin is
+0.048 V:
+
+==============  ===========  ===============  ================  ====
+Case            Locked vint  Edges            Margins, low and  Met
+                                              high
+==============  ===========  ===============  ================  ====
+tt              0.988 V      0.569, 1.394 V   0.419, 0.406 V    yes
+slow_cold       1.117 V      0.644, 1.530 V   0.473, 0.413 V    yes
+fast_hot        0.818 V      0.484, 1.252 V   0.334, 0.433 V    yes
+ss_cold_3v6     1.104 V      0.650, 1.547 V   0.454, 0.442 V    yes
+ff_hot_3v0      0.832 V      0.475, 1.223 V   0.356, 0.392 V    yes
+ff_wcs          1.341 V      0.514, 1.263 V   0.827, -0.078 V   no
+ff_wcs_hbt_bcs  1.329 V      0.514, 1.263 V   0.815, -0.066 V   no
+ss_bcs          0.672 V      0.625, 1.528 V   0.048, 0.856 V    no
+ss_hot_3v0      1.663 V      0.542, 1.376 V   1.121, -0.287 V   no
+ss_hot_3v6      1.649 V      0.552, 1.403 V   1.097, -0.247 V   no
+ss_bcs_cold     0.557 V      0.660, 1.570 V   -0.103, 1.013 V   no
+ff_bcs_cold     0.540 V      0.574, 1.372 V   -0.034, 0.832 V   no
+==============  ===========  ===============  ================  ====
+
+These are from ``signoff sim signoff/crossings.toml lock_range -j 3`` on commit 8a0f7db
+(schematic, nominal models, no mismatch). The present check takes its lower edge from a rhigh ratio of
+its bias and its upper edge at vcc less one PMOS Vsg (Design failures). Every figure is in volts:
+
+==============  =======  ==============  ==============  ==============  ==============  ====
+Case            Lock     Edges           Margins         vint reaches    Margins         Met
+                                                                         inside
+==============  =======  ==============  ==============  ==============  ==============  ====
+tt              0.988    0.265, 2.405    0.723, 1.417    0.030, 3.217    0.235, 0.812    yes
+slow_cold       1.117    0.225, 2.072    0.892, 0.955    0.025, 2.925    0.200, 0.853    yes
+fast_hot        0.818    0.295, 2.716    0.523, 1.898    0.037, 3.505    0.259, 0.789    yes
+ss_cold_3v6     1.104    0.285, 2.644    0.819, 1.540    0.024, 3.521    0.261, 0.877    yes
+ff_hot_3v0      0.832    0.235, 2.158    0.597, 1.327    0.038, 2.906    0.197, 0.748    yes
+ff_wcs          1.341    0.275, 2.483    1.066, 1.142    0.027, 3.217    0.248, 0.734    yes
+ff_wcs_hbt_bcs  1.329    0.275, 2.483    1.054, 1.154    0.027, 3.217    0.248, 0.734    yes
+ss_bcs          0.672    0.255, 2.315    0.417, 1.643    0.032, 3.217    0.223, 0.902    yes
+ss_hot_3v0      1.663    0.235, 2.128    1.428, 0.465    0.036, 2.904    0.199, 0.776    yes
+ss_hot_3v6      1.649    0.295, 2.692    1.354, 1.043    0.035, 3.501    0.260, 0.809    yes
+ss_bcs_cold     0.557    0.225, 2.019    0.332, 1.462    0.027, 2.929    0.198, 0.910    yes
+ff_bcs_cold     0.540    0.295, 2.692    0.245, 2.151    0.025, 3.529    0.270, 0.838    yes
+==============  =======  ==============  ==============  ==============  ==============  ====
+
+These are from the same command on commit c790817. The lower edge reads to the 10 mV step of
+the sweep, since it switches within one step. The smallest margins are 0.245 V below the lock
+(ff_bcs_cold), 0.465 V above it (ss_hot_3v0, about 0.41 V with the extracted master) and 0.197 V
+above the integrator's floor (ff_hot_3v0). vi_conv's slope falls to half its value at 1 V at
+1.78 to 2.41 V of vint, 0.24 to 0.37 V below the upper edge, so ictl_m has stopped rising before
+vint reaches it. At ss_hot_3v0 that point lies only 0.16 V above the lock (1.822 V).
+
 Not run
 -------
 
@@ -248,5 +348,7 @@ Not run
   and the corner models alone.
 - The MOS skew corners sf and fs were not run, because they are not among the crossings named
   for this check.
-- The crossings are not rows. The locked limits file knows only tt, slow_cold and fast_hot, so
-  the cases are listed here instead.
+- The crossings are not rows, except lock_det's range. The locked limits file knows only tt,
+  slow_cold and fast_hot, so the other cases are listed here instead.
+- lock_det's range was not run with mismatch, and not at the other combinations of MOS,
+  passives, temperature and supply. The lock bench was not run at its new cases.

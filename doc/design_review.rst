@@ -366,3 +366,9 @@ circuit; 28 and 29 were found while mending them.
        -30 dBVrms run outside CI. Clean-clone runs of commits eb594e7 and e75f34f still took 575
        and 537 minutes of CPU and 108 and 103 minutes of wall time (CPU ledger).
      - /usr/bin/time -v bash .ci/run in a clean clone (CPU ledger); listed in signoff/pending
+   * - 43
+     - lock_det's range edges missed the locked vint at wcs/85 C, ff/wcs and bcs/-20 C, so ready
+       never rose.
+     - major
+     - Lower edge from a rhigh tap of the bias, upper edge at vcc less one PMOS Vsg.
+     - lock_range rows, signoff/crossings.toml

@@ -862,6 +862,39 @@ The supply-order record had no ready
   Fix: the record runs to two windows past ready's rise, without the slave and the DAC, and
   prints ready's time after vcc and ictl_m's largest error while ready is high.
 
+lock_det: range edges outside the locked vint
+  Cause: the range check took its lower edge at one NMOS threshold (xmlo) and its upper edge at
+  two (xmhi1 on the diode xmhi2). The locked vint follows what the Gm cells need, from 0.54 V
+  at bcs and -20 C to 1.66 V at wcs and 85 C (1.71 V with the extracted master), while the upper
+  edge falls with temperature and with ff MOS and the lower edge rises with cold and ss MOS.
+  Lock records of csf_top with the extracted master, run outside the project's benches, at ff,
+  wcs, 27 C and at ss, wcs, 85 C at 3.0 and 3.6 V locked within 3.1% but never raised ready,
+  with below_hi near 0.5 V. benches/lock_range.sp
+  reads upper margins of -0.078, -0.066 (hbt bcs), -0.287 and -0.247 V in those cases, lower
+  margins of -0.103 and -0.034 V at ss and ff with bcs at -20 C, where ready cannot rise
+  either, and 0.048 V at ss_bcs (signoff sim signoff/crossings.toml lock_range, commit
+  8a0f7db, schematic). lock_det's own bench and the lock bench ran only at tt, slow_cold and
+  fast_hot, where both margins are at least 0.33 V.
+  Fix: the lower edge is a tap 50 of the 460 um of lock_det's bias resistor (0.22 to 0.30 V),
+  read by a small PMOS pair, and the upper edge is vcc less one PMOS Vsg at the bias density
+  (2.02 to 2.72 V), read by one PMOS against a 0.25 uA sink. The smallest margins are now
+  0.245 V below the lock (ff_bcs_cold), 0.465 V above it (ss_hot_3v0) and 0.197 V above the
+  integrator's floor (ff_hot_3v0), with the highest vint at least 0.73 V above the upper edge
+  (the same command, commit c790817). signoff/crossings.toml holds the four margins at 0.15 V
+  in ``make test``. ``make lock-det`` reads the range at 0.263 to 2.409 V (tt), 0.228 to
+  2.076 V (slow_cold) and 0.302 to 2.720 V (fast_hot), against 0.569 to 1.395, 0.644 to 1.531
+  and 0.485 to 1.252 V before, with the slope thresholds and the missing-clock times unchanged
+  to 0.5 ns (commit c790817 and a copy of the circuit before, schematic).
+
+lock_det bench: no slope threshold at slow_cold
+  Cause: not found. ``make lock-det`` reads 0.125 mV/us both ways at slow_cold, its figure when
+  the smallest slope tried (0.25 mV/us) already reads busy. A hand run of its slow_cold deck
+  with vint at rest reads quiet low at the end of window three (13.25 us) and high at the end
+  of window four, with the range outputs in range, so the rising comparator is still busy in
+  the third window after the uic start. The circuit before commit c790817 reads the same. The
+  lock bench raises ready at slow_cold, so the bench's start is the first suspect.
+  Fix: none yet. The slow_cold threshold is not measured.
+
 The lock record dearer with the detectors
   Cause: the lock bench took 39 to 40 minutes of CPU at slow_cold and fast_hot for a 43 us
   record (ready, then the code step), against 12.6 minutes for 55 us at fast_hot in the CPU

@@ -343,9 +343,12 @@ wait for vcc, and a ready raised on a count of 64 periods whatever the loop's st
   with a threshold of two rhigh resistors at 2 uA, on two auto-zeroed switched-capacitor
   comparators, one for each sign. The logic samples vint at the end of the window's first
   period (lock_az), puts the plates on the threshold taps from its third (lock_tap) and reads
-  lock_quiet at the edge that ends it. It also checks that vint is inside vi_conv's useful range
-  (about 0.48 to 1.25 V at fast_hot, 0.64 to 1.53 V at slow_cold, lock_det bench) and that
-  clk_ref is running (lock_lost, within about 1.5 us of a stop).
+  lock_quiet at the edge that ends it. It also checks that vint lies between a tap of its bias
+  resistor and vcc less one PMOS Vsg (0.26 to 2.41 V at tt, 0.23 to 2.08 V at slow_cold and
+  0.30 to 2.72 V at fast_hot), so that the integrator is held at neither rail, and that clk_ref
+  is running (lock_lost, 1.4 to 1.5 us after a stop at tt, 2.3 to 2.4 us at slow_cold and
+  0.8 us at fast_hot). These are from ``make lock-det`` on commit c790817 (schematic), and the
+  range's margins to the locked vint at the crossings are in the Crossings note.
 - The logic (rtl/csf_ctrl.sv) counts a window only once acq has ended, and raises ready after
   two quiet windows in a row; a busy window or lock_lost takes it down. A stopped clk_ref
   (lock_lost) holds the integrator in reset at once, and the loop starts again, with its reset
@@ -353,9 +356,11 @@ wait for vcc, and a ready raised on a count of 64 periods whatever the loop's st
 
 The slope threshold stands for an error of ictl_m through the loop's crossover: in locked mode
 vint moves at about omega_c times its distance from lock, and 1% of ictl_m is about 17 mV of
-vint (K_vi above). With lock_det's bench thresholds of 1.6, 1.6 and 1.9 mV/us for a rising vint
-(0.9 mV/us falling at slow_cold) and the locked crossovers above, a quiet window means an error
-below about 0.4 to 0.6%. ready therefore rises at a fixed 24.75 us after release at every
+vint (K_vi above). With lock_det's bench thresholds of 1.6 and 1.9 mV/us for a rising vint at
+tt and fast_hot (1.4 and 1.9 mV/us falling) and the locked crossovers above, a quiet window means
+an error below about 0.4 to 0.6%. At slow_cold the bench reads its third window busy even with
+vint at rest, on the circuit before commit c790817 too, so it gives no slow_cold threshold
+(Design failures). ready therefore rises at a fixed 24.75 us after release at every
 corner: acq ends 15 us after the start, and the first two windows after it are already quiet.
 The step of the switched capacitance's return shows in a tt hand record (0.4% of ictl_m at the
 end of acq, the window that holds it read busy), which is why windows count only after acq.

@@ -40,9 +40,12 @@ pole, so the loop runs three times faster, then puts it back without a step. vcc
 logic in reset until vcc is present, so the loop starts the same way whatever the supply order.
 lock_det watches vint's change over windows of eight reference periods, and ready rises after
 two quiet windows once acquisition has ended (24.75 us after release at every corner), falls on
-a busy window or a stopped clk_ref, and a stopped clock restarts the loop from its reset. The
-relock runs (vcc after release, 100 nA either way at the integrator input, clk_ref stopped for
-20 us) each lock again within 30 us (Tuning loop note).
+a busy window or a stopped clk_ref, and a stopped clock restarts the loop from its reset.
+lock_det's range check counts vint as in range from about 0.25 V up to vcc less one PMOS Vsg,
+which brackets the locked vint (0.54 to 1.71 V in the cases run) and catches the integrator held
+at either rail. signoff/crossings.toml holds those margins at the three corners and nine
+crossings (Crossings note). The relock runs (vcc after release, 100 nA either way at the
+integrator input, clk_ref stopped for 20 us) each lock again within 30 us (Tuning loop note).
 
 The worst lock time in the CI run of commit e75f34f is 22.76 us from release (psrr, slow_cold
 sample 3), against the 30 us limit, which holds at every corner and sample. The 15 us aim is not
@@ -94,6 +97,7 @@ against earlier runs.
 | stability.pm_cmfb_deg | 68.6, 70.5, 66.4 deg | at least 60 | CI run |
 | stability.pm_integrator_deg, pm_vi_deg | 89.5 to 90.3, 82.8 to 84.4 deg | at least 60 | CI run |
 | master_core.master_f0 (extracted) | 1.835 to 1.858 MHz over the three corners | 1.815 to 1.916 | CI run, signoff/master_core.toml |
+| lock_range margins of lock_det's range edges, 12 cases | at least 0.245 V below the locked vint, 0.465 V above it, 0.197 V inside vint's reach | at least 0.15 | signoff sim signoff/crossings.toml lock_range at commit c790817 |
 
 The slave's output node is scaled down by 2, at 6 dB less passband gain, so that the full-scale
 input no longer overdrives it (Design failures). signoff/pending says which rows are not met
@@ -110,8 +114,8 @@ Run the main job, the whole macro at the typical corner with its figures printed
 
     make whole
 
-Run the tests (measurement tests, then the sign-off of master_core and of the whole macro, then
-the pending list):
+Run the tests (measurement tests, then the sign-off of master_core, of lock_det's range at the
+crossings and of the whole macro, then the pending list):
 
     make test
 
