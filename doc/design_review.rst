@@ -372,3 +372,9 @@ circuit; 28 and 29 were found while mending them.
      - major
      - Off DAC segments' gates rise through 0.4 Mohm. At most 1.138 V (commit 9be73b5, schematic).
      - npn_vce_code_step at both supply ends
+   * - 44
+     - lock_det's range edges missed the locked vint at wcs/85 C, ff/wcs and bcs/-20 C, so ready
+       never rose.
+     - major
+     - Lower edge from a rhigh tap of the bias, upper edge at vcc less one PMOS Vsg.
+     - lock_range rows, signoff/crossings.toml
