@@ -8,8 +8,11 @@ each of them, outside CI: benches/dac.sp (dac7 into gm_bias), the stability benc
 (benches/stability.sp, loop_cmfb.sp, loop_gm_bias.sp and loop_bias_gen.sp), benches/startup.sp
 (bias_gen), and one plain deck for each block that otherwise has only lock-first benches
 (benches/gm_cell.sp, level_shift.sp, phase_det.sp and slave_ac.sp). lock_det's range is checked
-by benches/lock_range.sp at these and five more cases. Every block works at every crossing, and
-every row that these benches feed is met.
+by benches/lock_range.sp at these and five more cases. The blocks that these benches hold are
+bias_gen, ref_driver, biquad_master, lpf5 with its gm_cell, node_load, gm_bias and idle_det,
+phase_det, loop_int, vi_conv, dac7, level_shift and the range check of lock_det. Each of them
+works at every crossing, and every row that these benches feed is met. vcc_det, lock_det's slope
+comparators and missing-clock detection, and the logic were not run at the crossings.
 
 Cases
 -----
