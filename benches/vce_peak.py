@@ -28,9 +28,25 @@ def held_vint():
     return VINT[corner]
 
 
+def held(text, replacements):
+    """Static supplies, the static logic at CODE and vint held, with the record's own lines."""
+    # lock_det holds no npn13G2 and has nothing to watch with vint held and the logic static. With
+    # it in, the fast_hot record at 3.6 V stopped 180 ns after the release at 2 and 1 ns alike.
+    replacements = replacements + [
+        (r"^vcc vcc 0 .*$", "vcc vcc 0 dc {vdd}"),
+        (r"^vdd_d vddd 0 .*$", "vdd_d vddd 0 dc {vddd}"),
+        (r"(\+ trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top)",
+         rf"\1 logic_static=1 code={CODE} trim={TRIM} ready_det=0"),
+    ]
+    for pattern, line in replacements:
+        text, count = re.subn(pattern, lambda match: match.expand(line), text, flags=re.M)
+        if count != 1:
+            raise lockrun.MeasureError(f"vce_peak: no line for {pattern}")
+    return text + f"vhold vint 0 dc {held_vint()}\n"
+
+
 def netlist():
     text, _ = lockrun.lock_netlist(CODE, TRIM)
-    vint = held_vint()
 
     # The static logic follows the pd pin through kit cells: run is its inverse and the
     # acquisition line its copy, as the logic sets them in power-down. The integrator stays in
@@ -48,26 +64,12 @@ def netlist():
           f"{T_RELEASE + EDGE:.6g} 0)")
     signal = f"sin(0 {FULL_PEAK} {FULL_FREQ:.6g})"
 
-    # lock_det holds no npn13G2 and has nothing to watch with vint held and the logic static. With
-    # it in, the fast_hot record at 3.6 V stopped 180 ns after the release at 2 and 1 ns alike.
-    replacements = [
-        (r"^vcc vcc 0 .*$", "vcc vcc 0 dc {vdd}"),
-        (r"^vdd_d vddd 0 .*$", "vdd_d vddd 0 dc {vddd}"),
-        (r"^vpd pd 0 .*$", f"vpd pd 0 {pd}"),
-        (r"^vsig sig 0 0\s*$", f"vsig sig 0 {signal}"),
-        (r"(\+ trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top)",
-         rf"\1 logic_static=1 code={CODE} trim={TRIM} ready_det=0"),
-    ]
-    for pattern, line in replacements:
-        text, count = re.subn(pattern, lambda match: match.expand(line), text, flags=re.M)
-        if count != 1:
-            raise lockrun.MeasureError(f"vce_peak: no line for {pattern}")
-    return text + f"vhold vint 0 dc {vint}\n"
+    return held(text, [(r"^vpd pd 0 .*$", f"vpd pd 0 {pd}"),
+                       (r"^vsig sig 0 0\s*$", f"vsig sig 0 {signal}")])
 
 
 def step_netlist():
     text, _ = lockrun.lock_netlist(CODE, TRIM)
-    vint = held_vint()
 
     # Every code line that is high at code 126 is driven from one source inside csf_ctrl, so its
     # buffer and level shifter give the edge that the logic's own lines would.
@@ -84,17 +86,7 @@ def step_netlist():
             raise lockrun.MeasureError(f"vce_peak: no static code line '{old}'")
         text = text.replace(old, new)
 
-    replacements = [
-        (r"^vcc vcc 0 .*$", "vcc vcc 0 dc {vdd}"),
-        (r"^vdd_d vddd 0 .*$", "vdd_d vddd 0 dc {vddd}"),
-        (r"(\+ trim3 trim2 trim1 trim0 pd vint ready vcc vddd 0 csf_top)",
-         rf"\1 logic_static=1 code={CODE} trim={TRIM} ready_det=0"),
-    ]
-    for pattern, line in replacements:
-        text, count = re.subn(pattern, lambda match: match.expand(line), text, flags=re.M)
-        if count != 1:
-            raise lockrun.MeasureError(f"vce_peak: no line for {pattern}")
-    return text + f"vhold vint 0 dc {vint}\n"
+    return held(text, [])
 
 
 def measure(workdir):
