@@ -325,48 +325,56 @@ dac bench: ringing steps with trapezoidal integration
   Fix: gear with a 50 ns step limit, 0.9998 LSB nominal.
 
 dac7: slave tails fall faster than the node loads at a downward code step
-  Cause: the logic moves every code line on one clk_ref edge, and an off segment's gates were
+  Cause: the logic moves every code line on one clk_ref edge, and an off segment's gates are
   pulled to vcc by a 1/0.5 um PMOS (xmum*), so at a step from code 126 to 0 the slave's control
-  current fell from about 220 to 22 uA within about 15 ns. The gm_cell tails followed at once,
-  while node_load's PMOS loads, held by their common-mode loops, kept sourcing the old current
-  for tens of ns. The summed nodes' common mode rose, and the next cells' emitters and tail
-  collectors rose with it. No bench stepped the code down. vce_peak now has a code step record
-  (project row npn_vce_code_step), which read 1.61 and 1.71 V at fast_hot at 3.0 and 3.6 V
+  current falls from about 220 to 22 uA within about 15 ns. The gm_cell tails follow at once,
+  while node_load's PMOS loads, held by their common-mode loops, keep sourcing the old current
+  for tens of ns. The summed nodes' common mode rises, and the next cells' emitters and tail
+  collectors rise with it. No bench stepped the code down. vce_peak now has a code step record
+  (project row npn_vce_code_step), which reads 1.61 and 1.71 V at fast_hot at 3.0 and 3.6 V
   (table below).
-  First fix: an rhigh of 0.5/150 um between each xmum* and its segment's gates. A hand run of
-  the code step record read 1.14 V at fast_hot, 3.6 V, but vce_peak's held operating point at
-  tt, 3.0 V then failed Newton, gmin and source stepping, and converged again without the
-  resistors.
-  Fix: the same resistor between vcc and each xmum*'s source, about 0.4 Mohm on the 0.6 pF of
-  unit gates in an MSB segment. A segment still turns on through its pass gate, but its current
-  now falls over about 100 ns. ictl_s settles to 1% of its code 0 value 276 to 313 ns after the
-  code lines move, and the operating points converge at every corner and supply end.
+  Fix: none yet. Each of three attempts slowed the turn-off of a segment to about 100 ns and
+  brought the code step under 1.14 V, and each left some held operating point of csf_top
+  without a Newton solution. The row stays listed in signoff/pending with dac7 as it was.
 
-  The figures come from ``signoff sim signoff/csf.toml vce_peak --corner tt,slow_cold,fast_hot
-  --at vdd=3.0,3.6`` on the schematic, before the fix at commit 5eff586 and after it at commit
-  9be73b5. Before the fix the largest Vce was at xslave.xg11.xta1, except at slow_cold
-  (xslave.xgin1.xqa2). After it, every figure is set by xslave.xl4.xqta.
+  - Attempt 1: an rhigh of 0.5/150 um between each xmum* and its segment's gates. A hand run of
+    the code step record read 1.14 V at fast_hot, 3.6 V, but vce_peak's held operating point at
+    tt, 3.0 V failed Newton, gmin and source stepping.
+  - Attempt 2: the same resistor between vcc and each xmum*'s source (commit 9be73b5). vce_peak
+    converged at every corner and supply end and read 1.138 V at most, with ictl_s settled to
+    1% 276 to 313 ns after the code lines moved. In a clean-clone CI run of commit ff1a80d,
+    stopped after the trim bench's first sessions, every one of the eight trim runs failed its
+    first held operating point and fell back to the power-up transient. Hand runs of its tt
+    corner session (code 0) put the failure on dac7: it converged with the dac7 of before and
+    the new lock_det, and failed with the new dac7 and either lock_det.
+  - Attempt 3: no resistor, each xmum* a long 0.5/15 um PMOS, about 0.4 Mohm when on. The tt
+    corner session and a tt mismatch sample of the trim bench converged (hand runs of the CI
+    decks), and vce_peak read 1.074, 1.079, 1.132 and 1.136 V for the code step at tt and
+    fast_hot, 3.0 and 3.6 V, and 1.029 V at slow_cold, 3.6 V, with ictl_s settled in 273 to
+    370 ns. At slow_cold, 3.0 V its held operating point failed at both step limits, so the
+    power-down row had no figure there (signoff sim of vce_peak, schematic, uncommitted
+    circuit).
 
-  ==========  ======  ==========  =========  =====================
-  Corner      vdd     Before (V)  After (V)  ictl_s settling (ns)
-  ==========  ======  ==========  =========  =====================
-  tt          3.0     1.328       1.071      299
-  tt          3.6     1.424       1.074      295
-  slow_cold   3.0     1.175       1.017      313
-  slow_cold   3.6     1.218       1.020      310
-  fast_hot    3.0     1.605       1.136      278
-  fast_hot    3.6     1.711       1.138      276
-  ==========  ======  ==========  =========  =====================
+  The held sessions start Newton from zero with static logic, and which of them converge moves
+  with small changes of dac7's gate network. A slower turn-off that leaves every held session
+  converging, or held sessions that start from a known state, is the work left.
 
-  The dac bench still reads a smallest step of 0.892, 0.896 and 0.889 LSB over 10 samples at tt,
-  slow_cold and fast_hot (signoff sim of dac, commit 9be73b5).
-  Hand runs of the same held csf_top at fast_hot, 3.6 V (commit 9be73b5, schematic), each
-  stepping from a code at which the slave had settled for 1.5 us, read 1.135 V for a step from
-  56 to 0 and 1.188 V from 0 to 126, with ictl_s settled to 1% in 211 and 79 ns.
-  The logic clears the code lines in power-down, so a segment also turns off slowly at pd while
-  gm_bias holds iin low. vce_peak's power-down record with its code lines following run instead
-  of held at 126 (hand runs, same commit) reads 1.239 and 1.262 V at fast_hot, 3.0 and 3.6 V,
-  and 1.261 V at slow_cold, 3.6 V, within 0.5 mV of the bench's own record.
+  The figures before any change come from ``signoff sim signoff/csf.toml vce_peak --corner
+  tt,slow_cold,fast_hot --at vdd=3.0,3.6`` on the schematic at commit 5eff586, whose circuit is
+  the present one. The largest Vce is at xslave.xg11.xta1, except at slow_cold
+  (xslave.xgin1.xqa2). Those of attempt 2 come from the same command at commit 9be73b5.
+
+  ==========  ======  ===============  ==================  =====================
+  Corner      vdd     Present (V)      Attempt 2 (V)       ictl_s settling,
+                                                           present / attempt 2
+  ==========  ======  ===============  ==================  =====================
+  tt          3.0     1.328            1.071               25 / 299 ns
+  tt          3.6     1.424            1.074               31 / 295 ns
+  slow_cold   3.0     1.175            1.017               16 / 313 ns
+  slow_cold   3.6     1.218            1.020               27 / 310 ns
+  fast_hot    3.0     1.605            1.136               31 / 278 ns
+  fast_hot    3.6     1.711            1.138               36 / 276 ns
+  ==========  ======  ===============  ==================  =====================
 
 Benches
 -------

@@ -52,64 +52,50 @@ xrl0 vcc sl0 gnd rppd w=0.5u l=160u   ; same as one xrdh unit
 * GATE SWITCHES
 * The unit gates are switched rather than the drains, so an off unit carries nothing and the
 * supply stays at ref_lo + ref_hi + iout. Each segment's inverter gives the pass gate its complement.
-* A segment turns on at the pass gate's speed but turns off slowly through its resistor xru*. The
-* slave's node loads keep sourcing the old current for tens of ns after a step, and a full-scale
-* fall of the tails within 15 ns lifts the summed nodes until an npn13G2 sees 1.7 V at fast_hot.
 xmim0p m0b m0 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum size, drives one pass gate
 xmim0n m0b m0 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum size
 xmpm0 gm0 m0b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; carries gate charge only, never DC
-xmum0 gm0 m0 um0 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pulls an off segment's gates to vcc through xrum0
-xrum0 vcc um0 gnd rhigh w=0.5u l=150u   ; about 0.4 Mohm on 0.6 pF of unit gates, so a segment's current falls over about 100 ns
+xmum0 gm0 m0 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds an off segment's gates at vcc
 xmim1p m1b m1 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmim1n m1b m1 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpm1 gm1 m1b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmum1 gm1 m1 um1 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrum1 vcc um1 gnd rhigh w=0.5u l=150u   ; same as xrum0
+xmum1 gm1 m1 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 xmim2p m2b m2 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmim2n m2b m2 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpm2 gm2 m2b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmum2 gm2 m2 um2 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrum2 vcc um2 gnd rhigh w=0.5u l=150u   ; same as xrum0
+xmum2 gm2 m2 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 xmim3p m3b m3 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmim3n m3b m3 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpm3 gm3 m3b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmum3 gm3 m3 um3 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrum3 vcc um3 gnd rhigh w=0.5u l=150u   ; same as xrum0
+xmum3 gm3 m3 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 xmim4p m4b m4 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmim4n m4b m4 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpm4 gm4 m4b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmum4 gm4 m4 um4 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrum4 vcc um4 gnd rhigh w=0.5u l=150u   ; same as xrum0
+xmum4 gm4 m4 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 xmim5p m5b m5 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmim5n m5b m5 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpm5 gm5 m5b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmum5 gm5 m5 um5 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrum5 vcc um5 gnd rhigh w=0.5u l=150u   ; same as xrum0
+xmum5 gm5 m5 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 xmim6p m6b m6 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmim6n m6b m6 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpm6 gm6 m6b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmum6 gm6 m6 um6 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrum6 vcc um6 gnd rhigh w=0.5u l=150u   ; same as xrum0
+xmum6 gm6 m6 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 xmil3p l3b l3 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmil3n l3b l3 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpl3 gl3 l3b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmul3 gl3 l3 ul3 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrul3 vcc ul3 gnd rhigh w=0.5u l=150u   ; same as xrum0, faster on the smaller gates, 15 LSB at most
+xmul3 gl3 l3 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 xmil2p l2b l2 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmil2n l2b l2 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpl2 gl2 l2b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmul2 gl2 l2 ul2 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrul2 vcc ul2 gnd rhigh w=0.5u l=150u   ; same as xrum0
+xmul2 gl2 l2 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 xmil1p l1b l1 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmil1n l1b l1 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpl1 gl1 l1b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmul1 gl1 l1 ul1 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrul1 vcc ul1 gnd rhigh w=0.5u l=150u   ; same as xrum0
+xmul1 gl1 l1 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 xmil0p l0b l0 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmim0p
 xmil0n l0b l0 gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; same as xmim0n
 xmpl0 gl0 l0b ref_hi vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as xmpm0
-xmul0 gl0 l0 ul0 vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
-xrul0 vcc ul0 gnd rhigh w=0.5u l=150u   ; same as xrum0
+xmul0 gl0 l0 vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same as xmum0
 
 * POWER-DOWN
 * Both reference pins are pulled to vcc, which turns off every unit and holds every gate.

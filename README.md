@@ -75,8 +75,8 @@ against earlier runs.
 | whole.vce_max_v | 1.237, 1.233, 1.259 V | at most 1.5 | CI run |
 | whole.vce_max_v at the crossings (ss, -20 C, 3.6 V and ff, 85 C, 3.0 V) | 1.274 and 1.259 V | at most 1.45 (plan) | signoff sim of whole with --at vdd, commit e75f34f |
 | vce_peak.vce_max_v at 3.0 and 3.6 V | 1.213 and 1.260, 1.220 and 1.261, 1.239 and 1.263 V | at most 1.5 | CI run |
-| vce_peak.vce_code_step_max_v, every code line from 126 to 0, at 3.0 and 3.6 V | 1.071 and 1.074, 1.017 and 1.020, 1.136 and 1.138 V | at most 1.5 | `signoff sim signoff/csf.toml vce_peak --corner tt,slow_cold,fast_hot --at vdd=3.0,3.6` at commit 9be73b5, schematic |
-| vce_peak.ictl_s_settle_ns, ictl_s within 1% of its code 0 value after that step | 299 and 295, 313 and 310, 278 and 276 ns | printed | the same |
+| vce_peak.vce_code_step_max_v, every code line from 126 to 0, at 3.0 and 3.6 V | 1.328 and 1.424, 1.175 and 1.218, 1.605 and 1.711 V (not met at fast_hot) | at most 1.5 | `signoff sim signoff/csf.toml vce_peak --corner tt,slow_cold,fast_hot --at vdd=3.0,3.6` at commit 5eff586, schematic |
+| vce_peak.ictl_s_settle_ns, ictl_s within 1% of its code 0 value after that step | 25 and 31, 16 and 27, 31 and 36 ns | printed | the same |
 | lock.settle_us (period mean) | 15.75 (5.5), 9.33 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
 | psrr.settle_us, six samples a corner | 5.43 to 22.23, 8.25 to 22.76, 5.90 to 21.73 us | at most 30, aim 15 | CI run |
 | lock.code_step_pct | 0.098, 0.346, 0.119% | at most 1 | CI run |
