@@ -206,3 +206,14 @@ on 8 cores and ended SIGNOFF OPEN with exit 0. For most of it other runs shared 
 crossings for about 50 minutes), so again only the CPU total is CI's own. The run folders'
 spans summed to 177 minutes for psrr, 135 for lock, 128 for trim, 105 for whole, 57 for iip3,
 21 for noise, 15 for vce_peak and 7 for stability, the same shares as before.
+
+A third clean-clone run, of commit 1fa49e2 with lock_det's new range check, signoff/crossings.toml
+and vce_peak's code step record, took 92.0 minutes of wall time and 583.2 minutes of CPU
+(34,874.9 s user and 115.1 s system) on 8 cores and ended with exit 0, SIGNOFF PASS master_core,
+SIGNOFF PASS crossings and SIGNOFF OPEN csf. No other run shared the machine, so this wall time
+is CI's own. signoff/crossings.toml took 161 s of wall time for its 12 lock_range runs, and the
+held sessions of every bench converged at their first attempt. The csf sign-off's spec check
+took 5,295 s, and the whole bench's three records, which start last, ran about 35 minutes each
+and set its end. An earlier run of commit ff1a80d, with a slower DAC turn-off, was stopped after
+about 45 minutes because every trim run had fallen back to the power-up transient (Design
+failures).

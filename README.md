@@ -48,7 +48,7 @@ at either rail. signoff/crossings.toml holds those margins at the three corners 
 crossings (Crossings note). The relock runs (vcc after release, 100 nA either way at the
 integrator input, clk_ref stopped for 20 us) each lock again within 30 us (Tuning loop note).
 
-The worst lock time in the CI run of commit e75f34f is 22.76 us from release (psrr, slow_cold
+The worst lock time in the CI run of commit 1fa49e2 is 22.76 us from release (psrr, slow_cold
 sample 3), against the 30 us limit, which holds at every corner and sample. The 15 us aim is not
 met. Sample 3 takes 21.7 to 22.8 us at every corner, with its period mean as slow, and the lock
 bench reads 15.75 us at tt, set by a single point of ictl_m at the end of acquisition while its
@@ -64,23 +64,23 @@ down by a PTAT drop (Design failures).
 Every figure below comes from the schematic, except master_f0, which comes from the extracted
 master_core layout. None is from the behavioural model; the two tuning loop rows come from the
 linear loop model of the Tuning loop note, whose parameters are schematic block runs. "CI run" is `make test` (.ci/run) in a clean clone of
-commit e75f34f with an empty HOME; tt, slow_cold and fast_hot in that order. The LO level shift
+commit 1fa49e2 with an empty HOME; tt, slow_cold and fast_hot in that order. The LO level shift
 in ref_driver added devices ahead of the other blocks, so every mismatch sample is a new draw
 against earlier runs.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | whole.fc20_mhz | 21.07, 20.80, 21.33 MHz | 16.9 to 25.3 | CI run |
-| whole.supply_ma | 3.23, 2.91, 3.59 mA | at most 3.5 at tt | CI run |
+| whole.supply_ma | 3.23, 2.91, 3.60 mA | at most 3.5 at tt | CI run |
 | whole.vce_max_v | 1.237, 1.233, 1.259 V | at most 1.5 | CI run |
 | whole.vce_max_v at the crossings (ss, -20 C, 3.6 V and ff, 85 C, 3.0 V) | 1.274 and 1.259 V | at most 1.45 (plan) | signoff sim of whole with --at vdd, commit e75f34f |
 | vce_peak.vce_max_v at 3.0 and 3.6 V | 1.213 and 1.260, 1.220 and 1.261, 1.239 and 1.263 V | at most 1.5 | CI run |
-| vce_peak.vce_code_step_max_v, every code line from 126 to 0, at 3.0 and 3.6 V | 1.328 and 1.424, 1.175 and 1.218, 1.605 and 1.711 V (not met at fast_hot) | at most 1.5 | `signoff sim signoff/csf.toml vce_peak --corner tt,slow_cold,fast_hot --at vdd=3.0,3.6` at commit 5eff586, schematic |
-| vce_peak.ictl_s_settle_ns, ictl_s within 1% of its code 0 value after that step | 25 and 31, 16 and 27, 31 and 36 ns | printed | the same |
-| lock.settle_us (period mean) | 15.75 (5.5), 9.33 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
+| vce_peak.vce_code_step_max_v, every code line from 126 to 0, at 3.0 and 3.6 V | 1.328 and 1.424, 1.175 and 1.218, 1.605 and 1.711 V (not met at fast_hot) | at most 1.5 | CI run |
+| vce_peak.ictl_s_settle_ns, ictl_s within 1% of its code 0 value after that step | 25 and 31, 16 and 27, 31 and 36 ns | printed | CI run |
+| lock.settle_us (period mean) | 15.75 (5.5), 13.75 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
 | psrr.settle_us, six samples a corner | 5.43 to 22.23, 8.25 to 22.76, 5.90 to 21.73 us | at most 30, aim 15 | CI run |
-| lock.code_step_pct | 0.098, 0.346, 0.119% | at most 1 | CI run |
-| lock.ready_err_pct, ready 24.75 us after release | 0.118, 0.346, 0.131% | at most 1 | CI run |
+| lock.code_step_pct | 0.145, 0.345, 0.119% | at most 1 | CI run |
+| lock.ready_err_pct, ready 24.75 us after release | 0.145, 0.345, 0.131% | at most 1 | CI run |
 | lock.quad_vce_min_v | 0.644, 0.576, 0.576 V | at least 0.4 | CI run |
 | psrr.master_err_pct, master f0 against f_ref per sample | -1.12 to 0.64, -1.37 to 0.59, -0.77 to 0.67% | printed | CI run |
 | tuning loop crossover and phase margin, locked | 31.6 kHz and 75.1 deg, 23.9 and 76.6, 41.8 and 72.7 | at least 60 deg | benches/loop_model.py at commit e9bd735 (Tuning loop note) |
@@ -100,7 +100,7 @@ against earlier runs.
 | stability.pm_cmfb_deg | 68.6, 70.5, 66.4 deg | at least 60 | CI run |
 | stability.pm_integrator_deg, pm_vi_deg | 89.5 to 90.3, 82.8 to 84.4 deg | at least 60 | CI run |
 | master_core.master_f0 (extracted) | 1.835 to 1.858 MHz over the three corners | 1.815 to 1.916 | CI run, signoff/master_core.toml |
-| lock_range margins of lock_det's range edges, 12 cases | at least 0.245 V below the locked vint, 0.465 V above it, 0.197 V inside vint's reach | at least 0.15 | signoff sim signoff/crossings.toml lock_range at commit c790817 |
+| lock_range margins of lock_det's range edges, 12 cases | at least 0.245 V below the locked vint, 0.465 V above it, 0.197 V inside vint's reach | at least 0.15 | CI run, signoff/crossings.toml |
 
 The slave's output node is scaled down by 2, at 6 dB less passband gain, so that the full-scale
 input no longer overdrives it (Design failures). signoff/pending says which rows are not met
