@@ -60,6 +60,10 @@ Measured runs
    * - dac bench, all 128 codes in one transient, tt
      - 7 s
      - 26 s before the DAC weights were merged
+   * - dac bench, tt sample 1, segments turning off in about 100 ns (commit 22cf573)
+     - 19.4 s
+     - 12.4 s for the same deck with the dac7 of before, both while seven other runs shared the
+       machine
    * - stability bench (four decks), tt
      - 94 s
      - loop_cmfb.sp takes about 70 s of it

@@ -370,9 +370,9 @@ circuit; 28 and 29 were found while mending them.
      - A code step from 126 to 0 dropped ictl_s within 15 ns, and xg11's tails reached 1.71 V
        at fast_hot.
      - major
-     - Not met. Three slower turn-offs of dac7's segments met it and each broke a held operating
-       point (Design failures).
-     - npn_vce_code_step at both supply ends; listed in signoff/pending
+     - A copy of ref_lo lifts an off segment's gates, so a segment turns off in about 100 ns; the
+       strong pull-up stays on in DC. 1.14 V at most (Design failures).
+     - npn_vce_code_step at both supply ends
    * - 44
      - lock_det's range edges missed the locked vint at wcs/85 C, ff/wcs and bcs/-20 C, so ready
        never rose.

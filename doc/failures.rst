@@ -325,17 +325,21 @@ dac bench: ringing steps with trapezoidal integration
   Fix: gear with a 50 ns step limit, 0.9998 LSB nominal.
 
 dac7: slave tails fall faster than the node loads at a downward code step
-  Cause: the logic moves every code line on one clk_ref edge, and an off segment's gates are
-  pulled to vcc by a 1/0.5 um PMOS (xmum*), so at a step from code 126 to 0 the slave's control
-  current falls from about 220 to 22 uA within about 15 ns. The gm_cell tails follow at once,
-  while node_load's PMOS loads, held by their common-mode loops, keep sourcing the old current
-  for tens of ns. The summed nodes' common mode rises, and the next cells' emitters and tail
-  collectors rise with it. No bench stepped the code down. vce_peak now has a code step record
-  (project row npn_vce_code_step), which reads 1.61 and 1.71 V at fast_hot at 3.0 and 3.6 V
-  (table below).
-  Fix: none yet. Each of three attempts slowed the turn-off of a segment to about 100 ns and
-  brought the code step under 1.14 V, and each left some held operating point of csf_top
-  without a Newton solution. The row stays listed in signoff/pending with dac7 as it was.
+  Cause: the logic moves every code line on one clk_ref edge, and an off segment's gates were
+  pulled to vcc by a 1/0.5 um PMOS (xmum*) alone, so at a step from code 126 to 0 the slave's
+  control current fell from about 220 to 22 uA within about 15 ns. The gm_cell tails follow at
+  once, while node_load's PMOS loads, held by their common-mode loops, keep sourcing the old
+  current for tens of ns. The summed nodes' common mode rose, and the next cells' emitters and
+  tail collectors rose with it. No bench stepped the code down. vce_peak now has a code step
+  record (project row npn_vce_code_step), which read 1.61 and 1.71 V at fast_hot at 3.0 and
+  3.6 V (table below).
+  Fix: the moment a line falls, a PMOS copy of ref_lo (xmk*, 1.4 to 2.1 uA for a 16-unit
+  segment, scaled to the units) lifts the segment's gates at a set rate, and xmum* comes on
+  only when a slow inverter (a 0.5/120 um NMOS on 0.29 pF) has let it, 0.2 to 0.4 us later.
+  A segment now turns off in 83 to 137 ns (10 to 90%), and turns on as before. In DC xmum* is
+  on as before, so an off segment's gates sit at vcc through 1/0.5 um. The code step record
+  reads 1.025 to 1.138 V, with ictl_s within 1% of its end value 264 to 325 ns after the lines
+  move (table below).
 
   - Attempt 1: an rhigh of 0.5/150 um between each xmum* and its segment's gates. A hand run of
     the code step record read 1.14 V at fast_hot, 3.6 V, but vce_peak's held operating point at
@@ -354,27 +358,33 @@ dac7: slave tails fall faster than the node loads at a downward code step
     370 ns. At slow_cold, 3.0 V its held operating point failed at both step limits, so the
     power-down row had no figure there (signoff sim of vce_peak, schematic, uncommitted
     circuit).
+  - Attempt 4, the fix: each of attempts 1 to 3 made the only pull-up of an off segment weak in
+    DC, and the fix keeps it strong in DC and adds the rate-limited path beside it. Before it
+    went into CI, every held deck of the clean-clone CI run of commit 1fa49e2 (trim, noise,
+    iip3, psrr and vce_peak, 60 decks, each operating point of each deck: the code and trim
+    points of the trim sweeps, the first of the others) was run again with only dac7 replaced
+    and its analyses cut to operating points. With the fix all 159 of them converged at
+    Newton's first attempt. With the dac7 of attempt 2, 10 of the 40 decks run before that
+    run was stopped failed one (hand runs of those decks, schematic).
 
-  The held sessions start Newton from zero with static logic, and which of them converge moves
-  with small changes of dac7's gate network. A slower turn-off that leaves every held session
-  converging, or held sessions that start from a known state, is the work left.
+  The code step figures come from ``signoff sim signoff/csf.toml vce_peak --corner
+  tt,slow_cold,fast_hot --at vdd=3.0,3.6`` on the schematic: before any change at commit
+  5eff586, attempt 2 at commit 9be73b5, and the fix at commit 22cf573. The largest Vce before
+  the change was at xslave.xg11.xta1, except at slow_cold (xslave.xgin1.xqa2). The 10 to 90%
+  turn-off times and the xmk* currents come from hand runs of dac7 alone into gm_bias with 22 uA
+  on ref_lo, at tt, ss/-20 C/3.0 V, ff/85 C/3.6 V and ff/-20 C/3.6 V.
 
-  The figures before any change come from ``signoff sim signoff/csf.toml vce_peak --corner
-  tt,slow_cold,fast_hot --at vdd=3.0,3.6`` on the schematic at commit 5eff586, whose circuit is
-  the present one. The largest Vce is at xslave.xg11.xta1, except at slow_cold
-  (xslave.xgin1.xqa2). Those of attempt 2 come from the same command at commit 9be73b5.
-
-  ==========  ======  ===============  ==================  =====================
-  Corner      vdd     Present (V)      Attempt 2 (V)       ictl_s settling,
-                                                           present / attempt 2
-  ==========  ======  ===============  ==================  =====================
-  tt          3.0     1.328            1.071               25 / 299 ns
-  tt          3.6     1.424            1.074               31 / 295 ns
-  slow_cold   3.0     1.175            1.017               16 / 313 ns
-  slow_cold   3.6     1.218            1.020               27 / 310 ns
-  fast_hot    3.0     1.605            1.136               31 / 278 ns
-  fast_hot    3.6     1.711            1.138               36 / 276 ns
-  ==========  ======  ===============  ==================  =====================
+  ==========  ======  ==========  ============  ==========  ===========================
+  Corner      vdd     Before (V)  Attempt 2     Fix (V)     ictl_s settling, before /
+                                  (V)                       attempt 2 / fix
+  ==========  ======  ==========  ============  ==========  ===========================
+  tt          3.0     1.328       1.071         1.076       25 / 299 / 313 ns
+  tt          3.6     1.424       1.074         1.078       31 / 295 / 274 ns
+  slow_cold   3.0     1.175       1.017         1.025       16 / 313 / 274 ns
+  slow_cold   3.6     1.218       1.020         1.028       27 / 310 / 272 ns
+  fast_hot    3.0     1.605       1.136         1.135       31 / 278 / 325 ns
+  fast_hot    3.6     1.711       1.138         1.138       36 / 276 / 264 ns
+  ==========  ======  ==========  ============  ==========  ===========================
 
 Benches
 -------

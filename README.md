@@ -34,6 +34,12 @@ operating points of csf_top converge since vcm comes straight from bias_gen's re
 rather than through an OTA follower (Design failures). The crossings of every block's short
 bench are in the Crossings note, and the power-down operating point in the Headroom ledger.
 
+dac7 connects a segment's gates to ref_hi within ns when its line rises, and turns the segment
+off in about 100 ns when it falls: a copy of ref_lo lifts the gates at a set rate, and the strong
+pull-up that holds them at vcc comes on 0.2 to 0.4 us later. A full-scale step down in code therefore moves the slave's tails no
+faster than node_load's common-mode loops follow, and the npn13G2 tails under the summed nodes
+stay within 1.5 V (vce_peak's code step record).
+
 The tuning loop acquires in a fast mode: for 30 reference periods after release the logic's acq
 line takes two thirds of the integrating capacitance out of the loop and shortens the ripple
 pole, so the loop runs three times faster, then puts it back without a step. vcc_det holds the
@@ -75,7 +81,7 @@ against earlier runs.
 | whole.vce_max_v | 1.237, 1.233, 1.259 V | at most 1.5 | CI run |
 | whole.vce_max_v at the crossings (ss, -20 C, 3.6 V and ff, 85 C, 3.0 V) | 1.274 and 1.259 V | at most 1.45 (plan) | signoff sim of whole with --at vdd, commit e75f34f |
 | vce_peak.vce_max_v at 3.0 and 3.6 V | 1.213 and 1.260, 1.220 and 1.261, 1.239 and 1.263 V | at most 1.5 | CI run |
-| vce_peak.vce_code_step_max_v, every code line from 126 to 0, at 3.0 and 3.6 V | 1.328 and 1.424, 1.175 and 1.218, 1.605 and 1.711 V (not met at fast_hot) | at most 1.5 | CI run |
+| vce_peak.vce_code_step_max_v, every code line from 126 to 0, at 3.0 and 3.6 V | 1.076 and 1.078, 1.025 and 1.028, 1.135 and 1.138 V | at most 1.5 | signoff sim of vce_peak, commit 22cf573 |
 | vce_peak.ictl_s_settle_ns, ictl_s within 1% of its code 0 value after that step | 25 and 31, 16 and 27, 31 and 36 ns | printed | CI run |
 | lock.settle_us (period mean) | 15.75 (5.5), 13.75 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
 | psrr.settle_us, six samples a corner | 5.43 to 22.23, 8.25 to 22.76, 5.90 to 21.73 us | at most 30, aim 15 | CI run |
