@@ -367,6 +367,18 @@ dac7: slave tails fall faster than the node loads at a downward code step
     Newton's first attempt. With the dac7 of attempt 2, 10 of the 40 decks run before that
     run was stopped failed one (hand runs of those decks, schematic).
 
+  At a carry (16 to 15, 64 to 63, 112 to 111) the segment that turns off is now the slow one, so
+  ictl_s overshoots its new value by 11, 8 and 6 LSB for about 100 ns, against about 2 LSB
+  before. The dip that follows a segment's turn-on reads 2, 27 and 46 LSB against 8, 15
+  and 21 LSB before, each about 15 to 24 ns long, because xmum* is still on for about 2 ns after
+  the pass gate, while xms*p (1/0.5 um) charges the 0.29 pF. A 4/0.5 um xms*p brought the dips
+  back to 5, 14 and 22 LSB, but one of the 159 held operating points (trim, slow_cold, code 126,
+  trim 6) then failed Newton, gmin and source stepping, so xms*p stays at 1/0.5 um. The dip does
+  not reach the npn13G2: vce_peak's code step deck at fast_hot, 3.6 V, edited to step from 112
+  to 111, reads its largest Vce at 0.953 V, against 0.948 V before the change and 0.950 V with
+  the 4/0.5 um xms*p. (dac7 alone into gm_bias at tt with 22 uA on ref_lo, and the edited deck,
+  hand runs, schematic.)
+
   The code step figures come from ``signoff sim signoff/csf.toml vce_peak --corner
   tt,slow_cold,fast_hot --at vdd=3.0,3.6`` on the schematic: before any change at commit
   5eff586, attempt 2 at commit 9be73b5, and the fix at commit 22cf573. The largest Vce before
