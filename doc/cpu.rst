@@ -221,3 +221,13 @@ took 5,295 s, and the whole bench's three records, which start last, ran about 3
 and set its end. An earlier run of commit ff1a80d, with a slower DAC turn-off, was stopped after
 about 45 minutes because every trim run had fallen back to the power-up transient (Design
 failures).
+
+A fourth clean-clone run, of commit f732a30 with dac7's slower segment turn-off, took 107.7
+minutes of wall time and 669.5 minutes of CPU (40,041.6 s user and 125.9 s system) on 8 cores
+and ended with exit 0, SIGNOFF PASS master_core, SIGNOFF PASS crossings and SIGNOFF OPEN csf.
+No other run shared the machine. The csf spec check took 6,204 s against 5,295 s. dac7's 44
+added MOS make each time point of a csf_top record with the slave about 16% dearer (an 8 us
+lock-bench record at tt took 425 s against 367 s for the same number of points, hand runs),
+and the three whole records, which start last and set the end, ran about 50 minutes each. Every
+held session converged at its first attempt; one psrr lock session (fast_hot sample 1) stopped
+at the usual truncation tolerance and was run again at trtol 1, as sample 4 was before.

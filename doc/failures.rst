@@ -827,7 +827,8 @@ Lock bench settle at slow_cold set by single points at clock edges
   With lock_det's present range check (commit c790817) the lock bench at slow_cold reads settle
   13.75 us in the clean-clone CI run of commit 1fa49e2, against 9.33 us in that of commit
   e75f34f, with settle_mean_us at 9.5 us in both. The point that sets 13.75 us was not traced,
-  and no record with the former range check was run beside it.
+  and no record with the former range check was run beside it. In the clean-clone CI run of
+  commit f732a30, whose lock session differs only in dac7, it reads 9.33 us again.
 
 Tail hold overrun at power-down from full scale
   Cause: at ff, 85 C, 3.0 V the gm_cell tails stop within 2 ns of pd while the load gate rose

@@ -55,7 +55,7 @@ at either rail. signoff/crossings.toml holds those margins at the three corners 
 crossings (Crossings note). The relock runs (vcc after release, 100 nA either way at the
 integrator input, clk_ref stopped for 20 us) each lock again within 30 us (Tuning loop note).
 
-The worst lock time in the CI run of commit 1fa49e2 is 22.76 us from release (psrr, slow_cold
+The worst lock time in the CI run of commit f732a30 is 22.76 us from release (psrr, slow_cold
 sample 3), against the 30 us limit, which holds at every corner and sample. The 15 us aim is not
 met. Sample 3 takes 21.7 to 22.8 us at every corner, with its period mean as slow, and the lock
 bench reads 15.75 us at tt, set by a single point of ictl_m at the end of acquisition while its
@@ -71,36 +71,36 @@ down by a PTAT drop (Design failures).
 Every figure below comes from the schematic, except master_f0, which comes from the extracted
 master_core layout. None is from the behavioural model; the two tuning loop rows come from the
 linear loop model of the Tuning loop note, whose parameters are schematic block runs. "CI run" is `make test` (.ci/run) in a clean clone of
-commit 1fa49e2 with an empty HOME; tt, slow_cold and fast_hot in that order. The LO level shift
-in ref_driver added devices ahead of the other blocks, so every mismatch sample is a new draw
-against earlier runs.
+commit f732a30 with an empty HOME; tt, slow_cold and fast_hot in that order. The LO level shift
+in ref_driver added devices ahead of the other blocks, and dac7's turn-off added devices ahead
+of the slave, so every mismatch sample is a new draw against earlier runs.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | whole.fc20_mhz | 21.07, 20.80, 21.33 MHz | 16.9 to 25.3 | CI run |
 | whole.supply_ma | 3.23, 2.91, 3.60 mA | at most 3.5 at tt | CI run |
-| whole.vce_max_v | 1.237, 1.233, 1.259 V | at most 1.5 | CI run |
+| whole.vce_max_v | 1.238, 1.233, 1.259 V | at most 1.5 | CI run |
 | whole.vce_max_v at the crossings (ss, -20 C, 3.6 V and ff, 85 C, 3.0 V) | 1.274 and 1.259 V | at most 1.45 (plan) | signoff sim of whole with --at vdd, commit e75f34f |
-| vce_peak.vce_max_v at 3.0 and 3.6 V | 1.213 and 1.260, 1.220 and 1.261, 1.239 and 1.263 V | at most 1.5 | CI run |
-| vce_peak.vce_code_step_max_v, every code line from 126 to 0, at 3.0 and 3.6 V | 1.076 and 1.078, 1.025 and 1.028, 1.135 and 1.138 V | at most 1.5 | signoff sim of vce_peak, commit 22cf573 |
-| vce_peak.ictl_s_settle_ns, ictl_s within 1% of its code 0 value after that step | 25 and 31, 16 and 27, 31 and 36 ns | printed | CI run |
-| lock.settle_us (period mean) | 15.75 (5.5), 13.75 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
+| vce_peak.vce_max_v at 3.0 and 3.6 V | 1.213 and 1.255, 1.220 and 1.261, 1.239 and 1.261 V | at most 1.5 | CI run |
+| vce_peak.vce_code_step_max_v, every code line from 126 to 0, at 3.0 and 3.6 V | 1.076 and 1.078, 1.025 and 1.028, 1.135 and 1.138 V | at most 1.5 | CI run |
+| vce_peak.ictl_s_settle_ns, ictl_s within 1% of its code 0 value after that step | 313 and 274, 274 and 272, 325 and 264 ns | printed | CI run |
+| lock.settle_us (period mean) | 15.75 (5.5), 9.33 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
 | psrr.settle_us, six samples a corner | 5.43 to 22.23, 8.25 to 22.76, 5.90 to 21.73 us | at most 30, aim 15 | CI run |
-| lock.code_step_pct | 0.145, 0.345, 0.119% | at most 1 | CI run |
-| lock.ready_err_pct, ready 24.75 us after release | 0.145, 0.345, 0.131% | at most 1 | CI run |
+| lock.code_step_pct | 0.197, 0.323, 0.119% | at most 1 | CI run |
+| lock.ready_err_pct, ready 24.75 us after release | 0.197, 0.323, 0.131% | at most 1 | CI run |
 | lock.quad_vce_min_v | 0.644, 0.576, 0.576 V | at least 0.4 | CI run |
 | psrr.master_err_pct, master f0 against f_ref per sample | -1.12 to 0.64, -1.37 to 0.59, -0.77 to 0.67% | printed | CI run |
 | tuning loop crossover and phase margin, locked | 31.6 kHz and 75.1 deg, 23.9 and 76.6, 41.8 and 72.7 | at least 60 deg | benches/loop_model.py at commit e9bd735 (Tuning loop note) |
 | the same in acquisition | 102.3 kHz and 76.1 deg, 82.4 and 84.6, 126.4 and 63.7 | at least 60 deg | the same |
 | trim.err4_pct, err20_pct, err40_pct after trim | 1.49, 1.13, 0.47% (tt); 0.31, -0.20, -1.22% (slow_cold); 0.01, -0.19, -0.74% (fast_hot) | within 6 | CI run |
-| the same, five tt samples each trimmed | 0.25 to 1.88, -1.01 to 1.04, -2.74 to 0.85% | within 6 | CI run |
+| the same, five tt samples each trimmed | -2.40 to 3.27, -1.20 to 1.01, -2.16 to 0.65% | within 6 | CI run |
 | trim.linearity_pct, 20 codes | 1.78, 1.22, 0.74% | at most 6 | CI run |
 | trim.atten80_db | 59.3, 59.1, 60.8 dB | at least 50, stretch | CI run |
 | noise.vn_1m_nv, referred to the VGA's open-circuit differential source voltage, with 200 ohm per side in circuit (the pins see half of it) | 32.84, 27.39, 40.03 nV/rtHz | at most 45 | CI run |
-| iip3.iip3_dbvrms, -30 dBVrms a tone, referred to the VGA's open-circuit differential source voltage, with 200 ohm per side in circuit (the pins see half of it) | +5.13, +2.35, +2.99 dBVrms | at least -10 | CI run |
+| iip3.iip3_dbvrms, -30 dBVrms a tone, referred to the VGA's open-circuit differential source voltage, with 200 ohm per side in circuit (the pins see half of it) | +5.13, +2.35, +3.00 dBVrms | at least -10 | CI run |
 | IIP3, worst of -40, -35, -30 and -25 dBVrms a tone, referred to the VGA's open-circuit differential source voltage, with 200 ohm per side in circuit (the pins see half of it) | -2.25 (at -25), -6.71 (at -25), +0.37 dBVrms (at -40) | at least -10 | `make iip3-levels` at commit e9bd735 |
-| psrr.psrr_1m_db, six samples a corner | 58.1 to 71.7, 58.9 to 74.9, 56.9 to 69.0 dB | at least 40 | CI run |
-| dac.step_min_lsb, worst of 10 samples | 0.889, 0.890, 0.889 LSB | at least 0.5 | CI run |
+| psrr.psrr_1m_db, six samples a corner | 62.7 to 72.8, 63.0 to 73.2, 61.8 to 72.2 dB | at least 40 | CI run |
+| dac.step_min_lsb, worst of 10 samples | 0.887, 0.878, 0.890 LSB | at least 0.5 | CI run |
 | startup.start_us | 0.39, 0.42, 0.38 us | at most 5 | CI run |
 | vcc_det rise threshold and hysteresis | 2.48 V and 168 mV, 2.63 and 134, 2.22 and 181 | at most 2.85 V, at least 50 mV | CI run |
 | planted fault dac7_short_segment (dac_monotonic) | caught | fails its row | CI run |
