@@ -36,10 +36,11 @@ bench are in the Crossings note, and the power-down operating point in the Headr
 
 dac7 connects a segment's gates to ref_hi within ns when its line rises, and turns the segment
 off in about 100 ns when it falls: a copy of ref_lo lifts the gates at a set rate, and the strong
-pull-up that holds them at vcc comes on 0.2 to 0.4 us later. A full-scale step down in code therefore moves the slave's tails no
-faster than node_load's common-mode loops follow, and the npn13G2 tails under the summed nodes
-stay within 1.5 V (vce_peak's code step record). At a carry the segment that turns off is the
-slow one, so ictl_s overshoots its new value by 6 to 11 LSB for about 100 ns (Design failures).
+pull-up that holds them at vcc comes on 0.2 to 0.4 us later. A full-scale step down in code
+therefore moves the slave's tails no faster than node_load's common-mode loops follow, and the
+npn13G2 tails under the summed nodes stay within 1.5 V (vce_peak's code step record). At a carry
+the segment that turns off is the slow one, so ictl_s overshoots its new value by 6 to 11 LSB
+for about 100 ns (hand runs of dac7 alone into gm_bias at tt, schematic, Design failures).
 
 The tuning loop acquires in a fast mode: for 30 reference periods after release the logic's acq
 line takes two thirds of the integrating capacitance out of the loop and shortens the ripple
