@@ -12,6 +12,12 @@ Levers
   ictl_m agree within 0.1%. At tt it now ends 20 us after release instead of 42 us.
 - The lock sessions of trim, noise, iip3 and psrr leave the slave and the DAC out (csf_top's
   slave=0). The lock bench keeps them for code_change.
+- A lock session is run once a sign-off. Its record is kept in build/lock_sessions under the hash
+  of its deck, its cells (comment lines aside) and its logic image, with the stamps of the model
+  files and of ngspice, and a later run of the same deck takes that record, or waits for it under
+  a file lock while another run makes it. noise and iip3 take the nominal session that trim makes
+  at each corner, and psrr takes trim's five tt samples, so 11 of the 34 lock sessions are not
+  run again. In the clean-clone CI run of commit f732a30 those 11 took 64 minutes of CPU.
 - dac7 and vi_conv hold one multi-finger MOS and one rppd a weight instead of repeated units
   (from 638 and 387 instances to 120 and 57 lines).
 - The lock sessions of the held benches also leave out the DAC's code lines, whose stdcell

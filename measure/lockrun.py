@@ -7,6 +7,9 @@ and holds the logic lines static, because ngspice cannot clock the d_cosim logic
 operating point. The 0.1% check on ictl_m at the held vint guards both differences.
 """
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -22,6 +25,10 @@ HELD_GMIN = ".option gmin=1e-10\n"
 NO_TRANSIENT_OP = "optran 1 1 1 0 0 0\n"       # Newton, gmin and source stepping, no transient op
 POWER_UP = "optran 0 0 0 2n 4u 0\n"           # transient op alone, a power-up from zero
 LOCK_TOLERANCE = ".option xtrtol=7\n"
+# Lock sessions whose decks agree to the byte, with the same cells and logic image, give the same
+# record, so one sign-off runs each only once: noise, iip3 and trim share the nominal sessions of
+# a corner, and psrr and trim the tt samples. The record is kept by the hash of what ngspice reads.
+SESSIONS = os.path.join(ROOT, "build", "lock_sessions")
 
 RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -146,17 +153,70 @@ def local_images(deck_text, workdir):
     return re.sub(r'sim_args=\["([^"]+)"\]', local, deck_text)
 
 
-def run(deck_text, name, workdir):
+def session_key(deck_text):
+    """The hash of the deck, its cells and logic image, and the model files' and ngspice's stamps.
+
+    A record kept from an earlier sign-off is taken only where nothing that made it has changed.
+    """
+    digest = hashlib.sha256()
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    text = deck_text.replace(netlist, "SIGNOFF_NETLIST") if netlist else deck_text
+    digest.update(text.encode())
+    if netlist:
+        # comment lines left out, since the first names the bench that the cells were written for
+        with open(netlist) as handle:
+            digest.update("".join(line for line in handle if not line.startswith("*")).encode())
+    for path in re.findall(r'sim_args=\["([^"]+)"\]', deck_text):
+        with open(path, "rb") as handle:
+            digest.update(handle.read())
+    included = re.findall(r"^\.(?:lib|include)\s+(\S+)", text, flags=re.M | re.I)
+    for path in included + [shutil.which("ngspice") or "ngspice"]:
+        stat = os.stat(path) if os.path.isfile(path) else None
+        digest.update(f"{path} {stat.st_size if stat else -1} {stat.st_mtime_ns if stat else -1}\n"
+                      .encode())
+    return digest.hexdigest()
+
+
+def ngspice(path, workdir):
+    proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+def shared_session(key, path, workdir):
+    """Run the deck, or take the record of the same deck already run in this sign-off.
+
+    A session that another run is making is waited for under a file lock, not made twice.
+    """
+    os.makedirs(SESSIONS, exist_ok=True)
+    with open(os.path.join(SESSIONS, key + ".lock"), "w") as lock_file:
+        fcntl.flock(lock_file, fcntl.LOCK_EX)
+        record = os.path.join(SESSIONS, key + ".json")
+        if os.path.isfile(record):
+            with open(record) as handle:
+                kept = json.load(handle)
+            note = (f"* the record of the same deck (sha256 {key}), run as {kept['deck']}\n")
+            return kept["returncode"], note + kept["log"]
+        returncode, log = ngspice(path, workdir)
+        with open(record + ".tmp", "w") as handle:
+            json.dump({"deck": path, "returncode": returncode, "log": log}, handle)
+        os.replace(record + ".tmp", record)
+        return returncode, log
+
+
+def run(deck_text, name, workdir, shared=False):
+    key = session_key(deck_text) if shared else None
     deck_text = local_images(deck_text, workdir)
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck_text)
-    proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
+    if key:
+        returncode, log = shared_session(key, path, workdir)
+    else:
+        returncode, log = ngspice(path, workdir)
     with open(os.path.join(workdir, name + ".log"), "w") as handle:
         handle.write(log)
-    if proc.returncode != 0:
-        raise MeasureError(f"ngspice failed in {name} (exit {proc.returncode})")
+    if returncode != 0:
+        raise MeasureError(f"ngspice failed in {name} (exit {returncode})")
     lowered = log.lower()
     # "simulation interrupted" is not a failure here: the lock record pauses at every check.
     for marker in ("fatal error", "no convergence", "timestep too small", "aborted"):
@@ -199,9 +259,10 @@ def lock(workdir, code=56, trim=8, temp=None, vdd=None, vddd=None, tag="lock"):
     # 0.005% at tt and fast_hot. It once stopped the record at a clock edge as the master
     # started, so a stopped session is run again at ngspice's XSPICE setting (trtol 1).
     try:
-        values = run(deck.replace(".control\n", LOCK_TOLERANCE + ".control\n", 1), tag, workdir)
+        values = run(deck.replace(".control\n", LOCK_TOLERANCE + ".control\n", 1), tag, workdir,
+                     shared=True)
     except MeasureError:
-        values = run(deck, tag + "_trtol1", workdir)
+        values = run(deck, tag + "_trtol1", workdir, shared=True)
     vint, ictl, settle, settle_mean = need(values, "vint_v", "ictl_m_ua", "settle_us",
                                            "settle_mean_us")
     return {"vint": vint, "ictl_m_ua": ictl, "settle_us": settle, "settle_mean_us": settle_mean}

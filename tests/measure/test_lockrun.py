@@ -193,7 +193,7 @@ class Attempts(unittest.TestCase):
         self.folder.cleanup()
 
     def fake_run(self, failures, ictl="100.05"):
-        def run(deck, name, workdir):
+        def run(deck, name, workdir, shared=False):
             self.decks.append((name, deck))
             if len(self.decks) <= failures:
                 raise lockrun.MeasureError(f"ngspice failed in {name} (exit 3)")
@@ -210,7 +210,7 @@ class Attempts(unittest.TestCase):
             return f"* analysis {attempt}"
         fake = lockrun.run
 
-        def run(deck, name, workdir):
+        def run(deck, name, workdir, shared=False):
             if name == "held_power_up_state":
                 with open(os.path.join(workdir, "held_power_up.ic"), "w") as handle:
                     handle.write("* state\n.ic v(xdut.xslave.n1p) = 1.61\n"
@@ -254,7 +254,15 @@ class Attempts(unittest.TestCase):
 
     def test_lock_falls_back_to_the_xspice_tolerance(self):
         self.fake_run(failures=1)
+        shared = []
+        fake = lockrun.run
+
+        def run(deck, name, workdir, **options):
+            shared.append(options.get("shared", False))
+            return fake(deck, name, workdir)
+        lockrun.run = run
         locked = lockrun.lock(self.folder.name)
+        self.assertEqual(shared, [True, True])
         self.assertEqual(locked["ictl_m_ua"], 100.0)
         self.assertEqual([name for name, _ in self.decks], ["lock", "lock_trtol1"])
         self.assertIn(lockrun.LOCK_TOLERANCE, self.decks[0][1])
@@ -276,6 +284,75 @@ class Attempts(unittest.TestCase):
         code, values, _ = run_deck(deck)
         self.assertEqual(code, 3)
         self.assertEqual(values, {"first": 1.0})
+
+
+# LOCK SESSIONS SHARED WITHIN A SIGN-OFF
+class SharedSessions(unittest.TestCase):
+    DECK = ("shared session\n.include {cells}\nv1 a 0 {level}\nr1 a 0 1k\n.control\nop\n"
+            'let level = v(a)\necho "level = $&level"\n{tail}.endc\n.end\n')
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.cells = os.path.join(self.folder.name, "cells.spice")
+        with open(self.cells, "w") as handle:
+            handle.write("* The cells of bench one\nrcell b 0 1k\n")
+        self.saved = (os.environ.get("SIGNOFF_NETLIST"), lockrun.SESSIONS)
+        os.environ["SIGNOFF_NETLIST"] = self.cells
+        lockrun.SESSIONS = os.path.join(self.folder.name, "sessions")
+
+    def tearDown(self):
+        netlist, lockrun.SESSIONS = self.saved
+        if netlist is None:
+            os.environ.pop("SIGNOFF_NETLIST", None)
+        else:
+            os.environ["SIGNOFF_NETLIST"] = netlist
+        self.folder.cleanup()
+
+    def workdir(self, name):
+        path = os.path.join(self.folder.name, name)
+        os.makedirs(path)
+        return path
+
+    def deck(self, level="1", tail=""):
+        return self.DECK.format(cells=self.cells, level=level, tail=tail)
+
+    def test_same_deck_runs_once(self):
+        first = lockrun.run(self.deck(), "lock", self.workdir("one"), shared=True)
+        # the cells of another bench differ in their comment line only
+        with open(self.cells, "w") as handle:
+            handle.write("* The cells of bench two\nrcell b 0 1k\n")
+        second = lockrun.run(self.deck(), "lock", self.workdir("two"), shared=True)
+        self.assertEqual(first, {"level": 1.0})
+        self.assertEqual(second, first)
+        log = open(os.path.join(self.folder.name, "two", "lock.log")).read()
+        self.assertTrue(log.startswith("* the record of the same deck"))
+        self.assertIn(os.path.join(self.folder.name, "one", "lock.sp"), log.splitlines()[0])
+        self.assertEqual(len([name for name in os.listdir(lockrun.SESSIONS)
+                              if name.endswith(".json")]), 1)
+
+    def test_other_deck_or_cells_run_again(self):
+        lockrun.run(self.deck(), "lock", self.workdir("one"), shared=True)
+        self.assertEqual(lockrun.run(self.deck(level="2"), "lock", self.workdir("two"),
+                                     shared=True), {"level": 2.0})
+        with open(self.cells, "w") as handle:
+            handle.write("* The cells of bench one\nrcell b 0 2k\n")
+        lockrun.run(self.deck(), "lock", self.workdir("three"), shared=True)
+        log = open(os.path.join(self.folder.name, "three", "lock.log")).read()
+        self.assertFalse(log.startswith("* the record"))
+        self.assertEqual(len([name for name in os.listdir(lockrun.SESSIONS)
+                              if name.endswith(".json")]), 3)
+
+    def test_failed_session_fails_again_when_shared(self):
+        deck = self.deck(tail="quit 3\n")
+        for name in ("one", "two"):
+            with self.assertRaises(lockrun.MeasureError):
+                lockrun.run(deck, "lock", self.workdir(name), shared=True)
+        log = open(os.path.join(self.folder.name, "two", "lock.log")).read()
+        self.assertTrue(log.startswith("* the record of the same deck"))
+
+    def test_unshared_run_keeps_no_record(self):
+        lockrun.run(self.deck(), "held", self.workdir("one"))
+        self.assertFalse(os.path.exists(lockrun.SESSIONS))
 
 
 if __name__ == "__main__":
