@@ -31,8 +31,10 @@ built, with its reason; the model, the tester and the logic's bench and flow are
 The slave figures come from held sessions: the loop locks in a transient, then vint is held at
 its locked value and the logic lines are tied static for the AC, noise and two-tone runs. Their
 operating points of csf_top converge since vcm comes straight from bias_gen's reference stack
-rather than through an OTA follower (Design failures). The crossings of every block's short
-bench are in the Crossings note, and the power-down operating point in the Headroom ledger.
+rather than through an OTA follower (Design failures). A lock session that two benches would run
+alike, to the byte, is run once a sign-off and its record taken by both (CPU ledger). The
+crossings of every block's short bench are in the Crossings note, and the power-down operating
+point in the Headroom ledger.
 
 dac7 connects a segment's gates to ref_hi within ns when its line rises, and turns the segment
 off in about 100 ns when it falls: a copy of ref_lo lifts the gates at a set rate, and the strong
