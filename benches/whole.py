@@ -23,6 +23,7 @@ TONE_SETTLE, TONE_WINDOW = 1e-6, 1e-6
 FULL_PEAK, FULL_FREQ = 0.25, 5e6                  # full-scale input, 0.5 V peak-to-peak
 PHASE = 2e-6                                      # length of each later phase
 EDGE = "10k"                                      # with 1 pF, 10 ns edges on switched pins
+KLU = ".option klu\n"
 CODE_BEFORE, CODE_AFTER = 56, 126
 
 
@@ -181,7 +182,7 @@ def measure(workdir):
         save,
         ".save v(outp) v(outn) i(vcc) v(vgap) v(inp) i(v.xdut.vprobe_m) v(vddd)",
         ".option method=gear reltol=1e-4",
-        ".control",
+        "{solver}.control",
         sequence(),
         "",
         "* FIGURES",
@@ -200,7 +201,12 @@ def measure(workdir):
         ".endc",
         ".end",
     ])
-    values = lockrun.run(base + control + "\n", "whole", workdir)
+    # KLU takes about a quarter off the record and gave the same figures at the three corners. A
+    # record that it stops is made again with the default solver, as it once stopped the dac bench.
+    try:
+        values = lockrun.run(base + control.replace("{solver}", KLU) + "\n", "whole", workdir)
+    except lockrun.MeasureError:
+        values = lockrun.run(base + control.replace("{solver}", "") + "\n", "whole_sparse", workdir)
     supply, input_pd, vce_max, t_lock_us = lockrun.need(values, "supply_ma", "input_pd_ua",
                                                         "vce_max_v", "t_lock_us")
     start = t_lock_us * 1e-6 + TONE_SETTLE

@@ -36,8 +36,13 @@ Levers
   transient.
 - The trim bench sets each code of a sweep by alterparam and checks ictl_m once a session, so
   each AC run costs one operating point.
-- The KLU solver saved 13% on a lock record, because the matrix is not where the time goes, and
-  its operating points came out as NaN, so the sparse solver stays.
+- The whole bench solves with KLU, which took its record at tt from 44 to 31 minutes of CPU. At
+  the three corners fc20 moved by 0.015% at most, vce_max by 0.02 mV and supply_ma not at all
+  (KLU runs against the clean-clone CI run of commit f732a30), and a record that KLU stops is
+  made again with the sparse solver. Everything else keeps the sparse solver. The held
+  operating points came out as NaN with KLU, and the lock bench's settle and code step figures,
+  each the extreme of single time points, moved with it (settle 7.75 against 15.75 us at tt),
+  though its record took 28 minutes against 38.
 
 Measured runs
 -------------
@@ -102,6 +107,23 @@ Measured runs
    * - whole bench, tt, output node scaled down by 2
      - 18.5 min
      - signoff sim alone, nominal, while other jobs shared the machine
+   * - whole bench, tt, sparse solver / KLU (commit 78ddfd7)
+     - 43.6 / 31.2 min
+     - signoff sim of whole at tt, wall time with up to four runs on the machine; the figures
+       agree to the printed digit but fc20, 21.0652 against 21.0655 MHz
+   * - whole bench with KLU, slow_cold / fast_hot (commit 78ddfd7)
+     - 27.7 / 35.9 min
+     - fc20 20.8014 and 21.3301 MHz against 20.8004 and 21.3334 with the sparse solver
+   * - whole bench, tt and fast_hot, xtrtol 7
+     - over 30 min
+     - fc20 read 20.68 and 20.90 MHz against 21.07 and 21.33 at trtol 1, so whole keeps trtol 1
+   * - whole bench, tt, 5 ns step limit
+     - over 44 min
+     - stopped by hand, so the 2 ns limit does not set the cost of the record
+   * - lock bench, tt, sparse solver / KLU (commit 78ddfd7)
+     - 37.9 / 27.9 min
+     - settle 15.75 against 7.75 us and code_step_pct 0.197 against 0.212%, so the lock bench
+       keeps the sparse solver
    * - noise bench, fast_hot, nominal
      - 43.0 min
      - the held operating point failed from the nodesets and passed on the gmin retry
