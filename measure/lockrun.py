@@ -39,8 +39,21 @@ class MeasureError(Exception):
 
 # DECK PIECES
 
+def holds(line, value):
+    """True when the header line already ends in this value."""
+    match = re.search(r"[-+]?[0-9.]+(?:e[-+]?[0-9]+)?\s*$", line, flags=re.I)
+    try:
+        return bool(match) and float(match.group()) == float(value)
+    except ValueError:
+        return False
+
+
 def header(temp=None, vdd=None, vddd=None):
-    """The corner's header, with temperature and supplies replaced where asked."""
+    """The corner's header, with temperature and supplies replaced where asked.
+
+    A line that already holds the value asked for stays as written, so that a session at the
+    corner's own conditions reads byte for byte as another bench's and is run once.
+    """
     path = os.environ.get("SIGNOFF_HEADER")
     if not path or not os.path.isfile(path):
         raise MeasureError("SIGNOFF_HEADER is not set or missing")
@@ -48,11 +61,11 @@ def header(temp=None, vdd=None, vddd=None):
     for line in open(path).read().splitlines():
         low = line.strip().lower()
         if temp is not None and low.startswith(".temp"):
-            line = f".temp {temp}"
+            line = line if holds(low, temp) else f".temp {temp}"
         elif vdd is not None and re.match(r"\.param\s+vdd\s*=", low):
-            line = f".param vdd={vdd}"
+            line = line if holds(low, vdd) else f".param vdd={vdd}"
         elif vddd is not None and re.match(r"\.param\s+vddd\s*=", low):
-            line = f".param vddd={vddd}"
+            line = line if holds(low, vddd) else f".param vddd={vddd}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 

@@ -144,6 +144,28 @@ class Parsing(unittest.TestCase):
             with self.assertRaises(lockrun.MeasureError):
                 lockrun.local_images(deck.replace("Logic.vvp", "Missing.vvp"), workdir)
 
+    def test_header_keeps_a_line_that_holds_the_value(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "header.spice")
+            with open(path, "w") as handle:
+                handle.write("* slow_cold\n.temp -20\n.param vdd=3.0\n.param vddd=1.08\n")
+            saved = os.environ.get("SIGNOFF_HEADER")
+            os.environ["SIGNOFF_HEADER"] = path
+            try:
+                same = lockrun.header(temp=-20.0, vdd=3.0, vddd=1.08)
+                room = lockrun.header(temp=27, vdd=3.3, vddd=1.2)
+            finally:
+                if saved is None:
+                    os.environ.pop("SIGNOFF_HEADER", None)
+                else:
+                    os.environ["SIGNOFF_HEADER"] = saved
+            with open(path) as handle:
+                self.assertEqual(same, handle.read())
+            self.assertIn(".temp 27\n", room)
+            self.assertIn(".param vdd=3.3\n", room)
+            self.assertIn(".param vddd=1.2\n", room)
+            self.assertNotIn("-20", room)
+
     def test_missing_header_fails(self):
         saved = os.environ.pop("SIGNOFF_HEADER", None)
         try:
