@@ -15,9 +15,12 @@ Levers
 - A lock session is run once a sign-off. Its record is kept in build/lock_sessions under the hash
   of its deck, its cells (comment lines aside) and its logic image, with the stamps of the model
   files and of ngspice, and a later run of the same deck takes that record, or waits for it under
-  a file lock while another run makes it. noise and iip3 take the nominal session that trim makes
-  at each corner, and psrr takes trim's five tt samples, so 11 of the 34 lock sessions are not
-  run again. In the clean-clone CI run of commit f732a30 those 11 took 64 minutes of CPU.
+  a file lock while another run makes it. noise and iip3 take the nominal session that trim
+  makes at each corner, and psrr takes the room sessions of trim's five tt samples, so 11 of the
+  34 sessions of the held benches are not run again. A header line that already holds the
+  temperature or supply asked for stays as written, so that trim's corner sessions read byte for
+  byte as iip3's. In the clean-clone CI run of commit 8a5b78c the first runs of the sessions taken
+  took 68 minutes between them (the spans of their records, eight runs on eight cores).
 - dac7 and vi_conv hold one multi-finger MOS and one rppd a weight instead of repeated units
   (from 638 and 387 instances to 120 and 57 lines).
 - The lock sessions of the held benches also leave out the DAC's code lines, whose stdcell
@@ -259,3 +262,30 @@ lock-bench record at tt took 425 s against 367 s for the same number of points, 
 and the three whole records, which start last and set the end, ran about 50 minutes each. Every
 held session converged at its first attempt; one psrr lock session (fast_hot sample 1) stopped
 at the usual truncation tolerance and was run again at trtol 1, as sample 4 was before.
+
+A fifth clean-clone run, of commit 9c87bc1 with lock sessions run once a sign-off and the whole
+bench on KLU, took 71.2 minutes of wall time and 468.1 minutes of CPU (27,985.0 s user and
+103.3 s system) on 8 cores and ended with exit 0, SIGNOFF PASS master_core, SIGNOFF PASS
+crossings and SIGNOFF OPEN csf. Its figures are those that the README gave from the fourth
+run, but fc20, which moved in its fourth digit with KLU (21.0655 and 20.8014 against 21.0652
+and 20.8004 MHz), and the shortest psrr settle at slow_cold, which reads 7.06 us (sample 6)
+where the README still gave 8.25 us from the run of commit e75f34f. No other run
+shared the machine. The csf spec check took 4,082 s. Nine held sessions were taken from records,
+not eleven: trim's corner sessions wrote .temp -20.0 and 85.0 where iip3's read -20 and 85. The
+run folders' spans summed to 103 minutes for lock, 98 for psrr, 90 for trim, 75 for whole (27,
+22 and 27 minutes a record, starting about 41 minutes in), 41 for iip3, 30 for vce_peak, 7 for
+dac, 6 for stability and 3 for noise. This run and the next were made after the machine was
+started again, and it reads faster than before: the whole record at tt alone took 25.6 minutes
+of CPU (signoff sim of whole at tt, with the fifth run's deck to the byte), against 31.2
+minutes for the KLU run in the table above, so part of the drop from the fourth run is the
+machine's.
+
+A sixth clean-clone run, of commit 8a5b78c, whose trim corner sessions read as iip3's, took
+67.0 minutes of wall time and 437.2 minutes of CPU (26,124.8 s user and 105.7 s system) on 8
+cores and ended with exit 0, SIGNOFF PASS master_core, SIGNOFF PASS crossings and SIGNOFF OPEN
+csf, with every figure that the benches printed equal to the fifth run's. No other run shared
+the machine. Eleven held sessions were taken from records. The csf spec check took 3,798 s.
+The whole records started 41 to 43 minutes in and took 24, 19 and 23 minutes at tt, slow_cold
+and fast_hot, so they still set the end. The run folders' spans summed to 107 minutes for
+trim, 96 for lock, 85 for psrr, 66 for whole, 31 for iip3, 23 for vce_peak, 6 for dac, 5 for
+stability and 3 for noise; iip3's and noise's spans hold their waits for trim's sessions.

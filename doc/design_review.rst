@@ -362,9 +362,10 @@ circuit; 28 and 29 were found while mending them.
        against about 200 minutes of CPU for a CI machine of 2 cores.
      - major
      - Not met. The lock sessions of the held benches leave out the slave, the DAC's code lines
-       and lock_det, end once locked, and the reference step and the IIP3 levels other than
-       -30 dBVrms run outside CI. Clean-clone runs of commits eb594e7 and e75f34f still took 575
-       and 537 minutes of CPU and 108 and 103 minutes of wall time (CPU ledger).
+       and lock_det, end once locked and run once a sign-off, the whole bench solves with KLU,
+       and the reference step and the IIP3 levels other than -30 dBVrms run outside CI. A
+       clean-clone run of commit 8a5b78c still took 437 minutes of CPU and 67 minutes of wall
+       time (CPU ledger).
      - /usr/bin/time -v bash .ci/run in a clean clone (CPU ledger); listed in signoff/pending
    * - 43
      - A code step from 126 to 0 dropped ictl_s within 15 ns, and xg11's tails reached 1.71 V

@@ -666,6 +666,23 @@ vce_peak stopped at fast_hot, 3.6 V
   1.2388 V at 2 ns, and at tt, 3.6 V 1.2614 V against 1.2599 V (hand runs of the bench's decks).
   The bench prints the step it used (vce_step_ns).
 
+Sign-off past CI's 120 minutes
+  Cause: dac7's slower turn-off added 44 PSP devices ahead of the slave, which made every
+  csf_top record with the slave about 16% dearer. The clean-clone CI run of commit f732a30 took
+  108 minutes of wall time here and ran past CI's 120 minutes on CI's own machine, where a run
+  of commit 1fa49e2 had taken 103 minutes against 92 here. The three whole records come last in
+  the order of the rows and take 38 to 49 minutes each, so they set the end of a sign-off.
+  Fix: a lock session is run once a sign-off, and noise, iip3 and psrr take the 11 sessions
+  of the held benches that another bench has already made. The whole bench solves with KLU,
+  with the same figures at the three corners and about a quarter less CPU. A whole record at
+  xtrtol 7 moved fc20 by 2% and one at a 5 ns step limit was no cheaper, so neither was kept.
+  The clean-clone CI run of commit 9c87bc1 took 71.2 minutes of wall time and 468 minutes of
+  CPU on 8 cores, with 9 sessions taken, since trim's corner sessions wrote .temp -20.0 where
+  iip3's read -20. With that fixed, the run of commit 8a5b78c took 67.0 minutes of wall time
+  and 437 minutes of CPU. The machine had been started again before these two runs and takes
+  about 18% less CPU on the same whole record, so they are not a like-for-like measure against
+  the run of f732a30 (CPU ledger).
+
 Whole macro
 -----------
 
@@ -808,6 +825,18 @@ Step at the end of acquisition
   first check 20 us after release now, so the switch back lies inside every record and its
   recovery counts towards settle. The follower's step itself stays, and a follower with less
   offset would remove it.
+  Hand runs of four lock sessions of the clean-clone CI run of commit f732a30 (tt, tt sample 3,
+  slow_cold sample 3 and fast_hot, each to 24 us, schematic) show why the step depends on the
+  sample. In acquisition the detector's 4 MHz ripple current meets the 230 kohm nulling
+  resistor, and sum swings 0.47 to 1.09 V peak to peak, against 66 to 156 mV once locked. The
+  OTA's input and the conveyor's output rectify that swing, so the period mean of sum falls by 2
+  to 3 mV when acq falls in the nominal runs and by 22 to 23 mV in the two samples, and vo steps
+  by 6 mV at tt and 43 mV in tt sample 3 (ictl_m -0.35% and -2.4%). The same swing puts the
+  lock point of acquisition 0.17% and 0.44% below the locked one in the two samples. A follower
+  of vref in place of the follower of sum, run on a copy of the cells with the same draws,
+  brought the two levels of sum together at tt, but left a 2.0% drop in tt sample 3 and put
+  slow_cold sample 3's acquisition lock point 1.2% below lock, so it was not kept. Less ripple
+  at sum in acquisition is the lead.
 
 Lock bench settle at slow_cold set by single points at clock edges
   Cause: once the lock record reached past the end of acquisition, the lock bench at slow_cold

@@ -58,7 +58,7 @@ at either rail. signoff/crossings.toml holds those margins at the three corners 
 crossings (Crossings note). The relock runs (vcc after release, 100 nA either way at the
 integrator input, clk_ref stopped for 20 us) each lock again within 30 us (Tuning loop note).
 
-The worst lock time in the CI run of commit f732a30 is 22.76 us from release (psrr, slow_cold
+The worst lock time in the CI run of commit 8a5b78c is 22.76 us from release (psrr, slow_cold
 sample 3), against the 30 us limit, which holds at every corner and sample. The 15 us aim is not
 met. Sample 3 takes 21.7 to 22.8 us at every corner, with its period mean as slow, and the lock
 bench reads 15.75 us at tt, set by a single point of ictl_m at the end of acquisition while its
@@ -74,7 +74,7 @@ down by a PTAT drop (Design failures).
 Every figure below comes from the schematic, except master_f0, which comes from the extracted
 master_core layout. None is from the behavioural model; the two tuning loop rows come from the
 linear loop model of the Tuning loop note, whose parameters are schematic block runs. "CI run" is `make test` (.ci/run) in a clean clone of
-commit f732a30 with an empty HOME; tt, slow_cold and fast_hot in that order. The LO level shift
+commit 8a5b78c with an empty HOME; tt, slow_cold and fast_hot in that order. The LO level shift
 in ref_driver added devices ahead of the other blocks, and dac7's turn-off added devices ahead
 of the slave, so every mismatch sample is a new draw against earlier runs.
 
@@ -88,7 +88,7 @@ of the slave, so every mismatch sample is a new draw against earlier runs.
 | vce_peak.vce_code_step_max_v, every code line from 126 to 0, at 3.0 and 3.6 V | 1.076 and 1.078, 1.025 and 1.028, 1.135 and 1.138 V | at most 1.5 | CI run |
 | vce_peak.ictl_s_settle_ns, ictl_s within 1% of its code 0 value after that step | 313 and 274, 274 and 272, 325 and 264 ns | printed | CI run |
 | lock.settle_us (period mean) | 15.75 (5.5), 9.33 (9.5), 6.22 (6.5) us | at most 30, aim 15 | CI run |
-| psrr.settle_us, six samples a corner | 5.43 to 22.23, 8.25 to 22.76, 5.90 to 21.73 us | at most 30, aim 15 | CI run |
+| psrr.settle_us, six samples a corner | 5.43 to 22.23, 7.06 to 22.76, 5.90 to 21.73 us | at most 30, aim 15 | CI run |
 | lock.code_step_pct | 0.197, 0.323, 0.119% | at most 1 | CI run |
 | lock.ready_err_pct, ready 24.75 us after release | 0.197, 0.323, 0.131% | at most 1 | CI run |
 | lock.quad_vce_min_v | 0.644, 0.576, 0.576 V | at least 0.4 | CI run |
