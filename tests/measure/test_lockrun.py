@@ -5,6 +5,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
@@ -149,16 +150,9 @@ class Parsing(unittest.TestCase):
             path = os.path.join(folder, "header.spice")
             with open(path, "w") as handle:
                 handle.write("* slow_cold\n.temp -20\n.param vdd=3.0\n.param vddd=1.08\n")
-            saved = os.environ.get("SIGNOFF_HEADER")
-            os.environ["SIGNOFF_HEADER"] = path
-            try:
+            with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": path}):
                 same = lockrun.header(temp=-20.0, vdd=3.0, vddd=1.08)
                 room = lockrun.header(temp=27, vdd=3.3, vddd=1.2)
-            finally:
-                if saved is None:
-                    os.environ.pop("SIGNOFF_HEADER", None)
-                else:
-                    os.environ["SIGNOFF_HEADER"] = saved
             with open(path) as handle:
                 self.assertEqual(same, handle.read())
             self.assertIn(".temp 27\n", room)
