@@ -289,3 +289,10 @@ The whole records started 41 to 43 minutes in and took 24, 19 and 23 minutes at 
 and fast_hot, so they still set the end. The run folders' spans summed to 107 minutes for
 trim, 96 for lock, 85 for psrr, 66 for whole, 31 for iip3, 23 for vce_peak, 6 for dac, 5 for
 stability and 3 for noise; iip3's and noise's spans hold their waits for trim's sessions.
+
+A seventh clean-clone run, of commit 1c8978a, which differs from 8a5b78c only in documents and
+in the reasons of two signoff/pending rows, took 72.2 minutes of wall time and 463.6 minutes of
+CPU (27,704.2 s user and 113.0 s system) on 8 cores and ended with exit 0 and the same three
+verdicts. Each of its 47 bench logs printed the figures of the sixth run, and 11 held sessions
+were taken from records. The same work therefore took about 6% more CPU than in the sixth run,
+which is the spread between runs on this machine.
